@@ -43,7 +43,7 @@ vcell  vpa vpa_cell 0
 xbout  outp outn vpa_cell rfout 0                         balun_out
 
 .option klu method=gear num_threads=1
-.save i(vvpa) i(vvdd) i(vcell) i(v.xa.xcore.vdnw)
+.save i(vvpa) i(vvdd) i(vcell) i(v.xa.vdnw)
 .tran 20n {t_end}
 
 .control
@@ -52,7 +52,7 @@ run
 * averages, normal mode then trim mode
 let t_normal = t_trim - t_avg
 let t_trimmed = t_end - t_avg
-let bias_vpa = -i(vvpa) - i(vcell) - i(v.xa.xcore.vdnw)
+let bias_vpa = -i(vvpa) - i(vcell) - i(v.xa.vdnw)
 let bias_vdd = -i(vvdd)
 let bias_all = bias_vpa + bias_vdd
 let trim_vdd_a = -1

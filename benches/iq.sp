@@ -43,8 +43,8 @@ xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en
 * The power-up and the search run with gear integration, see the design notes.
 .option num_threads=1 method=gear
 
-.save i(v.xpa.vcell) i(vvpa) i(vvdd) i(v.xpa.xmacro.xanalog.xcore.vdnw)
-.save v(xpa.xmacro.xanalog.xcore.br) v(xpa.xmacro.xanalog.xcore.bp) v(xpa.xmacro.xanalog.xcore.bn)
+.save i(v.xpa.vcell) i(vvpa) i(vvdd) i(v.xpa.xmacro.xanalog.vdnw)
+.save v(xpa.xmacro.xanalog.br) v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn)
 .tran 50n {t_end}
 
 .control
@@ -55,10 +55,10 @@ let iq_pre_ma = 1000 * iq_pre_a
 let iq_ma = 1000 * iq_a
 
 * replica body against the cell's, and the deep n-well current
-meas tran vbr find v(xpa.xmacro.xanalog.xcore.br) at=54u
-meas tran vbp find v(xpa.xmacro.xanalog.xcore.bp) at=54u
-meas tran vbn find v(xpa.xmacro.xanalog.xcore.bn) at=54u
-meas tran idnw_a avg i(v.xpa.xmacro.xanalog.xcore.vdnw) from=50u to=54u
+meas tran vbr find v(xpa.xmacro.xanalog.br) at=54u
+meas tran vbp find v(xpa.xmacro.xanalog.bp) at=54u
+meas tran vbn find v(xpa.xmacro.xanalog.bn) at=54u
+meas tran idnw_a avg i(v.xpa.xmacro.xanalog.vdnw) from=50u to=54u
 let body_offset_mv = 1000 * (vbr - (vbp + vbn) / 2)
 let idnw_ua = 1e6 * idnw_a
 print iq_pre_ma iq_ma body_offset_mv idnw_ua

@@ -66,18 +66,18 @@ xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en
 + code_in4 code_in3 code_in2 code_in1 code_in0 code4 code3 code2 code1 code0 done sat wigeon_pa
 
 .option method=gear num_threads=1
-.save v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) i(v.xpa.xmacro.xanalog.xcore.vdnw)
+.save v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) i(v.xpa.xmacro.xanalog.vdnw)
 + v(xpa.inp) v(xpa.inn) v(xpa.xmacro.xanalog.xcore.dp) v(xpa.xmacro.xanalog.xcore.dn)
-+ v(xpa.xmacro.xanalog.xcore.bp) v(xpa.xmacro.xanalog.xcore.bn) v(xpa.outp) v(xpa.outn)
++ v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn) v(xpa.outp) v(xpa.outn)
 + v(xpa.xmacro.xanalog.vcas) i(v.xpa.vcell)
 .tran 0.1n {t_rf+8*t_level} {t_rf-2u} 2n
 
 .control
 set wr_singlescale
 run
-wrdata sweep_levels.dat v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) i(v.xpa.xmacro.xanalog.xcore.vdnw)
+wrdata sweep_levels.dat v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) i(v.xpa.xmacro.xanalog.vdnw)
 + v(xpa.inp) v(xpa.inn) v(xpa.xmacro.xanalog.xcore.dp) v(xpa.xmacro.xanalog.xcore.dn)
-+ v(xpa.xmacro.xanalog.xcore.bp) v(xpa.xmacro.xanalog.xcore.bn) v(xpa.outp) v(xpa.outn)
++ v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn) v(xpa.outp) v(xpa.outn)
 + v(xpa.xmacro.xanalog.vcas) i(v.xpa.vcell)
 .endc
 .end

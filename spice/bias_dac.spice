@@ -2,11 +2,10 @@
 * bias_dac.spice    5-bit bias current DAC with VPA mirror
 * ------------------------------------------------------------------------------
 * One unit is 1/10 of IREF, about 1.05 uA. The sinks carry 29 + code units and
-* the VPA mirror gives eight times that into X (360 uA at code 14 on a nominal
-* part, for a 1:50 replica) and two times that, less one unit, on ICOPY. The
-* missing unit is half a step of ICOPY, so a search that keeps a bit while
-* ICOPY is below the tester current rounds to the nearest code instead of
-* truncating.
+* the VPA mirror gives four times that into X (180 uA at code 14 on a nominal
+* part) and two times that, less one unit, on ICOPY. The missing unit is half
+* a step of ICOPY, so a search that keeps a bit while ICOPY is below the
+* tester current rounds to the nearest code instead of truncating.
 
 .subckt bias_dac VPA VDD VSS IREF D4 D3 D2 D1 D0 EN X ICOPY
 
@@ -56,8 +55,8 @@ xmc    pd   VDD  cs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
 * L = 2 keeps the X and ICOPY outputs in ratio as VPA and X move.
 xmpd   pd   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74                                  $ 45 uA at 1.1 uA/um
-xmpx   X    pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=320 l=2 nf=32
-+ ad=46.4 as=49.3 pd=329.2 ps=349.8                                $ x8, 360 uA into X
+xmpx   X    pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=16
++ ad=23.2 as=26.1 pd=164.64 ps=185.22                              $ x4, 180 uA into X
 xmpc   ICOPY pd  VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9                                $ x2, flows only while trim_cmp sinks it
 

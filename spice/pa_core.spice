@@ -5,7 +5,7 @@
 * 2.32 um2 and 16.58 um at 8 um). Each CS well is D S D ... D with 51 drain and
 * 50 source strips, so every finger has the source junction of half a strip.
 
-.subckt pa_core INP INN OUTP OUTN VB VCAS X VPA VSS
+.subckt pa_core INP INN OUTP OUTN VB VCAS X VPA VSS BP BN BR
 
 * ------------------------------------------------------------------------------
 * Gate feeds
@@ -16,25 +16,17 @@ xrgn    VB INN VSS   sky130_fd_pr__res_high_po w=5.73 l=6.3
 * ------------------------------------------------------------------------------
 * Common-source halves, one isolated well each
 * ------------------------------------------------------------------------------
-xm1p    dp INP VSS bp  sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=100
+xm1p    dp INP VSS BP  sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=100
 + ad=44.37 as=43.5 pd=335.58 ps=329                                 $ 18 mA cell at 30 uA/um
-xm1n    dn INN VSS bn  sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=100
+xm1n    dn INN VSS BN  sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=100
 + ad=44.37 as=43.5 pd=335.58 ps=329
 
 * end dummies share the outer drains, outer diffusions on the body
-xd1p    dp bp bp bp   sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=2 ad=0 as=1.74 pd=0 ps=13.16
-xd1n    dn bn bn bn   sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=2 ad=0 as=1.74 pd=0 ps=13.16
+xd1p    dp BP BP BP   sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=2 ad=0 as=1.74 pd=0 ps=13.16
+xd1n    dn BN BN BN   sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=2 ad=0 as=1.74 pd=0 ps=13.16
 
-xrbp    bp dp VSS   sky130_fd_pr__res_high_po w=0.35 l=3.05         $ 4 kOhm body to drain
-xrbn    bn dn VSS   sky130_fd_pr__res_high_po w=0.35 l=3.05
-
-* Vertical npn, emitter = source strips (43.5 um2). Its base-collector
-* junction is the well to deep n-well junction, so no pw2dn diode is added:
-* with both, the power-up transient stops on the diode model.
-* The deep n-wells reach VPA through a 0 V tap that benches read.
-vdnw    VPA dnw 0
-xqp     dnw bp VSS VSS  sky130_fd_pr__npn_05v5_W1p00L1p00 m=43.5
-xqn     dnw bn VSS VSS  sky130_fd_pr__npn_05v5_W1p00L1p00 m=43.5
+xrbp    BP dp VSS   sky130_fd_pr__res_high_po w=0.35 l=3.05         $ 4 kOhm body to drain
+xrbn    BN dn VSS   sky130_fd_pr__res_high_po w=0.35 l=3.05
 
 * ------------------------------------------------------------------------------
 * Common-gate halves
@@ -55,17 +47,17 @@ xrdp    OUTP VPA VSS  sky130_fd_pr__res_high_po w=2.85 l=16.8          $ 2 kOhm,
 xrdn    OUTN VPA VSS  sky130_fd_pr__res_high_po w=2.85 l=16.8
 
 * ------------------------------------------------------------------------------
-* Replica, 1:50
+* Replica, 1:100
 * ------------------------------------------------------------------------------
-* Four of the cell's fingers (D S D S D) in their own well on X. Two fingers
-* would fall in a narrower model bin than the cell and run 18 % hot.
-xm1r    dr VB VSS br  sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4
-+ ad=2.61 as=1.74 pd=19.74 ps=13.16
-xd1r    dr br br br   sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=2 ad=0 as=1.74 pd=0 ps=13.16
-xqr     X br VSS VSS    sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.74
+* One repeating unit of the cell (D S D) in its own well, with its deep
+* n-well on X. Under signoff's start-up file the model bin is chosen per
+* finger, so this copies the cell's fingers.
+xm1r    dr VB VSS BR  sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=2
++ ad=1.74 as=0.87 pd=13.16 ps=6.58                                  $ 180 uA, 1/100 of the halves
+xd1r    dr BR BR BR   sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=2 ad=0 as=1.74 pd=0 ps=13.16
 
-* 100 kOhm as 25 units of the cell's body resistor, so heads and corners track
-xrb1   br    rb1   VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+* 200 kOhm as 50 units of the cell's body resistor, so heads and corners track
+xrb1   BR    rb1   VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
 xrb2   rb1   rb2   VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
 xrb3   rb2   rb3   VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
 xrb4   rb3   rb4   VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
@@ -89,9 +81,34 @@ xrb21  rb20  rb21  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
 xrb22  rb21  rb22  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
 xrb23  rb22  rb23  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
 xrb24  rb23  rb24  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
-xrb25  rb24  dr    VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb25  rb24  rb25  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb26  rb25  rb26  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb27  rb26  rb27  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb28  rb27  rb28  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb29  rb28  rb29  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb30  rb29  rb30  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb31  rb30  rb31  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb32  rb31  rb32  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb33  rb32  rb33  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb34  rb33  rb34  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb35  rb34  rb35  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb36  rb35  rb36  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb37  rb36  rb37  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb38  rb37  rb38  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb39  rb38  rb39  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb40  rb39  rb40  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb41  rb40  rb41  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb42  rb41  rb42  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb43  rb42  rb43  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb44  rb43  rb44  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb45  rb44  rb45  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb46  rb45  rb46  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb47  rb46  rb47  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb48  rb47  rb48  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb49  rb48  rb49  VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
+xrb50  rb49  dr    VSS  sky130_fd_pr__res_high_po w=0.35 l=3.05
 
-* S D S D S, four of the cell's CG fingers
-xm2r    X VCAS dr VSS   sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=4
-+ ad=4.64 as=6.96 pd=33.16 ps=49.74
+* S D S, two of the cell's CG fingers
+xm2r    X VCAS dr VSS   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
 .ends pa_core

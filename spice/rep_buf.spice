@@ -34,5 +34,5 @@ xmpg   hold VDD  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 xmcb   VB   hold VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ VB below the cell's threshold
 xmcx   X    hold VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ sinks 252 uA at code 31
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ sinks the DAC output at code 31
 .ends rep_buf

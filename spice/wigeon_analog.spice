@@ -3,10 +3,13 @@
 * ------------------------------------------------------------------------------
 * The trim logic drives D4..D0 and EN and reads CMP. Benches that need no
 * logic in the run (small-signal, large-signal RF) drive those pins from the
-* bench at logic levels.
+* bench at logic levels. The deep n-wells of the cell halves reach VPA
+* through a 0 V tap that benches read.
 
 .subckt wigeon_analog INP INN OUTP OUTN VPA VDD VSS ITRIM EN D4 D3 D2 D1 D0 CMP
-xcore  INP INN OUTP OUTN vb vcas x VPA VSS                pa_core
+xcore  INP INN OUTP OUTN vb vcas x VPA VSS bp bn br       pa_core
+xwells bp bn br dnw x VSS                                pa_wells
+vdnw   VPA dnw 0
 xbuf   x vb VPA VDD VSS                                   rep_buf
 xref   VDD VSS iref                                       bias_ref
 xdac   VPA VDD VSS iref D4 D3 D2 D1 D0 EN x icopy         bias_dac
