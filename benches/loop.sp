@@ -53,6 +53,14 @@ xbout  outp outn vpa_cell rfout 0                         balun_out
 vinj   vb_gate vb_drive dc 0 ac 0
 iinj   0 vb_drive dc 0 ac 0
 
+* Copy of the replica's common-gate device at its terminal voltages, for its
+* saturation voltage. The cell's own devices lose their names on extraction.
+egate  sense_g 0 vcas 0 1
+edrain sense_d 0 x 0 1
+esrc   sense_s 0 xcore.dr 0 1
+xsense sense_d sense_g sense_s 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+
 .option klu method=gear num_threads=1
 .save i(vcell) i(vinj) v(x) v(xcore.dr) v(vpa) v(vb_drive) v(vb_gate)
 .tran 20n {t_end}
@@ -78,7 +86,7 @@ if op_matches < 1
 end
 
 * headroom of X
-let vdsat_cg = @m.xcore.xm2r.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let vdsat_cg = @m.xsense.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let x_headroom_v = v(x) - v(xcore.dr) - vdsat_cg - 0.2
 let x_top_v = v(vpa) - 0.5 - v(x)
 print x_headroom_v x_top_v
@@ -95,11 +103,33 @@ let loop_gain = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_db = db(loop_gain)
 let loop_deg = 180 / pi * cph(loop_gain)
 
+* Negative feedback gives a loop phase near zero at low frequency.
+let lf_phase_deg = loop_deg[0]
+let lf_gain_db = loop_db[0]
+print lf_phase_deg lf_gain_db
+if abs(lf_phase_deg) > 45
+  echo "loop: the low-frequency loop phase is not near zero, so the feedback sign is wrong"
+  quit 1
+end
+
+* unity-gain crossings
+let points = length(loop_db)
+let crossings = 0
+let k = 1
+while k < points
+  if (loop_db[k] gt 0) ne (loop_db[k - 1] gt 0)
+    let crossings = crossings + 1
+  end
+  let k = k + 1
+end
+let ugf_crossings = crossings
+print ugf_crossings
+
 let ugf = -1
 let phase_ugf = -1e3
 meas ac ugf when loop_db=0 fall=last
 meas ac phase_ugf find loop_deg at=ugf
-if ugf > 0 and phase_ugf > -900
+if ugf > 0 and phase_ugf > -900 and crossings > 0
   let pm_deg = 180 + phase_ugf
   let ugf_mhz = ugf / 1e6
   print pm_deg ugf_mhz

@@ -11,33 +11,61 @@ small-signal S-parameters of the core and of the amplifier
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
 
 * ------------------------------------------------------------------------------
-* Supplies and logic pins
+* Package
 * ------------------------------------------------------------------------------
-vvpa  vpa 0 dc {vpa} pwl(0 0 {t_ramp} {vpa})
-vvdd  vdd 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
-vd4   d4  0 dc {vdd*bit(code,16)} pwl(0 0 {t_ramp} {vdd*bit(code,16)})
-vd3   d3  0 dc {vdd*bit(code,8)}  pwl(0 0 {t_ramp} {vdd*bit(code,8)})
-vd2   d2  0 dc {vdd*bit(code,4)}  pwl(0 0 {t_ramp} {vdd*bit(code,4)})
-vd1   d1  0 dc {vdd*bit(code,2)}  pwl(0 0 {t_ramp} {vdd*bit(code,2)})
-vd0   d0  0 dc {vdd*bit(code,1)}  pwl(0 0 {t_ramp} {vdd*bit(code,1)})
-ven   en  0 0
+* Each copy has its own package: 1 nH and 0.2 Ohm on each supply pin and
+* 0.3 nH on each ground pin. The input balun returns through a ground pin of
+* its own, because a ground shared with the cell couples the output back to
+* the input. The core's ports and the code pins return to the chip's ground.
+.param lsupply=1n rsupply=0.2 lground=0.3n
+
+vvpa   vpa_board 0 dc {vpa} pwl(0 0 {t_ramp} {vpa})
+vvdd   vdd_board 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+
+lpkc1  vpa_board pc1 {lsupply}
+rpkc1  pc1 vpa_c {rsupply}
+lpkc2  vdd_board pc2 {lsupply}
+rpkc2  pc2 vdd_c {rsupply}
+lpkcg  gnd_c 0 {lground}
+
+lpka1  vpa_board pa1 {lsupply}
+rpka1  pa1 vpa_a {rsupply}
+lpka2  vdd_board pa2 {lsupply}
+rpka2  pa2 vdd_a {rsupply}
+lpkag  gnd_a 0 {lground}
+
+* ------------------------------------------------------------------------------
+* Logic pins, one set a copy
+* ------------------------------------------------------------------------------
+vcd4  cd4 gnd_c dc {vdd*bit(code,16)} pwl(0 0 {t_ramp} {vdd*bit(code,16)})
+vcd3  cd3 gnd_c dc {vdd*bit(code,8)}  pwl(0 0 {t_ramp} {vdd*bit(code,8)})
+vcd2  cd2 gnd_c dc {vdd*bit(code,4)}  pwl(0 0 {t_ramp} {vdd*bit(code,4)})
+vcd1  cd1 gnd_c dc {vdd*bit(code,2)}  pwl(0 0 {t_ramp} {vdd*bit(code,2)})
+vcd0  cd0 gnd_c dc {vdd*bit(code,1)}  pwl(0 0 {t_ramp} {vdd*bit(code,1)})
+vcen  cen gnd_c 0
+vad4  ad4 gnd_a dc {vdd*bit(code,16)} pwl(0 0 {t_ramp} {vdd*bit(code,16)})
+vad3  ad3 gnd_a dc {vdd*bit(code,8)}  pwl(0 0 {t_ramp} {vdd*bit(code,8)})
+vad2  ad2 gnd_a dc {vdd*bit(code,4)}  pwl(0 0 {t_ramp} {vdd*bit(code,4)})
+vad1  ad1 gnd_a dc {vdd*bit(code,2)}  pwl(0 0 {t_ramp} {vdd*bit(code,2)})
+vad0  ad0 gnd_a dc {vdd*bit(code,1)}  pwl(0 0 {t_ramp} {vdd*bit(code,1)})
+vaen  aen gnd_a 0
 
 * ------------------------------------------------------------------------------
 * Core with four 50 Ohm ports
 * ------------------------------------------------------------------------------
-* The drains are fed from VPA through ideal chokes and every port is coupled
-* through an ideal block. Both hold 1 nH and 1 fF during the power-up and
-* are raised to 1 H and 1 F before the small-signal runs.
-xcore  inp inn outp outn vpa vdd 0 itrim_core en d4 d3 d2 d1 d0 cmp_core wigeon_analog
-ricore itrim_core 0 100meg
-vcore  vpa feed 0
+* The drains are fed from the chip's VPA through ideal chokes and every port
+* is coupled through an ideal block. Both hold 1 nH and 1 fF during the
+* power-up and are raised to 1 H and 1 F before the small-signal runs.
+xcore  inp inn outp outn vpa_c vdd_c gnd_c itrim_core cen cd4 cd3 cd2 cd1 cd0 cmp_core wigeon_analog
+ricore itrim_core gnd_c 100meg
+vcore  vpa_c feed 0
 lchp   feed outp 1n
 lchn   feed outn 1n
 
-vport1 s1 0 dc 0 ac 0
-vport2 s2 0 dc 0 ac 0
-vport3 s3 0 dc 0 ac 0
-vport4 s4 0 dc 0 ac 0
+vport1 s1 gnd_c dc 0 ac 0
+vport2 s2 gnd_c dc 0 ac 0
+vport3 s3 gnd_c dc 0 ac 0
+vport4 s4 gnd_c dc 0 ac 0
 rport1 s1 t1 50
 rport2 s2 t2 50
 rport3 s3 t3 50
@@ -50,11 +78,13 @@ cblk4  t4 outn 1f
 * ------------------------------------------------------------------------------
 * Amplifier with its baluns, 50 Ohm ports
 * ------------------------------------------------------------------------------
-xbin   rfin ainp ainn 0                                   balun_in
-xamp   ainp ainn aoutp aoutn vpa vdd 0 itrim_amp en d4 d3 d2 d1 d0 cmp_amp wigeon_analog
-riamp  itrim_amp 0 100meg
-vcell  vpa vpa_cell 0
-xbout  aoutp aoutn vpa_cell rfout 0                       balun_out
+* The baluns are on the die. The output centre tap takes the chip's VPA.
+xbin   rfin ainp ainn gnd_in                              balun_in
+lpkin  gnd_in 0 {lground}
+xamp   ainp ainn aoutp aoutn vpa_a vdd_a gnd_a itrim_amp aen ad4 ad3 ad2 ad1 ad0 cmp_amp wigeon_analog
+riamp  itrim_amp gnd_a 100meg
+vcell  vpa_a vpa_cell 0
+xbout  aoutp aoutn vpa_cell rfout gnd_a                   balun_out
 
 vamp1  a1 0 dc 0 ac 0
 vamp2  a2 0 dc 0 ac 0
@@ -64,7 +94,7 @@ ramp2  a2 rfout 50
 * The power-up only runs with KLU and gear integration, see the design notes.
 .option num_threads=1 klu method=gear
 
-.save i(vcore) i(vcell) v(inp) v(inn) v(outp) v(outn) v(rfin) v(rfout)
+.save i(vcore) i(vcell) v(inp) v(inn) v(outp) v(outn) v(gnd_c) v(rfin) v(rfout)
 + i(vport1) i(vport2) i(vport3) i(vport4) i(vamp1) i(vamp2)
 
 .control
@@ -112,14 +142,14 @@ foreach port 1 2 3 4
   alter @vport{$port}[acmag] = 1
   ac dec 100 0.1g 10g
   alter @vport{$port}[acmag] = 0
-  let v1r = real(v(inp))
-  let v1i = imag(v(inp))
-  let v2r = real(v(inn))
-  let v2i = imag(v(inn))
-  let v3r = real(v(outp))
-  let v3i = imag(v(outp))
-  let v4r = real(v(outn))
-  let v4i = imag(v(outn))
+  let v1r = real(v(inp) - v(gnd_c))
+  let v1i = imag(v(inp) - v(gnd_c))
+  let v2r = real(v(inn) - v(gnd_c))
+  let v2i = imag(v(inn) - v(gnd_c))
+  let v3r = real(v(outp) - v(gnd_c))
+  let v3i = imag(v(outp) - v(gnd_c))
+  let v4r = real(v(outn) - v(gnd_c))
+  let v4i = imag(v(outn) - v(gnd_c))
   let i1r = -real(i(vport1))
   let i1i = -imag(i(vport1))
   let i2r = -real(i(vport2))

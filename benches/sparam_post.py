@@ -43,16 +43,28 @@ def network(folder, stem, ports):
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=PORT_OHMS, name=stem)
 
 
-def least(two_port):
-    """Least Rollett factor in the band and its frequency."""
+def edge_stability(s):
+    """Edge-stability factor mu of two-port S-parameters of shape (n, 2, 2),
+    the distance from the centre of the Smith chart to the nearest unstable
+    load, seen from the input."""
+    s = np.asarray(s, dtype=complex)
+    if s.ndim != 3 or s.shape[1:] != (2, 2):
+        raise MeasureError(f"mu: S-parameters of shape (n, 2, 2) expected, not {s.shape}")
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def least(two_port, values, what):
+    """Least value in the band and its frequency."""
     inside = (two_port.f >= BAND[0] * (1 - 1e-9)) & (two_port.f <= BAND[1] * (1 + 1e-9))
     if not inside.any():
         raise MeasureError(f"{two_port.name}: no frequency between 0.1 and 10 GHz")
-    k = np.real(two_port.stability[inside])
-    if not np.all(np.isfinite(k)):
-        raise MeasureError(f"{two_port.name}: the Rollett factor is not finite")
-    index = int(np.argmin(k))
-    return float(k[index]), float(two_port.f[inside][index])
+    values = np.real(values[inside])
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{two_port.name}: the {what} is not finite")
+    index = int(np.argmin(values))
+    return float(values[index]), float(two_port.f[inside][index])
 
 
 def at_frequency(two_port, frequency):
@@ -83,18 +95,24 @@ def main():
     amplifier = network(folder, "sparam_amp", 2)
     amplifier.name = "amplifier"
 
-    results = {name: least(two_port) for name, two_port in
-               (("dd", differential), ("cc", common), ("amp", amplifier))}
+    two_ports = {"dd": differential, "cc": common, "amp": amplifier}
+    results = {name: least(two_port, two_port.stability, "Rollett factor") for name, two_port in two_ports.items()}
+    edges = {name: least(two_port, edge_stability(two_port.s), "edge-stability factor")
+             for name, two_port in two_ports.items()}
     worst = min(results, key=lambda name: results[name][0])
+    worst_edge = min(edges, key=lambda name: edges[name][0])
 
     gain = at_frequency(amplifier, FREQUENCY).s_db[0, 1, 0]
     sdd21 = at_frequency(differential, FREQUENCY).s_db[0, 1, 0]
 
     print(f"k_min = {results[worst][0]:.4f}")
     print(f"k_min_ghz = {results[worst][1] / 1e9:.4f}")
-    for name in ("dd", "cc", "amp"):
+    print(f"mu_min = {edges[worst_edge][0]:.4f}")
+    for name in two_ports:
         print(f"k_{name}_min = {results[name][0]:.4f}")
         print(f"k_{name}_min_ghz = {results[name][1] / 1e9:.4f}")
+        print(f"mu_{name}_min = {edges[name][0]:.4f}")
+        print(f"mu_{name}_min_ghz = {edges[name][1] / 1e9:.4f}")
     print(f"gain_db = {gain:.3f}")
     print(f"sdd21_db = {sdd21:.3f}")
 

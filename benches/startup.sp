@@ -124,6 +124,13 @@ foreach order vpa_first vdd_first
   set settle_$order = "$&settle_run"
   let icell_peak_run = 1000 * icell_peak
   set icell_peak_$order = "$&icell_peak_run"
+  let iref_run = 1e6 * iref_final
+  let icell_run = 1000 * icell_final
+  set iref_$order = "$&iref_run"
+  set icell_$order = "$&icell_run"
+  let iref_final_ua_$order = iref_run
+  let icell_final_ma_$order = icell_run
+  print iref_final_ua_$order icell_final_ma_$order
   set pass = 1
 end
 
@@ -137,5 +144,17 @@ if $icell_peak_vdd_first gt $icell_peak_vpa_first
   let icell_peak_ma = $icell_peak_vdd_first
 end
 print settle_us icell_peak_ma
+
+* A reference or loop that settles dead also settles fast, so the final
+* currents are printed for their own rows.
+let iref_low_ua = $iref_vpa_first
+if $iref_vdd_first lt $iref_vpa_first
+  let iref_low_ua = $iref_vdd_first
+end
+let icell_low_ma = $icell_vpa_first
+if $icell_vdd_first lt $icell_vpa_first
+  let icell_low_ma = $icell_vdd_first
+end
+print iref_low_ua icell_low_ma
 .endc
 .end

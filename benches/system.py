@@ -26,6 +26,7 @@ def main():
     amplitude = phasor(record[:, 0], record[:, 1], FREQUENCY, PERIODS)
 
     print(f"trim_code = {code}")
+    print(f"trim_sat = {search['sat']:.0f}")
     print(f"iq_ma = {found['iq_ma']:.4f}")
     print(f"iq_after_reset_ma = {found['iq_after_reset_ma']:.4f}")
     print(f"pout_dbm = {power_dbm(abs(amplitude), LOAD_OHMS):.3f}")

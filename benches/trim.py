@@ -29,6 +29,8 @@ def main():
     worst = max(drift.values(), key=abs)
     print(f"trim_code = {code}")
     print(f"trim_sat = {search['sat']:.0f}")
+    print(f"codes_below = {code}")
+    print(f"codes_above = {31 - code}")
     print(f"iq_ma = {at_25['iq_ma']:.4f}")
     print(f"iq_pretrim_ma = {at_25['iq_pre_ma']:.4f}")
     print(f"body_offset_mv = {at_25['body_offset_mv']:.3f}")
