@@ -69,4 +69,17 @@ xsh    ch   EN   sh   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmhc   ICOPY VDD ch   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cwpd   pd   VSS  10f                                           $ mirror gate line across three arrays
+cwcs   cs   VSS  6f
+cwcp   ICOPY VSS 15f                                           $ 150 um route to trim_cmp
+cwd4   D4   VSS  30f                                           $ 300 um routes from the trim logic
+cwd3   D3   VSS  30f
+cwd2   D2   VSS  30f
+cwd1   D1   VSS  30f
+cwd0   D0   VSS  30f
+cwen   EN   VSS  30f
 .ends bias_dac

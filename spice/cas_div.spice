@@ -20,4 +20,9 @@ xrb3   bot2  VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=20.8
 * Decoupling
 * ------------------------------------------------------------------------------
 xcd1   VCAS  VSS  sky130_fd_pr__cap_mim_m3_1 w=70 l=70              $ 10 pF, common-mode return of the CG gates
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cwcas  VCAS VSS  30f                                           $ 200 um of 2 um route to the CG gates
 .ends cas_div

@@ -35,4 +35,11 @@ xmcb   VB   hold VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ VB below the cell's threshold
 xmcx   X    hold VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ sinks the DAC output at code 31
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cwvb   VB   VSS  15f                                           $ 150 um route to the cell's gate feeds
+cwx    X    VSS  20f                                           $ 200 um route to the replica and the DAC
+cwhold hold VSS  3f
 .ends rep_buf

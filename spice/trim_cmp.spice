@@ -53,4 +53,13 @@ xn3    enb EN VSS VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp3    enb EN VDD VDD       sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cwa    a     VSS 3f
+cwit   ITRIM VSS 60f                                           $ pad and 300 um route from the tester pin
+cwsns  sense VSS 5f
+cwcmp  CMP   VSS 30f                                           $ 300 um route to the trim logic
+cwenb  enb   VSS 5f
 .ends trim_cmp
