@@ -6,7 +6,7 @@ CONFIG  ?= signoff/wigeon_pa.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl gmid test system sim signoff plots pending clean
+.PHONY: all setup rtl gmid test system sim signoff plots pending mismatch crossings clean
 
 all: rtl
 
@@ -39,6 +39,23 @@ sim: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Longer runs outside CI
+# ------------------------------------------------------------------------------
+SAMPLES   ?= 200
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_fast_passives ff_cold_slow_passives
+SHORTEST  := startup loop trim trim_open ibias sparam sweep
+
+mismatch: rtl
+	signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) | tee $(BUILD)/mismatch.log
+	$(PYTHON) tools/mismatch.py $(BUILD)/signoff/wigeon_pa.sim.trim/spec/values.csv | tee -a $(BUILD)/mismatch.log
+
+crossings: rtl
+	rm -f $(BUILD)/crossings.log
+	for corner in $(CROSSINGS); do for bench in $(SHORTEST); do \
+	    signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	        | tee -a $(BUILD)/crossings.log || exit 1; done; done
 
 plots:
 	$(PYTHON) tools/plots.py $(BUILD)/signoff/wigeon_pa/spec/sweep/tt/sweep_levels.csv doc/plots/sweep_tt.png tt
