@@ -1,25 +1,36 @@
-A two-finger replica falls in another model bin
-===============================================
+A replica model-bin error that came from the deck, not the kit
+==============================================================
 
-The first bias loop at tt used the plan's replica, two 3 um fingers (w = 6 um,
-nf = 2) against CS halves of 100 fingers (w = 300 um, nf = 100). The loop held
-the replica at 177 uA, but the cell drew 29.8 mA instead of 17.7 mA
-(a scratch deck of the design runs, schematic, operating point).
+The first bias loop used the plan's 1:100 replica, one repeating unit of two
+3 um fingers (w = 6 um, nf = 2), against common-source halves of 100 fingers
+(w = 300 um, nf = 100), and the cell ran about 18 % hotter than the replica
+predicted. A scratch deck of single devices then showed w = 6 um, nf = 2
+weaker than w = 12 um, nf = 4, and the replica was doubled to four fingers
+(1:50) to move it into the cell's model bin.
 
-Cause: the kit's nfet_01v8 model selects its bin by the total drawn width, and
-its first bin starts at 7 um. At equal bias (Vgs 0.73 V, Vbs 0.65 V, Vds
-0.78 V) the kit gives 29.4 uA/um at w = 6 um, nf = 2, and 34.8 uA/um at every
-nf from 4 (w = 12 um) to 200 (a scratch deck of single devices). A replica of
-one repeating unit is therefore 18 % weaker in the model than the fingers it
-copies, and the loop runs the cell hot by that much. The trim cannot see it,
-because it compares only the DAC copy. A second operating point of the same
-deck converged to a replica body 0.24 V below the cell body, so the replica
-node also has more than one DC solution without a start-up ramp.
+Cause: that scratch deck was run by hand without signoff's start-up file,
+whose ngbehavior=hsa makes ngspice choose SKY130's model bin per finger. By
+hand the bin follows the total width, so a two-finger device falls in a
+narrower bin than the cell. Its figures are withdrawn. Run through
+`signoff sim` at tt (scratch deck of single devices at the cell's bias, Vgs
+0.73 V, Vbs 0.65 V, Vds 0.78 V), the three sizes carry the same current
+density to 0.1 %.
 
-Fix: the replica becomes two repeating units, four fingers (w = 12 um, nf = 4,
-D S D S D) with the cell's source junction per finger, a 100 kOhm body
-resistor (25 of the cell's units) and a common-gate device of 1/50 of the
-halves. The DAC mirror gives eight times its sink current into X (360 uA at
-code 14) and ICOPY stays near a quarter of X, so the tester current is still
-90 uA. With this replica the power-up at tt gave 17.9 mA in the cell at code
-14 (scratch deck of the design runs, schematic).
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Current density
+   * - w = 6 um, nf = 2 (replica)
+     - 40.21 uA/um
+   * - w = 12 um, nf = 4
+     - 40.21 uA/um
+   * - w = 300 um, nf = 100 (one half)
+     - 40.18 uA/um
+
+Fix: the replica is again one repeating unit (D S D about a shared source),
+with a 200 kOhm body resistor of 50 units of the cell's and a common-gate
+device of 1/100 of the halves. The DAC mirror gives four times its sink
+current into X (180 uA at code 14). With it the trim bench at tt gave 16.8 to
+18.3 mA on ten samples at codes 15 to 17, and 17.2 mA at code 14 before trim
+(schematic). Every scratch deck now runs through `signoff sim`.
