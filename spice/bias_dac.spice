@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * bias_dac.spice    5-bit bias current DAC with VPA mirror
 * ------------------------------------------------------------------------------
-* One unit is 1/10 of IREF, about 1.05 uA. The sinks carry 29 + code units and
+* One unit is 1/10 of IREF, about 0.95 uA. The sinks carry 29 + code units and
 * the VPA mirror gives four times that into X (180 uA at code 14 on a nominal
 * part) and two times that, less one unit, on ICOPY. The missing unit is half
 * a step of ICOPY, so a search that keeps a bit while ICOPY is below the

@@ -63,4 +63,13 @@ xms2  sb   gp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=55 l=8 nf=11
 + ad=8.7 as=8.7 pd=63.48 ps=63.48                                  $ copy of xm4, 3.7 times the pull-down or more
 xms3  gc   sb   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                              $ kick into the cascode diode, 3 to 9 uA while on
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cwiref IREF VSS  10f                                           $ 100 um route to the DAC's diode
+cwgn   gn   VSS  5f
+cwgp   gp   VSS  5f
+cwgc   gc   VSS  5f
+cwsb   sb   VSS  3f
 .ends bias_ref

@@ -49,6 +49,10 @@ The loads are listed below.
      - trim_cmp
      - pad and 300 um from the tester pin
      - 60 fF
+   * - IREF
+     - bias_ref
+     - 100 um to the DAC's diode
+     - 10 fF
    * - inner nets
      - every block
      - within the block
@@ -56,5 +60,4 @@ The loads are listed below.
 
 The loads are small against the decoupling on VB (2 pF), X (30 pF) and VCAS
 (10 pF). They matter most for the comparator's sense node and the logic
-routes, whose edges they slow. With them in place the trim bench at tt
-(nominal sample, schematic) gave a cell current of 17.54 mA at code 15.
+routes, whose edges they slow.
