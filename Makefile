@@ -6,7 +6,7 @@ CONFIG  ?= signoff/wigeon_pa.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl gmid test system sim signoff plots pending clean
+.PHONY: all setup rtl gmid test system sim sweep-tight signoff plots pending clean
 
 all: rtl
 
@@ -36,6 +36,10 @@ system: rtl
 
 sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# placed sweep again at a tenth of the step, with the change in each figure
+sweep-tight: rtl
+	SWEEP_TIGHT=1 signoff sim $(CONFIG) sweep --corner $(CORNER) --samples 0
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -1,38 +1,67 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# sweep.py    trim, coarse sweep, then levels placed at saturation
+# sweep.py    trim, coarse sweep, then levels placed on the curve
 # ------------------------------------------------------------------------------
+import os
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.sweep_post import analyse  # noqa: E402
+from benches.sweep_post import COARSE_DRIVES, analyse, place_levels  # noqa: E402
 from wigeon.measure import MeasureError  # noqa: E402
-from wigeon.simulate import Conditions, SimulationError, run, trim  # noqa: E402
+from wigeon.simulate import Conditions, SimulationError, compose, run_text, trim  # noqa: E402
 
-COARSE = {"level3": -5.0, "spacing": 3.0}
-SPACING = 1.5
+DECK = "benches/sweep.sp"
+RECORD = "wrdata sweep_levels.dat"
+
+# SWEEP_TIGHT=1 repeats the placed run with a step limit ten times shorter
+# and reltol a hundred times lower, to show that the figures have converged.
+TIGHTEN = 10
+COMPARED = {"ampm_deg": "ampm_change_deg", "psat_dbm": "psat_change_db", "pae_sat_pct": "pae_change_pct"}
+
+
+def drives(levels):
+    return {f"drive{k}": level for k, level in enumerate(levels, start=1)}
+
+
+def sweep(conditions, name, code, levels, tighten=1):
+    """One run of the deck, which writes its record under the run's own name."""
+    text = compose(conditions, DECK, params={"code": code, "tighten": tighten} | drives(levels))
+    if text.count(RECORD) != 1:
+        raise SimulationError(f"{DECK} must write its record once, as {RECORD}")
+    begun = time.monotonic()
+    run_text(conditions, text.replace(RECORD, f"wrdata {name}.dat"), name, minutes=30)
+    return conditions.folder / f"{name}.dat", time.monotonic() - begun
 
 
 def main():
     conditions = Conditions()
     code = int(round(trim(conditions)["code"]))
-    record = conditions.folder / "sweep_levels.dat"
-
-    # coarse sweep, 3 dB apart from -5 dBm
-    run(conditions, "benches/sweep.sp", "sweep_coarse", params={"code": code} | COARSE)
-    coarse = record.rename(conditions.folder / "sweep_coarse.dat")
-    estimate = analyse(coarse, placed=False)["pin_sat_dbm"]
-
-    # six levels 1.5 dB apart, saturation between the third and fourth from the top
-    placed = {"level3": round(estimate - 2 * SPACING, 2), "spacing": SPACING}
-    run(conditions, "benches/sweep.sp", "sweep", params={"code": code} | placed)
-    found = analyse(record)
-
     print(f"trim_code = {code}")
-    print(f"coarse_sat_dbm = {estimate:.3f}")
+
+    # coarse run
+    coarse, seconds = sweep(conditions, "sweep_coarse", code, COARSE_DRIVES)
+    estimate = analyse(coarse, placed=False)
+    for name, value in estimate.items():
+        print(f"coarse_{name} = {value:.4f}")
+    print(f"coarse_seconds = {seconds:.1f}")
+
+    # placed run
+    levels = place_levels(**estimate)
+    placed, seconds = sweep(conditions, "sweep_levels", code, levels)
+    found = analyse(placed)
     for name, value in found.items():
         print(f"{name} = {value:.5g}")
+    print(f"placed_seconds = {seconds:.1f}")
+
+    if os.environ.get("SWEEP_TIGHT") == "1":
+        tight, seconds = sweep(conditions, "sweep_tight", code, levels, tighten=TIGHTEN)
+        closer = analyse(tight)
+        for name, change in COMPARED.items():
+            print(f"tight_{name} = {closer[name]:.5g}")
+            print(f"{change} = {closer[name] - found[name]:.4f}")
+        print(f"tight_seconds = {seconds:.1f}")
 
 
 if __name__ == "__main__":

@@ -12,12 +12,9 @@ large-signal drive sweep at the trimmed code
 * ------------------------------------------------------------------------------
 * Drive levels
 * ------------------------------------------------------------------------------
-* Available power in dBm. The bench runs a coarse sweep first and places the
-* six upper levels, `spacing` apart, from its saturation drive.
-.param level3=-5 spacing=3
-.param drive1=-24 drive2=-10 drive3={level3} drive4={level3 + spacing}
-.param drive5={level3 + 2 * spacing} drive6={level3 + 3 * spacing} drive7={level3 + 4 * spacing}
-.param drive8={level3 + 5 * spacing}
+* Available power in dBm. The bench runs the coarse plan below first and
+* places the eight levels of its second run from what that run finds.
+.param drive1=-26 drive2=-12 drive3=-9 drive4=-6 drive5=-3 drive6=0 drive7=3 drive8=6
 .param swing1={peak(drive1)} swing2={peak(drive2)} swing3={peak(drive3)} swing4={peak(drive4)}
 .param swing5={peak(drive5)} swing6={peak(drive6)} swing7={peak(drive7)} swing8={peak(drive8)}
 
@@ -65,16 +62,37 @@ rload rfout 0 50
 xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en
 + code_in4 code_in3 code_in2 code_in1 code_in0 code4 code3 code2 code1 code0 done sat wigeon_pa
 
+* ------------------------------------------------------------------------------
+* Accuracy
+* ------------------------------------------------------------------------------
+* The power-up runs at the default tolerances. From just before the drive the
+* run tightens reltol and holds every step to rf_step, so that every level
+* sees the same numerical phase lag and AM-PM reads only the circuit's own.
+* A check run divides the step by tighten and reltol by its square. Newton's
+* error in each step's charge is divided by the step, so a tenfold shorter
+* step at only a tenfold lower reltol read the output 0.015 dB high.
+.param tighten=1 rf_reltol={1e-4 / (tighten * tighten)} rf_step={1 / (200 * freq * tighten)}
+.csparam rf_reltol={rf_reltol} rf_start={t_rf - 10n}
+
 .option method=gear num_threads=1
 .save v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) i(v.xpa.xmacro.xanalog.vdnw)
 + v(xpa.inp) v(xpa.inn) v(xpa.xmacro.xanalog.xcore.dp) v(xpa.xmacro.xanalog.xcore.dn)
 + v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn) v(xpa.outp) v(xpa.outn)
 + v(xpa.xmacro.xanalog.vcas) i(v.xpa.vcell)
-.tran 0.1n {t_rf+8*t_level} {t_rf-2u} 2n
+.tran {rf_step} {t_rf+8*t_level} {t_rf-2u}
 
+* ngspice takes tstep as the step limit only while nostepsizelimit is unset,
+* and rereads the limit and the options when a run resumes. The power-up
+* therefore steps up to (tstop - tstart) / 50.
 .control
 set wr_singlescale
+set nostepsizelimit
+stop when time = $&rf_start
 run
+delete all
+unset nostepsizelimit
+option reltol=$&rf_reltol
+resume
 wrdata sweep_levels.dat v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) i(v.xpa.xmacro.xanalog.vdnw)
 + v(xpa.inp) v(xpa.inn) v(xpa.xmacro.xanalog.xcore.dp) v(xpa.xmacro.xanalog.xcore.dn)
 + v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn) v(xpa.outp) v(xpa.outn)

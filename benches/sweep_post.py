@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wigeon.measure import (MeasureError, ampm_deg, at_drive, available_power_dbm,  # noqa: E402
-                            compression_1db, drive_at, phasor, power_dbm, read_wrdata, saturation)
+from wigeon.measure import (LEVEL_TOLERANCE_DB, MeasureError, ampm_deg, at_drive,  # noqa: E402
+                            available_power_dbm, compression_1db, drive_at, phasor, power_dbm,
+                            read_wrdata, saturation)
 
 FREQUENCY = 2.45e9
 OHMS = 50.0
@@ -26,7 +27,45 @@ QUIET = 1e-6
 COLUMNS = ["src", "rfin", "rfout", "vpa", "i_vpa", "i_dnw", "inp", "inn", "dp", "dn", "bp", "bn",
            "outp", "outn", "vcas", "i_cell"]
 
+# ------------------------------------------------------------------------------
+# Level plans
+# ------------------------------------------------------------------------------
+# The coarse run only places the levels of the second run, so its estimates
+# may be interpolated across its own 3 dB steps.
+COARSE_DRIVES = (-26.0, -12.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0)
+COARSE_WIDEST_DB = 3.0
 
+TOP_SPACING_DB = 1.5
+BOTTOM_BELOW_DB = 1.5
+BOTTOM_ABOVE_DB = 0.4
+COMPRESSION_SIDE_DB = 0.95
+LEAST_STEP_DB = 0.25
+
+
+def place_levels(drive_0dbm_dbm, drive_1db_dbm, drive_sat_dbm):
+    """Eight increasing drive levels from the coarse estimates of the drives for
+    0 dBm output, 1 dB compression and saturation."""
+    top = [drive_sat_dbm + TOP_SPACING_DB * step for step in (-1.5, -0.5, 0.5, 1.5)]
+    bottom = [drive_0dbm_dbm - BOTTOM_BELOW_DB, drive_0dbm_dbm + BOTTOM_ABOVE_DB]
+
+    # A sharp amplifier brings 1 dB compression up to the top four. Level 4
+    # then goes 1.5 dB below them, and level 3 halfway down to level 2.
+    middle = [drive_1db_dbm - COMPRESSION_SIDE_DB, drive_1db_dbm + COMPRESSION_SIDE_DB]
+    if middle[1] > top[0] - LEAST_STEP_DB:
+        below = top[0] - TOP_SPACING_DB
+        middle = [(bottom[1] + below) / 2, below]
+
+    levels = [round(drive, 3) for drive in bottom + middle + top]
+    steps = np.diff(levels)
+    if np.any(steps < LEAST_STEP_DB):
+        raise MeasureError(f"the estimates {drive_0dbm_dbm:.2f}, {drive_1db_dbm:.2f} and {drive_sat_dbm:.2f} dBm "
+                           f"give levels {levels} closer than {LEAST_STEP_DB} dB")
+    return levels
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
 def window(record, start, stop):
     inside = (record["time"] >= start) & (record["time"] <= stop)
     if np.count_nonzero(inside) < 4:
@@ -85,66 +124,102 @@ def level(record, index):
     }
 
 
-def analyse(path, placed=True):
-    """Figures of one sweep record. A coarse sweep (placed False) only has to
-    reach 3 dB of compression; a placed one must have saturation among its top
-    four levels."""
+def read_record(path):
     samples = read_wrdata(path, len(COLUMNS) + 1)
     record = {"time": samples[:, 0]} | {name: samples[:, k + 1] for k, name in enumerate(COLUMNS)}
     end = T_RF + LEVELS * T_LEVEL
     if record["time"][-1] < end * (1 - 1e-9):
         raise MeasureError(f"the record stops at {record['time'][-1] * 1e6:.5f} us, before the sweep ends")
+    return record
 
-    # quiescent point before the drive
-    quiet = window(record, T_RF - QUIET, T_RF - 1e-9)
-    idnw_q_ma = 1e3 * mean(quiet, quiet["i_dnw"])
-    iq_ma = 1e3 * mean(quiet, quiet["i_cell"])
 
+def level_table(record):
     rows = [level(record, index) for index in range(LEVELS)]
-    table = {name: np.array([row[name] for row in rows]) for name in rows[0]}
+    return {name: np.array([row[name] for row in rows]) for name in rows[0]}
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def estimates(table):
+    """Drives for 0 dBm output, 1 dB compression and saturation from the coarse
+    run. The first comes from the small-signal gain of the lowest level."""
     drive = table["pavail_dbm"]
     gain = table["pout_dbm"] - drive
-
-    # lowest level must be small-signal
-    if table["pout_dbm"][0] > 1.0:
-        raise MeasureError(f"the lowest level gives {table['pout_dbm'][0]:.2f} dBm out, "
+    if table["pout_dbm"][0] >= 0:
+        raise MeasureError(f"the lowest coarse level gives {table['pout_dbm'][0]:.2f} dBm out, "
                            "so it is not small-signal")
+    return {
+        "drive_0dbm_dbm": float(-gain[0]),
+        "drive_1db_dbm": compression_1db(drive, gain, widest_db=COARSE_WIDEST_DB),
+        "drive_sat_dbm": saturation(drive, gain, widest_db=COARSE_WIDEST_DB),
+    }
 
-    # saturation must fall among the top four levels
+
+def figures(table):
+    """Figures of a placed run. Its lowest level is the small-signal one and lies
+    below 0 dBm output, and saturation lies among its top four levels."""
+    drive = table["pavail_dbm"]
+    pout = table["pout_dbm"]
+    gain = pout - drive
+
+    if pout[0] >= 0:
+        raise MeasureError(f"the lowest level gives {pout[0]:.2f} dBm out, so it neither is "
+                           "small-signal nor lies below 0 dBm output")
+
+    # saturation among the top four, which lie at most 1.5 dB apart
     pin_sat = saturation(drive, gain)
-    if placed and pin_sat < drive[-4]:
-        raise MeasureError(f"saturation at {pin_sat:.2f} dBm lies below the top four levels "
+    if not drive[-4] <= pin_sat <= drive[-1]:
+        raise MeasureError(f"saturation at {pin_sat:.2f} dBm lies outside the top four levels "
                            f"({drive[-4]:.2f} to {drive[-1]:.2f} dBm)")
-
-    if not placed:
-        return {"pin_sat_dbm": pin_sat}
+    widest = float(np.max(np.diff(drive[-4:])))
+    if widest > TOP_SPACING_DB + LEVEL_TOLERANCE_DB:
+        raise MeasureError(f"the top four levels lie up to {widest:.2f} dB apart, "
+                           f"at most {TOP_SPACING_DB} dB is allowed")
 
     # AM-PM from 0 dBm out to 1 dB compression
-    start = drive[0] if table["pout_dbm"][0] >= 0 else drive_at(drive, table["pout_dbm"], 0.0)
+    start = drive_at(drive, pout, 0.0)
     stop = compression_1db(drive, gain)
-    ampm = ampm_deg(drive, table["phase_rad"], start, stop)
-
-    with open(path.with_suffix(".csv"), "w") as out:
-        out.write("pavail_dbm,pout_dbm,gain_db,pin_dbm,phase_deg,pae_pct,idnw_ma,"
-                  "vpk_cs_v,vpk_cg_gd_v,vpk_cg_gs_v\n")
-        for k in range(LEVELS):
-            out.write(",".join(f"{value:.5g}" for value in (
-                drive[k], table["pout_dbm"][k], gain[k], table["pin_dbm"][k],
-                math.degrees(table["phase_rad"][k]), table["pae_pct"][k], table["idnw_ma"][k],
-                table["vpk_cs_v"][k], table["vpk_cg_gd_v"][k], table["vpk_cg_gs_v"][k])) + "\n")
-
     found = {
-        "gain_lin_db": gain[0],
+        "gain_lin_db": float(gain[0]),
+        "pin_0dbm_dbm": start,
+        "pin_1db_dbm": stop,
         "pin_sat_dbm": pin_sat,
-        "psat_dbm": at_drive(drive, table["pout_dbm"], pin_sat),
+        "psat_dbm": at_drive(drive, pout, pin_sat),
         "pae_sat_pct": at_drive(drive, table["pae_pct"], pin_sat),
-        "ampm_deg": ampm,
-        "iq_ma": iq_ma,
-        "idnw_q_ma": idnw_q_ma,
+        "ampm_deg": ampm_deg(drive, table["phase_rad"], start, stop),
         "idnw_sat_ma": at_drive(drive, table["idnw_ma"], pin_sat),
     }
     for name in ("vpk_cs_v", "vpk_cg_gd_v", "vpk_cg_gs_v"):
         found[name] = at_drive(drive, table[name], pin_sat)
+    return found
+
+
+def write_csv(table, path):
+    drive = table["pavail_dbm"]
+    with open(path, "w") as out:
+        out.write("pavail_dbm,pout_dbm,gain_db,pin_dbm,phase_deg,pae_pct,idnw_ma,"
+                  "vpk_cs_v,vpk_cg_gd_v,vpk_cg_gs_v\n")
+        for k in range(drive.size):
+            out.write(",".join(f"{value:.5g}" for value in (
+                drive[k], table["pout_dbm"][k], table["pout_dbm"][k] - drive[k], table["pin_dbm"][k],
+                math.degrees(table["phase_rad"][k]), table["pae_pct"][k], table["idnw_ma"][k],
+                table["vpk_cs_v"][k], table["vpk_cg_gd_v"][k], table["vpk_cg_gs_v"][k])) + "\n")
+
+
+def analyse(path, placed=True):
+    """Estimates of a coarse record (placed False), or the figures of a placed
+    one, which also leaves its level table beside the record."""
+    record = read_record(path)
+    table = level_table(record)
+    if not placed:
+        return estimates(table)
+
+    quiet = window(record, T_RF - QUIET, T_RF - 1e-9)
+    found = figures(table)
+    found["iq_ma"] = 1e3 * mean(quiet, quiet["i_cell"])
+    found["idnw_q_ma"] = 1e3 * mean(quiet, quiet["i_dnw"])
+    write_csv(table, Path(path).with_suffix(".csv"))
     return found
 
 

@@ -41,7 +41,10 @@ xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en
 + code_in4 code_in3 code_in2 code_in1 code_in0 code4 code3 code2 code1 code0 done sat wigeon_pa
 
 * The power-up and the search run with gear integration, see the design notes.
-.option num_threads=1 method=gear
+* reltol=1e-4 holds the output within 0.003 dB of a run at 1e-5, where the
+* default read 0.011 dB low. The burst's steps are set by truncation error,
+* and a 0.2 ns limit moved the output by less than 0.0001 dB.
+.option num_threads=1 method=gear reltol=1e-4
 
 .save v(rfout) i(v.xpa.vcell)
 .tran 0.1n {t_end} 0 2n

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches.sweep_post import COARSE_DRIVES, estimates, figures, place_levels
 from wigeon.measure import (MeasureError, ampm_deg, at_drive, available_power_dbm,
                             compression_1db, drive_at, imd3_dbc, pae_pct, phasor,
                             power_dbm, read_wrdata, saturation, worst)
@@ -209,9 +210,209 @@ def test_at_drive_outside_sweep():
 
 
 def test_drive_at_output_level():
-    assert drive_at([-10, -5, 0, 5], [-2.0, 3.0, 7.5, 11.0], 0.0) == pytest.approx(-8.0)
+    assert drive_at([-10, -5, 0, 5], [-2.0, 3.0, 7.5, 11.0], 0.0, widest_db=5) == pytest.approx(-8.0)
     with pytest.raises(MeasureError, match="never reaches 12"):
-        drive_at([-10, -5, 0, 5], [-2.0, 3.0, 7.5, 11.0], 12.0)
+        drive_at([-10, -5, 0, 5], [-2.0, 3.0, 7.5, 11.0], 12.0, widest_db=5)
+
+
+def test_drive_at_takes_first_crossing():
+    assert drive_at([0.0, 1.0, 2.0, 3.0], [-1.0, 1.0, -1.0, 1.0], 0.0) == pytest.approx(0.5)
+
+
+# ------------------------------------------------------------------------------
+# Interpolation brackets
+# ------------------------------------------------------------------------------
+WIDE_DRIVES = [-6.0, -4.0, -1.5, 0.0]
+
+
+@pytest.mark.parametrize("call", [
+    lambda: saturation(WIDE_DRIVES, [20.0, 19.8, 16.5, 15.0]),
+    lambda: compression_1db(WIDE_DRIVES, [20.0, 19.5, 18.5, 17.0]),
+    lambda: at_drive(WIDE_DRIVES, [1.0, 2.0, 3.0, 4.0], -3.0),
+    lambda: drive_at(WIDE_DRIVES, [-1.0, -0.5, 1.0, 2.0], 0.0),
+    lambda: ampm_deg(WIDE_DRIVES, [0.1, 0.2, 0.3, 0.4], -5.0, -3.0),
+], ids=["saturation", "compression_1db", "at_drive", "drive_at", "ampm"])
+def test_bracket_wider_than_2db_raises(call):
+    with pytest.raises(MeasureError, match="-4 and -1.5 dBm lie 2.5 dB apart, more than 2 dB"):
+        call()
+
+
+def test_bracket_of_2db_interpolates():
+    assert saturation([0.0, 2.0, 3.0], [20.0, 16.0, 15.0]) == pytest.approx(1.5)
+    assert at_drive([0.0, 1.0, 3.0, 4.0], [0.0, 10.0, 20.0, 100.0], 2.0) == pytest.approx(15.0)
+    assert drive_at([0.0, 1.0, 3.0], [-2.0, -1.0, 3.0], 0.0) == pytest.approx(1.5)
+
+
+def test_bracket_judged_to_a_thousandth_of_a_db():
+    assert at_drive([0.0, 2.0008], [0.0, 1.0], 1.0) == pytest.approx(0.5, abs=1e-3)
+    with pytest.raises(MeasureError, match="more than 2 dB"):
+        at_drive([0.0, 2.0015], [0.0, 1.0], 1.0)
+
+
+def test_bracket_only_where_interpolated():
+    # exactly on a level, or crossing inside a narrow bracket beyond a wide one
+    assert at_drive([-20.0, -10.0, -9.0], [5.0, 6.0, 7.0], -10.0) == 6.0
+    assert saturation([-20.0, -10.0, -9.0, -8.0], [20.0, 19.5, 18.0, 16.0]) == pytest.approx(-8.5)
+    assert drive_at([-20.0, -10.0, -9.0], [-10.0, 0.0, 1.0], 0.0) == -10.0
+
+
+def test_bracket_limit_can_be_widened():
+    assert at_drive(WIDE_DRIVES, [1.0, 2.0, 3.0, 4.0], -3.0, widest_db=3.0) == pytest.approx(2.4)
+
+
+# ------------------------------------------------------------------------------
+# Rapp amplifier on the bench's level plan
+# ------------------------------------------------------------------------------
+# 17 dB gain, 15 dBm saturated output, smoothness 2, and a Saleh-type phase
+# that falls by PHASE_SPAN_DEG * P / (P + PHASE_HALF_MW) with input power P.
+BENCH_GAIN_DB = 17.0
+BENCH_PSAT_DBM = 15.0
+PHASE_SPAN_DEG = 20.0
+PHASE_HALF_MW = 2.0
+PDC_W = 0.1
+
+
+def bench_gain_db(pin_dbm, smoothness=SMOOTHNESS):
+    ratio = 10 ** ((np.asarray(pin_dbm) + BENCH_GAIN_DB - BENCH_PSAT_DBM) / 10)
+    return BENCH_GAIN_DB - 10 / smoothness * np.log10(1 + ratio ** smoothness)
+
+
+def bench_compression_drive_dbm(drop_db, smoothness=SMOOTHNESS):
+    ratio = (10 ** (drop_db * smoothness / 10) - 1) ** (1 / smoothness)
+    return BENCH_PSAT_DBM - BENCH_GAIN_DB + 10 * math.log10(ratio)
+
+
+def bench_drive_for_output_dbm(pout_dbm, smoothness=SMOOTHNESS):
+    ratio = 10 ** ((pout_dbm - BENCH_PSAT_DBM) / 10)
+    return pout_dbm - BENCH_GAIN_DB - 10 / smoothness * math.log10(1 - ratio ** smoothness)
+
+
+def bench_phase_deg(pin_dbm):
+    power_mw = 10 ** (np.asarray(pin_dbm) / 10)
+    return -PHASE_SPAN_DEG * power_mw / (power_mw + PHASE_HALF_MW)
+
+
+def bench_pae_pct(pin_dbm, smoothness=SMOOTHNESS):
+    pin_w = 1e-3 * 10 ** (np.asarray(pin_dbm) / 10)
+    pout_w = pin_w * 10 ** (bench_gain_db(pin_dbm, smoothness) / 10)
+    return 100 * (pout_w - pin_w) / PDC_W
+
+
+def bench_table(levels, smoothness=SMOOTHNESS):
+    drive = np.array(levels, dtype=float)
+    peak = 1.2 + 0.05 * drive
+    return {"pavail_dbm": drive, "pout_dbm": drive + bench_gain_db(drive, smoothness),
+            "phase_rad": np.radians(bench_phase_deg(drive)), "pae_pct": bench_pae_pct(drive, smoothness),
+            "idnw_ma": np.full(drive.size, 0.01), "vpk_cs_v": peak, "vpk_cg_gd_v": 2 * peak,
+            "vpk_cg_gs_v": 1.5 * peak}
+
+
+def bench_run(smoothness=SMOOTHNESS):
+    """Coarse run, placed levels and the figures of the placed run."""
+    levels = place_levels(**estimates(bench_table(COARSE_DRIVES, smoothness)))
+    return levels, figures(bench_table(levels, smoothness))
+
+
+def bracket_of(levels, drive):
+    k = int(np.searchsorted(levels, drive))
+    return levels[k - 1], levels[k]
+
+
+def test_bench_curve_closed_forms():
+    assert bench_compression_drive_dbm(1.0) == pytest.approx(-3.1646, abs=1e-4)
+    assert bench_compression_drive_dbm(3.0) == pytest.approx(0.3719, abs=1e-4)
+    assert bench_drive_for_output_dbm(0.0) == pytest.approx(-16.9978, abs=1e-4)
+    assert bench_gain_db(-3.1646) == pytest.approx(BENCH_GAIN_DB - 1.0, abs=1e-4)
+    assert bench_gain_db(0.3719) == pytest.approx(BENCH_GAIN_DB - 3.0, abs=1e-4)
+    ampm = bench_phase_deg(-16.9978) - bench_phase_deg(-3.1646)
+    assert ampm == pytest.approx(3.690, abs=1e-3)
+
+
+def test_bench_figures_on_placed_levels():
+    drive_0dbm = bench_drive_for_output_dbm(0.0)
+    drive_1db = bench_compression_drive_dbm(1.0)
+    drive_sat = bench_compression_drive_dbm(3.0)
+    _, found = bench_run()
+
+    assert found["gain_lin_db"] == pytest.approx(BENCH_GAIN_DB, abs=0.01)
+    assert found["pin_0dbm_dbm"] == pytest.approx(drive_0dbm, abs=0.01)
+    assert found["pin_1db_dbm"] == pytest.approx(drive_1db, abs=0.15)
+    assert found["pin_sat_dbm"] == pytest.approx(drive_sat, abs=0.05)
+    assert found["psat_dbm"] == pytest.approx(drive_sat + BENCH_GAIN_DB - 3.0, abs=0.05)
+    assert found["pae_sat_pct"] == pytest.approx(float(bench_pae_pct(drive_sat)), abs=0.3)
+    ampm = float(bench_phase_deg(drive_0dbm) - bench_phase_deg(drive_1db))
+    assert found["ampm_deg"] == pytest.approx(ampm, rel=0.02)
+    assert found["vpk_cg_gd_v"] == pytest.approx(2 * (1.2 + 0.05 * found["pin_sat_dbm"]), abs=1e-9)
+
+
+@pytest.mark.parametrize("smoothness", [1.0, 2.0, 6.0], ids=["soft", "bench", "sharp"])
+def test_bench_levels_bracket_every_target(smoothness):
+    levels, _ = bench_run(smoothness)
+    assert np.all(np.diff(levels) > 0)
+    targets = {"0 dBm out": bench_drive_for_output_dbm(0.0, smoothness),
+               "1 dB": bench_compression_drive_dbm(1.0, smoothness),
+               "3 dB": bench_compression_drive_dbm(3.0, smoothness)}
+    for name, drive in targets.items():
+        low, high = bracket_of(levels, drive)
+        assert high - low <= 2.0, name
+        assert min(drive - low, high - drive) <= 1.0, name
+    assert np.all(np.diff(levels[-4:]) <= 1.5 + 1e-9)
+    assert levels[-4] <= targets["3 dB"] <= levels[-1]
+
+
+def test_place_levels_known_plan():
+    assert place_levels(-20.0, -7.0, 0.0) == pytest.approx(
+        [-21.5, -19.6, -7.95, -6.05, -2.25, -0.75, 0.75, 2.25])
+
+
+def test_place_levels_sharp_compression():
+    # 1 dB compression within reach of the top four: one level below them
+    # brackets it, and the spare one goes halfway down
+    assert place_levels(-17.0, -1.5, 0.29) == pytest.approx(
+        [-18.5, -16.6, -10.03, -3.46, -1.96, -0.46, 1.04, 2.54])
+
+
+def test_place_levels_estimates_out_of_order():
+    with pytest.raises(MeasureError, match="closer than 0.25 dB"):
+        place_levels(-8.0, -7.5, 0.0)
+
+
+def test_earlier_plan_refused():
+    # two fixed levels, then six 1.5 dB apart from 3 dB below the coarse
+    # saturation drive: 1 dB compression sat in a 7.3 dB gap and read 0.66 dB low
+    earlier = [-24.0, -10.0, -2.74, -1.24, 0.26, 1.76, 3.26, 4.76]
+    gain = bench_gain_db(earlier)
+    assert compression_1db(earlier, gain, widest_db=8.0) - bench_compression_drive_dbm(1.0) == \
+        pytest.approx(-0.66, abs=0.01)
+    with pytest.raises(MeasureError, match="-24 and -10 dBm lie 14 dB apart"):
+        figures(bench_table(earlier))
+    with pytest.raises(MeasureError, match="-10 and -2.74 dBm lie 7.26 dB apart"):
+        compression_1db(earlier, gain)
+
+
+def test_figures_refuse_bottom_level_above_0dbm_out():
+    table = bench_table([-16.5, -15.0, -4.2, -2.3, -1.9, -0.4, 1.1, 2.6])
+    with pytest.raises(MeasureError, match="lowest level gives 0.50 dBm out"):
+        figures(table)
+
+
+def test_figures_refuse_saturation_below_top_four():
+    table = bench_table([-18.5, -16.6, -2.3, -0.5, 0.45, 0.9, 1.35, 1.8])
+    with pytest.raises(MeasureError, match="saturation at 0.3. dBm lies outside the top four levels"):
+        figures(table)
+
+
+def test_figures_refuse_spread_top_four():
+    table = bench_table([-18.5, -16.6, -4.2, -2.3, -1.0, 0.3, 1.9, 3.2])
+    with pytest.raises(MeasureError, match="top four levels lie up to 1.60 dB apart"):
+        figures(table)
+
+
+def test_estimates_from_coarse_levels():
+    found = estimates(bench_table(COARSE_DRIVES))
+    assert found["drive_0dbm_dbm"] == pytest.approx(-BENCH_GAIN_DB, abs=0.01)
+    assert found["drive_1db_dbm"] == pytest.approx(bench_compression_drive_dbm(1.0), abs=0.1)
+    assert found["drive_sat_dbm"] == pytest.approx(bench_compression_drive_dbm(3.0), abs=0.05)
 
 
 # ------------------------------------------------------------------------------
@@ -271,12 +472,17 @@ AMPM_PHASE_DEG = [175.0, 176.0, 179.0, -176.0, -178.0, 178.0]
 
 def test_ampm_through_wrap():
     phase = np.radians(AMPM_PHASE_DEG)
-    assert ampm_deg(AMPM_DRIVES, phase, -7.5, 5.0) == pytest.approx(8.5)
+    assert ampm_deg(AMPM_DRIVES, phase, -7.5, 5.0, widest_db=5) == pytest.approx(8.5)
 
 
 def test_ampm_falling_phase():
     phase = -np.radians(AMPM_PHASE_DEG)
-    assert ampm_deg(AMPM_DRIVES, phase, -7.5, 5.0) == pytest.approx(8.5)
+    assert ampm_deg(AMPM_DRIVES, phase, -7.5, 5.0, widest_db=5) == pytest.approx(8.5)
+
+
+def test_ampm_refuses_wide_levels():
+    with pytest.raises(MeasureError, match="-10 and -5 dBm lie 5 dB apart, more than 2 dB"):
+        ampm_deg(AMPM_DRIVES, np.radians(AMPM_PHASE_DEG), -7.5, 5.0)
 
 
 def test_ampm_largest_at_stop_drive():

@@ -196,6 +196,13 @@ def _as_scalar(value):
 # ------------------------------------------------------------------------------
 # Sweeps
 # ------------------------------------------------------------------------------
+# Widest gap between two drive levels that a figure is interpolated across.
+# Levels read back from a record carry about 1e-5 dB of error, so a gap is
+# judged to the nearest 0.001 dB.
+WIDEST_DB = 2.0
+LEVEL_TOLERANCE_DB = 1e-3
+
+
 def _levels(pin_dbm, values, what):
     pin_dbm = np.asarray(pin_dbm, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -210,7 +217,14 @@ def _levels(pin_dbm, values, what):
     return pin_dbm, values
 
 
-def saturation(pin_dbm, gain_db, drop_db=3.0):
+def _bracket(pin_dbm, k, widest_db, what):
+    gap = pin_dbm[k] - pin_dbm[k - 1]
+    if gap > widest_db + LEVEL_TOLERANCE_DB:
+        raise MeasureError(f"{what}: the bracketing levels at {pin_dbm[k - 1]:.4g} and {pin_dbm[k]:.4g} dBm "
+                           f"lie {gap:.3g} dB apart, more than {widest_db:g} dB")
+
+
+def saturation(pin_dbm, gain_db, drop_db=3.0, widest_db=WIDEST_DB):
     """Drive where gain first falls drop_db below the first level's gain."""
     if drop_db <= 0:
         raise MeasureError(f"saturation: drop must be positive, not {drop_db} dB")
@@ -223,38 +237,47 @@ def saturation(pin_dbm, gain_db, drop_db=3.0):
                            f"by {pin_dbm[-1]:.4g} dBm, {drop_db:g} dB is needed")
 
     k = int(below[0])
+    _bracket(pin_dbm, k, widest_db, f"{drop_db:g} dB compression")
     share = (gain_db[k - 1] - target) / (gain_db[k - 1] - gain_db[k])
     return float(pin_dbm[k - 1] + share * (pin_dbm[k] - pin_dbm[k - 1]))
 
 
-def compression_1db(pin_dbm, gain_db):
-    return saturation(pin_dbm, gain_db, drop_db=1.0)
+def compression_1db(pin_dbm, gain_db, widest_db=WIDEST_DB):
+    return saturation(pin_dbm, gain_db, drop_db=1.0, widest_db=widest_db)
 
 
-def at_drive(pin_dbm, values, drive_dbm):
+def at_drive(pin_dbm, values, drive_dbm, widest_db=WIDEST_DB):
     """A swept figure interpolated to a drive between its bracketing levels."""
     pin_dbm, values = _levels(pin_dbm, values, "at_drive")
     if not pin_dbm[0] <= drive_dbm <= pin_dbm[-1]:
         raise MeasureError(f"at_drive: {drive_dbm:.4g} dBm lies outside the sweep "
                            f"({pin_dbm[0]:.4g} to {pin_dbm[-1]:.4g} dBm)")
-    return float(np.interp(drive_dbm, pin_dbm, values))
+    k = int(np.searchsorted(pin_dbm, drive_dbm))
+    if pin_dbm[k] == drive_dbm:
+        return float(values[k])
+    _bracket(pin_dbm, k, widest_db, f"at_drive {drive_dbm:.4g} dBm")
+    share = (drive_dbm - pin_dbm[k - 1]) / (pin_dbm[k] - pin_dbm[k - 1])
+    return float(values[k - 1] + share * (values[k] - values[k - 1]))
 
 
-def drive_at(pin_dbm, values, level):
+def drive_at(pin_dbm, values, level, widest_db=WIDEST_DB):
     """First drive at which a swept figure reaches a level (0 dBm out, say)."""
     pin_dbm, values = _levels(pin_dbm, values, "drive_at")
     offset = values - level
     if offset[0] == 0:
         return float(pin_dbm[0])
     for k in range(1, offset.size):
-        if offset[k] == 0 or np.sign(offset[k]) != np.sign(offset[k - 1]):
+        if offset[k] == 0:
+            return float(pin_dbm[k])
+        if np.sign(offset[k]) != np.sign(offset[k - 1]):
+            _bracket(pin_dbm, k, widest_db, f"drive_at {level:.4g}")
             share = offset[k - 1] / (offset[k - 1] - offset[k])
             return float(pin_dbm[k - 1] + share * (pin_dbm[k] - pin_dbm[k - 1]))
     raise MeasureError(f"drive_at: the sweep never reaches {level:.4g} "
                        f"({values.min():.4g} to {values.max():.4g})")
 
 
-def ampm_deg(pin_dbm, phase_rad, start_drive_dbm, stop_drive_dbm):
+def ampm_deg(pin_dbm, phase_rad, start_drive_dbm, stop_drive_dbm, widest_db=WIDEST_DB):
     """Largest output phase change from the start drive up to the stop drive."""
     pin_dbm, phase_rad = _levels(pin_dbm, phase_rad, "ampm")
     if not start_drive_dbm < stop_drive_dbm:
@@ -263,8 +286,8 @@ def ampm_deg(pin_dbm, phase_rad, start_drive_dbm, stop_drive_dbm):
     phase_rad = np.unwrap(phase_rad)
 
     inside = (pin_dbm > start_drive_dbm) & (pin_dbm < stop_drive_dbm)
-    start = at_drive(pin_dbm, phase_rad, start_drive_dbm)
-    stop = at_drive(pin_dbm, phase_rad, stop_drive_dbm)
+    start = at_drive(pin_dbm, phase_rad, start_drive_dbm, widest_db)
+    stop = at_drive(pin_dbm, phase_rad, stop_drive_dbm, widest_db)
     path = np.concatenate([phase_rad[inside], [stop]])
     return float(np.degrees(np.max(np.abs(path - start))))
 
