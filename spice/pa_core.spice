@@ -2,8 +2,10 @@
 * pa_core.spice    self-body-biased cascode power cell
 * ------------------------------------------------------------------------------
 * Strips are 0.29 um between gates (0.87 um2, 6.58 um around at 3 um fingers,
-* 2.32 um2 and 16.58 um at 8 um). Each CS well is D S D ... D with 51 drain and
-* 50 source strips, so every finger has the source junction of half a strip.
+* 2.32 um2 and 16.58 um at 8 um). Each half is drawn as two wells of 50 fingers,
+* D S D ... D with a dummy at each end, so a half has 52 drain and 50 source
+* strips and every finger has the source junction of half a strip. Junctions
+* are entered from these strips, and each dummy's own is its outer strip.
 
 .subckt pa_core INP INN OUTP OUTN VB VCAS X VPA VSS BP BN BR
 
@@ -17,13 +19,13 @@ xrgn    VB INN VSS   sky130_fd_pr__res_high_po w=5.73 l=6.3
 * Common-source halves, one isolated well each
 * ------------------------------------------------------------------------------
 xm1p    dp INP VSS BP  sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=100
-+ ad=44.37 as=43.5 pd=335.58 ps=329                                 $ 18 mA cell at 30 uA/um
++ ad=45.24 as=43.5 pd=342.16 ps=329                                 $ 18 mA cell at 30 uA/um
 xm1n    dn INN VSS BN  sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=100
-+ ad=44.37 as=43.5 pd=335.58 ps=329
++ ad=45.24 as=43.5 pd=342.16 ps=329
 
-* end dummies share the outer drains, outer diffusions on the body
-xd1p    dp BP BP BP   sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=2 ad=0 as=1.74 pd=0 ps=13.16
-xd1n    dn BN BN BN   sky130_fd_pr__nfet_01v8 w=6 l=0.18 nf=2 ad=0 as=1.74 pd=0 ps=13.16
+* end dummies, two a well, share the outer drains, outer diffusions on the body
+xd1p    dp BP BP BP   sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=0 as=3.48 pd=0 ps=26.32
+xd1n    dn BN BN BN   sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=0 as=3.48 pd=0 ps=26.32
 
 xrbp    BP dp VSS   sky130_fd_pr__res_high_po w=0.35 l=3.05         $ 4 kOhm body to drain
 xrbn    BN dn VSS   sky130_fd_pr__res_high_po w=0.35 l=3.05
@@ -31,11 +33,12 @@ xrbn    BN dn VSS   sky130_fd_pr__res_high_po w=0.35 l=3.05
 * ------------------------------------------------------------------------------
 * Common-gate halves
 * ------------------------------------------------------------------------------
-* S D S ... S with 50 drain strips, to keep the output capacitance down
+* S D S ... S in two blocks of 50 fingers, 50 drain and 52 source strips, to
+* keep the output capacitance down
 xm2p    OUTP VCAS dp VSS  sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=100
-+ ad=116 as=118.32 pd=829 ps=845.58
++ ad=116 as=120.64 pd=829 ps=862.16
 xm2n    OUTN VCAS dn VSS  sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=100
-+ ad=116 as=118.32 pd=829 ps=845.58
++ ad=116 as=120.64 pd=829 ps=862.16
 
 * ------------------------------------------------------------------------------
 * Drain damping

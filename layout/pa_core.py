@@ -1,0 +1,499 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# pa_core.py    gdstk layout of the cascode power cell
+# ------------------------------------------------------------------------------
+import sys
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20),  "diff": (65, 20),  "tap": (65, 44),
+    "poly":   (66, 20), "licon": (66, 44),  "prmark": (66, 13), "npc": (95, 20),
+    "nsdm":   (93, 44), "psdm": (94, 20),   "hvi": (75, 20),   "hvntm": (125, 20),
+    "rpm":    (86, 20), "li": (67, 20),     "mcon": (67, 44),  "met1": (68, 20),
+    "via1":   (68, 44), "met2": (69, 20),   "via2": (69, 44),  "met3": (70, 20),
+    "via3":   (70, 44), "met4": (71, 20),
+}
+TEXT = {"met3": (70, 5), "met4": (71, 5)}
+
+# cut: size, space, enclosure
+CUTS = {
+    "licon": (0.17, 0.17, 0.06),
+    "mcon":  (0.17, 0.19, 0.06),
+    "via1":  (0.15, 0.17, 0.085),
+    "via2":  (0.20, 0.20, 0.085),
+    "via3":  (0.20, 0.20, 0.09),
+}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+VIA_BELOW = {"met1": "mcon", "met2": "via1", "met3": "via2", "met4": "via3"}
+
+# ------------------------------------------------------------------------------
+# Devices and wells (um)
+# ------------------------------------------------------------------------------
+STRIP    = 0.29     # diffusion between gates, one licon column
+CS_L     = 0.18
+CS_W     = 3.0
+CG_L     = 0.5
+CG_W     = 8.0
+FINGERS  = 50       # real fingers in one A or B stripe
+TAP      = 0.45     # every tap strip
+GAP_SIDE = 0.40     # device diffusion to its p-tap ring, left and right
+GAP_LOW  = 1.30     # below, where the gate bar runs
+GAP_HIGH = 0.90     # above, where the dummy gates are contacted
+WELL_GAP = 0.50     # p-tap ring to the n-well hole
+RING     = 2.00     # n-well ring, 0.5 of it outside the deep n-well
+DNW_IN   = 1.50     # deep n-well beyond the n-well hole
+SPLIT2   = 0.14     # half the gap between drain and source plates, metal 2
+SPLIT3   = 0.20     # and metal 3, both wider than 3 um
+
+# ------------------------------------------------------------------------------
+# Floorplan (um)
+# ------------------------------------------------------------------------------
+PITCH    = 46.0     # column of an A or B stripe, set by the common-gate row
+R_PITCH  = 14.0     # column of the replica
+RIGHT    = 200.0    # resistors start here
+WIDTH    = 256.0    # tracks and guard ring end here
+TOP      = 82.0
+
+# metal 4 tracks: net, bottom, top
+TRACKS = {
+    "VPA":  (6.0, 7.5),   "INP":  (8.5, 10.0),  "INN": (11.0, 12.5), "VB": (13.5, 15.0),
+    "BP":   (29.0, 30.5), "BN":   (31.5, 33.0), "BR":  (34.0, 35.5), "dr": (36.5, 38.0),
+    "dp":   (49.5, 52.5), "dn":   (53.5, 56.5), "VCAS": (57.5, 59.0),
+    "OUTP": (71.0, 74.0), "OUTN": (75.0, 78.0), "X":   (79.0, 80.5),
+}
+VSS_BUS  = (0.0, 5.0)     # metal 3
+CS_Y     = 20.75          # bottom of the common-source diffusion
+CG_Y     = 61.0           # bottom of the common-gate diffusion
+ZONE_Y   = 40.1           # bottom of the body resistor row
+
+cell = gdstk.Cell("pa_core")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    return x0, y0, x1, y1
+
+
+def label(net, layer, x, y):
+    number, texttype = TEXT[layer]
+    cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+
+def cuts(name, x0, y0, x1, y1, enclosure=None):
+    """As many cuts as fit in the box at the enclosure, centred."""
+    size, space, default = CUTS[name]
+    margin = default if enclosure is None else enclosure
+    origin, counts = [], []
+    for lo, hi in ((x0, x1), (y0, y1)):
+        room = hi - lo - 2 * margin
+        count = int((room + space) / (size + space) + 1e-6)
+        if count < 1:
+            raise ValueError(f"no {name} fits in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+        span = count * size + (count - 1) * space
+        origin.append(snap(lo + (hi - lo - span) / 2))
+        counts.append(count)
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            x = origin[0] + i * (size + space)
+            y = origin[1] + j * (size + space)
+            rect(name, x, y, x + size, y + size)
+
+
+def stack(bottom, top, x0, y0, x1, y1):
+    """Metal from bottom to top over one box, with full via arrays."""
+    levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
+    for level in levels:
+        rect(level, x0, y0, x1, y1)
+    for level in levels[1:]:
+        cuts(VIA_BELOW[level], x0, y0, x1, y1)
+
+
+def drop(x, y_from, net, width=0.6):
+    """A metal 2 riser from a via 1 pad at y_from to the net's track, where it climbs to metal 4."""
+    bottom, top = TRACKS[net]
+    rect("met2", x - width / 2, min(y_from, bottom), x + width / 2, max(y_from, top))
+    stack("met2", "met4", x - width / 2, bottom, x + width / 2, top)
+
+
+# ------------------------------------------------------------------------------
+# Taps and wells
+# ------------------------------------------------------------------------------
+def tap_strip(x0, y0, x1, y1, implant, metal):
+    rect("tap", x0, y0, x1, y1)
+    rect(implant, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    rect("li", x0, y0, x1, y1)
+    cuts("licon", x0, y0, x1, y1, 0.12)
+    if metal:
+        rect("met1", x0, y0, x1, y1)
+        cuts("mcon", x0, y0, x1, y1, 0.08)
+
+
+def tap_ring(x0, y0, x1, y1, implant, full_metal=False):
+    """Tap ring whose inner edge is the box. Metal 1 is on the left and right sides, or all round."""
+    t = TAP
+    tap_strip(x0 - t, y0 - t, x0, y1 + t, implant, True)
+    tap_strip(x1, y0 - t, x1 + t, y1 + t, implant, True)
+    tap_strip(x0 + 0.05, y0 - t, x1 - 0.05, y0, implant, full_metal)
+    tap_strip(x0 + 0.05, y1, x1 - 0.05, y1 + t, implant, full_metal)
+    for ya, yb in ((y0 - t, y0), (y1, y1 + t)):
+        rect("tap", x0, ya, x1, yb)
+        rect("li", x0, ya, x1, yb)
+        if full_metal:
+            rect("met1", x0, ya, x1, yb)
+
+
+def isolated_well(x0, y0, x1, y1):
+    """p-tap ring, n-well ring and deep n-well around a device box. Returns the x of the
+    p-tap sides, the x of the n-tap sides and the n-tap ring's inner box."""
+    px0, py0, px1, py1 = x0 - GAP_SIDE, y0 - GAP_LOW, x1 + GAP_SIDE, y1 + GAP_HIGH
+    tap_ring(px0, py0, px1, py1, "psdm")
+    hx0, hy0, hx1, hy1 = px0 - TAP - WELL_GAP, py0 - TAP - WELL_GAP, px1 + TAP + WELL_GAP, py1 + TAP + WELL_GAP
+    rect("nwell", hx0 - RING, hy0 - RING, hx1 + RING, hy0)
+    rect("nwell", hx0 - RING, hy1, hx1 + RING, hy1 + RING)
+    rect("nwell", hx0 - RING, hy0, hx0, hy1)
+    rect("nwell", hx1, hy0, hx1 + RING, hy1)
+    rect("dnwell", hx0 - DNW_IN, hy0 - DNW_IN, hx1 + DNW_IN, hy1 + DNW_IN)
+    inset = (RING - TAP) / 2
+    nbox = (hx0 - inset, hy0 - inset, hx1 + inset, hy1 + inset)
+    tap_ring(*nbox, "nsdm")
+    return (px0 - TAP / 2, px1 + TAP / 2), (nbox[0] - TAP / 2, nbox[2] + TAP / 2), (px0, py0, px1, py1), nbox
+
+
+# ------------------------------------------------------------------------------
+# Transistor rows
+# ------------------------------------------------------------------------------
+def contact_strip(x, y0, y1, metal):
+    rect("li", x - 0.085, y0 + 0.08, x + 0.085, y1 - 0.08)
+    count = int((y1 - y0 - 0.12 + 0.17) / 0.34 + 1e-6)
+    start = snap((y0 + y1) / 2 - (count * 0.34 - 0.17) / 2)
+    for j in range(count):
+        rect("licon", x - 0.085, start + j * 0.34, x + 0.085, start + j * 0.34 + 0.17)
+    if metal:
+        rect("met1", x - 0.16, y0, x + 0.16, y1)
+        count = int((y1 - y0 - 0.12 + 0.19) / 0.36 + 1e-6)
+        start = snap((y0 + y1) / 2 - (count * 0.36 - 0.19) / 2)
+        for j in range(count):
+            rect("mcon", x - 0.085, start + j * 0.36, x + 0.085, start + j * 0.36 + 0.17)
+
+
+def via1_column(x, y0, y1):
+    count = int((y1 - y0 + 0.17) / 0.32 + 1e-6)
+    start = snap((y0 + y1) / 2 - (count * 0.32 - 0.17) / 2)
+    for j in range(count):
+        rect("via1", x - 0.075, start + j * 0.32, x + 0.075, start + j * 0.32 + 0.15)
+
+
+def mos_row(x0, y0, width, length, roles, high_voltage=False):
+    """Vertical fingers over one diffusion. roles names each strip: D (via 1 in the upper half),
+    S (via 1 in the lower half) or B (a dummy's outer diffusion, local interconnect only).
+    Real gates join a poly bar below; the gates next to a B strip are dummies."""
+    centres = [x0 + STRIP / 2 + i * (STRIP + length) for i in range(len(roles))]
+    x1 = centres[-1] + STRIP / 2
+    y1 = y0 + width
+    middle = y0 + width / 2
+    rect("diff", x0, y0, x1, y1)
+    rect("nsdm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    if high_voltage:
+        rect("hvntm", x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
+
+    for x, role in zip(centres, roles):
+        contact_strip(x, y0, y1, role != "B")
+        if role == "D":
+            via1_column(x, middle + SPLIT2 + 0.1, y1 - 0.05)
+        elif role == "S":
+            via1_column(x, y0 + 0.05, middle - SPLIT2 - 0.1)
+
+    real, dummies = [], []
+    for i in range(len(roles) - 1):
+        gx = centres[i] + STRIP / 2
+        if "B" in (roles[i], roles[i + 1]):
+            dummies.append((gx, centres[i] if roles[i] == "B" else centres[i + 1]))
+        else:
+            real.append(gx)
+            rect("poly", gx, y0 - 0.45, gx + length, y1 + 0.13)
+    bar = (real[0], real[-1] + length)
+    rect("poly", bar[0], y0 - 0.78, bar[1], y0 - 0.45)
+    rect("npc", bar[0] - 0.1, y0 - 0.88, bar[1] + 0.1, y0 - 0.35)
+    rect("li", bar[0], y0 - 0.78, bar[1], y0 - 0.45)
+    # contacts between the gates, where the bar encloses them on every side
+    for left, right in zip(real, real[1:]):
+        x = (left + length + right) / 2
+        rect("licon", x - 0.085, y0 - 0.7, x + 0.085, y0 - 0.53)
+    return centres, (x0, x1), bar, dummies
+
+
+def gate_bar(bar, y0, ends):
+    """Metal 1 along the gate bar, out to a via 1 at each end."""
+    rect("met1", min(ends) - 0.2, y0 - 0.81, max(ends) + 0.2, y0 - 0.42)
+    cuts("mcon", bar[0], y0 - 0.78, bar[1], y0 - 0.45, 0.0)
+    for x in ends:
+        rect("via1", x - 0.075, y0 - 0.69, x + 0.075, y0 - 0.54)
+
+
+def dummy_gate(gx, y0, y1, outer, tap_x):
+    """Dummy poly up to a contact, tied in local interconnect to its outer diffusion and the p-tap ring."""
+    rect("poly", gx, y0 - 0.13, gx + CS_L, y1 + 0.2)
+    pad = (gx - 0.15, gx + CS_L) if outer < gx else (gx, gx + CS_L + 0.15)
+    centre = (pad[0] + pad[1]) / 2
+    rect("poly", pad[0], y1 + 0.2, pad[1], y1 + 0.53)
+    rect("licon", centre - 0.085, y1 + 0.28, centre + 0.085, y1 + 0.45)
+    rect("npc", pad[0] - 0.1, y1 + 0.18, pad[1] + 0.1, y1 + 0.55)
+    rect("li", outer - 0.085, y1 - 0.1, outer + 0.085, y1 + 0.53)
+    rect("li", min(tap_x, centre) - 0.085, y1 + 0.2, max(tap_x, centre) + 0.085, y1 + 0.53)
+
+
+# ------------------------------------------------------------------------------
+# Stripes
+# ------------------------------------------------------------------------------
+def cs_stripe(cx, fingers, gate, body, well, well_up=False):
+    """Common-source fingers D S D ... D with a dummy at each end, in their own isolated well.
+    Returns the drain strips' extent for the column above."""
+    roles = ["B"] + ["D", "S"] * (fingers // 2) + ["D", "B"]
+    width = len(roles) * STRIP + (len(roles) - 1) * CS_L
+    x0, y0 = snap(cx - width / 2), CS_Y
+    y1 = y0 + CS_W
+    middle = y0 + CS_W / 2
+    centres, (dx0, dx1), bar, dummies = mos_row(x0, y0, CS_W, CS_L, roles)
+    ptap, ntap, pbox, nbox = isolated_well(dx0, y0, dx1, y1)
+    for gx, outer in dummies:
+        dummy_gate(gx, y0, y1, outer, ptap[0] if outer < gx else ptap[1])
+
+    # gate bar to the gate track
+    ends = (centres[0], centres[-1])
+    gate_bar(bar, y0, ends)
+    for x in ends:
+        drop(x, y0 - 0.46, gate)
+
+    # sources down to the ground bus
+    sources = [x for x, role in zip(centres, roles) if role == "S"]
+    sx0, sx1 = sources[0] - 0.2, sources[-1] + 0.2
+    rect("met2", sx0, y0 - 1.0, sx1, middle - SPLIT2)
+    cuts("via2", sx0, y0 - 1.0, sx1, middle - SPLIT3)
+    rect("met3", sx0, VSS_BUS[0], sx1, middle - SPLIT3)
+
+    # drains up, as metal 2 and 3 over the upper half and beyond the well
+    drains = [x for x, role in zip(centres, roles) if role == "D"]
+    ex0, ex1 = drains[0] - 0.2, drains[-1] + 0.2
+    rect("met2", ex0, middle + SPLIT2, ex1, nbox[3] + TAP)
+    cuts("via2", ex0, middle + SPLIT3, ex1, nbox[3] + TAP)
+
+    # body and well taps out on metal 2
+    for x in ptap:
+        cuts("via1", x - TAP / 2, pbox[3] - 0.6, x + TAP / 2, pbox[3] + TAP)
+        drop(x, pbox[3] - 0.6, body)
+    for x in ntap:
+        if well_up:
+            cuts("via1", x - TAP / 2, nbox[3] - 0.6, x + TAP / 2, nbox[3] + TAP)
+            drop(x, nbox[3] - 0.6, well)
+        else:
+            cuts("via1", x - TAP / 2, nbox[1] - TAP, x + TAP / 2, nbox[1] + 0.6)
+            drop(x, nbox[1] + 0.6, well)
+    return ex0, ex1
+
+
+def cg_block(cx, fingers):
+    """Common-gate fingers S D S ... S on the substrate. Returns the source and drain extents."""
+    roles = ["S"] + ["D", "S"] * (fingers // 2)
+    width = len(roles) * STRIP + (len(roles) - 1) * CG_L
+    x0, y0 = snap(cx - width / 2), CG_Y
+    middle = y0 + CG_W / 2
+    centres, (dx0, dx1), bar, _ = mos_row(x0, y0, CG_W, CG_L, roles, high_voltage=True)
+    rect("hvi", dx0 - 0.6, y0 - 1.1, dx1 + 0.6, y0 + CG_W + 0.6)
+
+    ends = (dx0 - 0.8, dx1 + 0.8)
+    gate_bar(bar, y0, ends)
+    for x in ends:
+        drop(x, y0 - 0.46, "VCAS")
+
+    sources = [x for x, role in zip(centres, roles) if role == "S"]
+    drains = [x for x, role in zip(centres, roles) if role == "D"]
+    sx0, sx1 = sources[0] - 0.2, sources[-1] + 0.2
+    ex0, ex1 = drains[0] - 0.2, drains[-1] + 0.2
+    rect("met2", sx0, y0, sx1, middle - SPLIT2)
+    cuts("via2", sx0, y0, sx1, middle - SPLIT3)
+    rect("met3", sx0, y0, sx1, middle - SPLIT3)
+    rect("met2", ex0, middle + SPLIT2, ex1, y0 + CG_W)
+    cuts("via2", ex0, middle + SPLIT3, ex1, y0 + CG_W)
+
+    # substrate taps above the row, joined to the strips between columns, for latch-up
+    if dx1 - dx0 > 10:
+        left, right = snap(cx - PITCH / 2), snap(cx + PITCH / 2)
+    else:
+        left, right = snap(cx - R_PITCH / 2), snap(cx + R_PITCH / 2)
+    tap_strip(left + TAP / 2, y0 + CG_W + 1.4, right - TAP / 2, y0 + CG_W + 1.4 + TAP, "psdm", True)
+    return (sx0, sx1), (ex0, ex1), middle
+
+
+def column(cx, fingers, gate, body, well, drain, output, well_up=False):
+    """One CS stripe, its CG block above, and the metal 3 between them and up to the output."""
+    cs = cs_stripe(cx, fingers, gate, body, well, well_up)
+    source, cg_drain, middle = cg_block(cx, fingers)
+    rect("met3", cs[0], CS_Y + CS_W / 2 + SPLIT3, cs[1], middle - SPLIT3)
+    bottom, top = TRACKS[drain]
+    cuts("via3", cs[0], bottom, cs[1], top)
+    rect("met3", cg_drain[0], middle + SPLIT3, cg_drain[1], TRACKS[output][1])
+    bottom, top = TRACKS[output]
+    cuts("via3", cg_drain[0], bottom, cg_drain[1], top)
+
+
+# ------------------------------------------------------------------------------
+# Poly resistors
+# ------------------------------------------------------------------------------
+HEAD = 2.08   # poly beyond the body at each end, with its 2 um contact slot
+
+
+def resistor(x0, y0, width, length, horizontal):
+    """res_high_po from (x0, y0). Returns the two head boxes (start first)."""
+    total = length + 2 * HEAD
+
+    def box(along0, along1, across0, across1):
+        if horizontal:
+            return (x0 + along0, y0 + across0, x0 + along1, y0 + across1)
+        return (x0 + across0, y0 + along0, x0 + across1, y0 + along1)
+
+    rect("poly", *box(0, total, 0, width))
+    rect("prmark", *box(HEAD, HEAD + length, 0, width))
+    rect("psdm", *box(-0.11, total + 0.11, -0.11, width + 0.11))
+    rect("npc", *box(-0.095, total + 0.095, -0.095, width + 0.095))
+    slots = max(1, int((width - 0.38 + 0.52) / 0.71 + 1e-6))
+    margin = (width - (slots * 0.19 + (slots - 1) * 0.52)) / 2
+    heads = []
+    for start in (0.0, HEAD + length):
+        inner = start if start else HEAD + length
+        outer = HEAD if not start else total
+        slot0 = 0.08 if not start else HEAD + length
+        for k in range(slots):
+            across = margin + k * 0.71
+            rect("licon", *box(slot0, slot0 + 2.0, across, across + 0.19))
+        lo, hi = (0.0, HEAD + 0.08) if not start else (HEAD + length - 0.08, total)
+        rect("li", *box(lo, hi, 0, width))
+        inset = 0.05 if width < 1 else 0.02
+        m1 = box(lo + 0.03, hi - 0.03, inset, width - inset)
+        rect("met1", *m1)
+        if width < 1:
+            count = int((hi - lo - 0.2 + 0.19) / 0.36 + 1e-6)
+            first = (lo + hi) / 2 - (count * 0.36 - 0.19) / 2
+            for j in range(count):
+                rect("mcon", *box(first + j * 0.36, first + j * 0.36 + 0.17, width / 2 - 0.085, width / 2 + 0.085))
+        else:
+            cuts("mcon", *m1)
+        heads.append(m1)
+    return heads
+
+
+def implant_cover(layer, boxes, margin):
+    rect(layer, min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
+         max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
+
+
+def to_track(head, net):
+    """Metal up from a wide resistor head and along metal 3 to the net's track."""
+    x0, y0, x1, y1 = head
+    bottom, top = TRACKS[net]
+    stack("met1", "met3", x0, y0, x1, y1)
+    rect("met3", x0, min(y0, bottom), x1, max(y1, top))
+    cuts("via3", x0, bottom, x1, top)
+
+
+def narrow_to_track(x, y_end, outward, net):
+    """A metal 1 pad beyond the end of a 0.35 um resistor, up to metal 3 and along it to the track."""
+    y0, y1 = (y_end - 0.5, y_end + 0.9) if outward > 0 else (y_end - 0.9, y_end + 0.5)
+    rect("met1", x - 0.125, y0, x + 0.125, y1)
+    px0, px1 = x - 0.3, x + 0.3
+    py0, py1 = (y_end + 0.2, y_end + 0.9) if outward > 0 else (y_end - 0.9, y_end - 0.2)
+    stack("met1", "met3", px0, py0, px1, py1)
+    bottom, top = TRACKS[net]
+    rect("met3", px0, min(py0, bottom), px1, max(py1, top))
+    cuts("via3", px0, bottom, px1, top)
+
+
+def resistors():
+    boxes = []
+
+    # gate feeds, 400 Ohm, VB to INP and INN
+    rgp = resistor(RIGHT, 6.0, 5.73, 6.3, True)
+    rgn = resistor(RIGHT + 2.6, 12.73, 5.73, 6.3, True)
+    to_track(rgp[0], "VB")
+    to_track(rgn[0], "VB")
+    to_track(rgp[1], "INP")
+    to_track(rgn[1], "INN")
+    rect("rpm", RIGHT - 0.2, 5.8, RIGHT + 2.6 + 10.46 + 0.2, 12.73 + 5.73 + 0.2)
+
+    # drain damping, 2 kOhm, OUTP and OUTN to VPA
+    rdp = resistor(RIGHT, 71.0, 2.85, 16.8, True)
+    rdn = resistor(RIGHT, 75.0, 2.85, 16.8, True)
+    to_track(rdp[0], "OUTP")
+    to_track(rdn[0], "OUTN")
+    rect("rpm", RIGHT - 0.2, 70.8, RIGHT + 20.96 + 0.2, 75.0 + 2.85 + 0.2)
+    vx0, vx1 = rdp[1][0], rdp[1][2]
+    for head in (rdp[1], rdn[1]):
+        stack("met1", "met3", *head)
+    rect("met3", vx0, TRACKS["VPA"][0], vx1, rdn[1][3])
+    cuts("via3", vx0, TRACKS["VPA"][0], vx1, TRACKS["VPA"][1])
+
+    # body resistors and the replica's 50 in series, vertical, ends out below and above
+    length = 3.05 + 2 * HEAD
+    chain = [RIGHT + k * 1.0 for k in range(50)]
+    for k, x in enumerate(chain):
+        resistor(x, ZONE_Y, 0.35, 3.05, False)
+        if k < 49:
+            y = ZONE_Y + length - 0.9 if k % 2 == 0 else ZONE_Y
+            rect("li", x, y, chain[k + 1] + 0.35, y + 0.9)
+    narrow_to_track(chain[0] + 0.175, ZONE_Y, -1, "BR")
+    narrow_to_track(chain[-1] + 0.175, ZONE_Y, -1, "dr")
+    body = {"BP": "dp", "BN": "dn"}
+    for k, (low, high) in enumerate(body.items()):
+        x = RIGHT + 51.0 + k * 1.0
+        resistor(x, ZONE_Y, 0.35, 3.05, False)
+        narrow_to_track(x + 0.175, ZONE_Y, -1, low)
+        narrow_to_track(x + 0.175, ZONE_Y + length, 1, high)
+    rect("rpm", RIGHT - 0.46, ZONE_Y - 0.2, RIGHT + 52.0 + 0.35 + 0.46, ZONE_Y + length + 0.2)
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+def guard():
+    """Substrate ring round the cell, strips between the columns, and the ground bus."""
+    tap_ring(-1.0, 0.45, WIDTH, TOP, "psdm", full_metal=True)
+    stack("met1", "met3", -1.0 - TAP, 0.0, WIDTH + TAP, 0.45)
+    rect("met3", -1.0 - TAP, VSS_BUS[0], RIGHT - 1.0, VSS_BUS[1])
+    label("VSS", "met3", 1.0, 2.5)
+    for x in (PITCH, 2 * PITCH, 2 * PITCH + R_PITCH, 3 * PITCH + R_PITCH, RIGHT - 1.0):
+        tap_strip(x - TAP / 2, 0.45, x + TAP / 2, TOP, "psdm", True)
+
+
+def tracks():
+    for net, (bottom, top) in TRACKS.items():
+        rect("met4", -1.0, bottom, WIDTH, top)
+        label(net, "met4", 0.0, (bottom + top) / 2)
+
+
+def build(path):
+    a, b = PITCH / 2, PITCH / 2 + PITCH
+    r = 2 * PITCH + R_PITCH / 2
+    column(a, FINGERS, "INP", "BP", "VPA", "dp", "OUTP")
+    column(b, FINGERS, "INN", "BN", "VPA", "dn", "OUTN")
+    column(r, 2, "VB", "BR", "X", "dr", "X", well_up=True)
+    column(r + R_PITCH / 2 + PITCH / 2, FINGERS, "INN", "BN", "VPA", "dn", "OUTN")
+    column(r + R_PITCH / 2 + 3 * PITCH / 2, FINGERS, "INP", "BP", "VPA", "dp", "OUTP")
+    resistors()
+    guard()
+    tracks()
+    library = gdstk.Library("pa_core", unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_core.gds")
