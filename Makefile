@@ -6,7 +6,7 @@ CONFIG  ?= signoff/wigeon_pa.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl gmid test system sim signoff plots pending clean
+.PHONY: all setup rtl gmid layout layout-png test system sim signoff plots pending clean
 
 all: rtl
 
@@ -24,6 +24,13 @@ $(BUILD)/rtl/trim_sar.vvp: rtl/trim_sar.sv
 
 gmid:
 	$(PYTHON) tools/gmid.py $(BUILD)/gmid $(CORNER)
+
+layout:
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/pa_core.py $(BUILD)/gds/pa_core.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} tools/layout_png.py $(BUILD)/gds/pa_core.gds doc/plots/pa_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests and benches
