@@ -54,16 +54,19 @@ SPLIT3   = 0.20     # and metal 3, both wider than 3 um
 PITCH    = 46.0     # column of an A or B stripe, set by the common-gate row
 R_PITCH  = 14.0     # column of the replica
 RIGHT    = 200.0    # resistors start here
-WIDTH    = 256.0    # tracks and guard ring end here
+WIDTH    = 256.0    # inner edge of the guard ring at the right
 TOP      = 82.0
 
-# metal 4 tracks: net, bottom, top
+# metal 4 tracks: net, bottom, top, right end. Only the output tracks carry the
+# drain current; the rest are narrow to keep the drain nets' capacitance down.
 TRACKS = {
-    "VPA":  (6.0, 7.5),   "INP":  (8.5, 10.0),  "INN": (11.0, 12.5), "VB": (13.5, 15.0),
-    "BP":   (29.0, 30.5), "BN":   (31.5, 33.0), "BR":  (34.0, 35.5), "dr": (36.5, 38.0),
-    "dp":   (49.5, 52.5), "dn":   (53.5, 56.5), "VCAS": (57.5, 59.0),
-    "OUTP": (71.0, 74.0), "OUTN": (75.0, 78.0), "X":   (79.0, 80.5),
+    "VPA":  (6.0, 7.5, 221.5),    "INP":  (8.5, 9.3, 211.0),    "INN": (10.3, 11.1, 213.5),
+    "VB":   (13.5, 14.3, 205.0),  "BP":   (29.0, 29.6, 252.0),  "BN":  (30.6, 31.2, 253.0),
+    "BR":   (32.2, 32.8, 201.0),  "dr":   (33.8, 34.4, 250.0),  "dp":  (50.0, 50.6, 252.0),
+    "dn":   (52.6, 53.2, 253.0),  "VCAS": (57.5, 58.3, 199.0),  "OUTP": (71.0, 74.0, 202.5),
+    "OUTN": (76.0, 79.0, 202.5),  "X":    (80.0, 80.8, 110.0),
 }
+NECK     = 8.0            # metal 3 between the rows and up to the outputs
 VSS_BUS  = (0.0, 5.0)     # metal 3
 CS_Y     = 20.75          # bottom of the common-source diffusion
 CG_Y     = 61.0           # bottom of the common-gate diffusion
@@ -120,7 +123,7 @@ def stack(bottom, top, x0, y0, x1, y1):
 
 def drop(x, y_from, net, width=0.6):
     """A metal 2 riser from a via 1 pad at y_from to the net's track, where it climbs to metal 4."""
-    bottom, top = TRACKS[net]
+    bottom, top, _ = TRACKS[net]
     rect("met2", x - width / 2, min(y_from, bottom), x + width / 2, max(y_from, top))
     stack("met2", "met4", x - width / 2, bottom, x + width / 2, top)
 
@@ -298,7 +301,7 @@ def cs_stripe(cx, fingers, gate, body, well, well_up=False):
         else:
             cuts("via1", x - TAP / 2, nbox[1] - TAP, x + TAP / 2, nbox[1] + 0.6)
             drop(x, nbox[1] + 0.6, well)
-    return ex0, ex1
+    return ex0, ex1, nbox[3] + TAP
 
 
 def cg_block(cx, fingers):
@@ -335,15 +338,18 @@ def cg_block(cx, fingers):
 
 
 def column(cx, fingers, gate, body, well, drain, output, well_up=False):
-    """One CS stripe, its CG block above, and the metal 3 between them and up to the output."""
+    """One CS stripe, its CG block above, and the metal 3 necks between them and up to the output."""
     cs = cs_stripe(cx, fingers, gate, body, well, well_up)
-    source, cg_drain, middle = cg_block(cx, fingers)
-    rect("met3", cs[0], CS_Y + CS_W / 2 + SPLIT3, cs[1], middle - SPLIT3)
-    bottom, top = TRACKS[drain]
-    cuts("via3", cs[0], bottom, cs[1], top)
-    rect("met3", cg_drain[0], middle + SPLIT3, cg_drain[1], TRACKS[output][1])
-    bottom, top = TRACKS[output]
-    cuts("via3", cg_drain[0], bottom, cg_drain[1], top)
+    _, cg_drain, middle = cg_block(cx, fingers)
+    half = min(NECK, cs[1] - cs[0]) / 2
+    rect("met3", cs[0], CS_Y + CS_W / 2 + SPLIT3, cs[1], cs[2])
+    rect("met3", cx - half, cs[2] - 1.0, cx + half, CG_Y + 1.0)
+    bottom, top, _ = TRACKS[drain]
+    cuts("via3", cx - half, bottom, cx + half, top)
+    rect("met3", cg_drain[0], middle + SPLIT3, cg_drain[1], CG_Y + CG_W)
+    bottom, top, _ = TRACKS[output]
+    rect("met3", cx - half, CG_Y + CG_W - 1.0, cx + half, top)
+    cuts("via3", cx - half, bottom, cx + half, top)
 
 
 # ------------------------------------------------------------------------------
@@ -369,8 +375,6 @@ def resistor(x0, y0, width, length, horizontal):
     margin = (width - (slots * 0.19 + (slots - 1) * 0.52)) / 2
     heads = []
     for start in (0.0, HEAD + length):
-        inner = start if start else HEAD + length
-        outer = HEAD if not start else total
         slot0 = 0.08 if not start else HEAD + length
         for k in range(slots):
             across = margin + k * 0.71
@@ -391,15 +395,10 @@ def resistor(x0, y0, width, length, horizontal):
     return heads
 
 
-def implant_cover(layer, boxes, margin):
-    rect(layer, min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
-         max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
-
-
 def to_track(head, net):
     """Metal up from a wide resistor head and along metal 3 to the net's track."""
     x0, y0, x1, y1 = head
-    bottom, top = TRACKS[net]
+    bottom, top, _ = TRACKS[net]
     stack("met1", "met3", x0, y0, x1, y1)
     rect("met3", x0, min(y0, bottom), x1, max(y1, top))
     cuts("via3", x0, bottom, x1, top)
@@ -412,14 +411,12 @@ def narrow_to_track(x, y_end, outward, net):
     px0, px1 = x - 0.3, x + 0.3
     py0, py1 = (y_end + 0.2, y_end + 0.9) if outward > 0 else (y_end - 0.9, y_end - 0.2)
     stack("met1", "met3", px0, py0, px1, py1)
-    bottom, top = TRACKS[net]
+    bottom, top, _ = TRACKS[net]
     rect("met3", px0, min(py0, bottom), px1, max(py1, top))
     cuts("via3", px0, bottom, px1, top)
 
 
 def resistors():
-    boxes = []
-
     # gate feeds, 400 Ohm, VB to INP and INN
     rgp = resistor(RIGHT, 6.0, 5.73, 6.3, True)
     rgn = resistor(RIGHT + 2.6, 12.73, 5.73, 6.3, True)
@@ -431,10 +428,10 @@ def resistors():
 
     # drain damping, 2 kOhm, OUTP and OUTN to VPA
     rdp = resistor(RIGHT, 71.0, 2.85, 16.8, True)
-    rdn = resistor(RIGHT, 75.0, 2.85, 16.8, True)
+    rdn = resistor(RIGHT, 76.0, 2.85, 16.8, True)
     to_track(rdp[0], "OUTP")
     to_track(rdn[0], "OUTN")
-    rect("rpm", RIGHT - 0.2, 70.8, RIGHT + 20.96 + 0.2, 75.0 + 2.85 + 0.2)
+    rect("rpm", RIGHT - 0.2, 70.8, RIGHT + 20.96 + 0.2, 76.0 + 2.85 + 0.2)
     vx0, vx1 = rdp[1][0], rdp[1][2]
     for head in (rdp[1], rdn[1]):
         stack("met1", "met3", *head)
@@ -474,19 +471,19 @@ def guard():
 
 
 def tracks():
-    for net, (bottom, top) in TRACKS.items():
-        rect("met4", -1.0, bottom, WIDTH, top)
+    for net, (bottom, top, end) in TRACKS.items():
+        rect("met4", -1.0, bottom, end, top)
         label(net, "met4", 0.0, (bottom + top) / 2)
 
 
 def build(path):
-    a, b = PITCH / 2, PITCH / 2 + PITCH
-    r = 2 * PITCH + R_PITCH / 2
-    column(a, FINGERS, "INP", "BP", "VPA", "dp", "OUTP")
-    column(b, FINGERS, "INN", "BN", "VPA", "dn", "OUTN")
-    column(r, 2, "VB", "BR", "X", "dr", "X", well_up=True)
-    column(r + R_PITCH / 2 + PITCH / 2, FINGERS, "INN", "BN", "VPA", "dn", "OUTN")
-    column(r + R_PITCH / 2 + 3 * PITCH / 2, FINGERS, "INP", "BP", "VPA", "dp", "OUTP")
+    # A B R B A
+    replica = 2 * PITCH + R_PITCH / 2
+    column(PITCH / 2, FINGERS, "INP", "BP", "VPA", "dp", "OUTP")
+    column(3 * PITCH / 2, FINGERS, "INN", "BN", "VPA", "dn", "OUTN")
+    column(replica, 2, "VB", "BR", "X", "dr", "X", well_up=True)
+    column(replica + R_PITCH / 2 + PITCH / 2, FINGERS, "INN", "BN", "VPA", "dn", "OUTN")
+    column(replica + R_PITCH / 2 + 3 * PITCH / 2, FINGERS, "INP", "BP", "VPA", "dp", "OUTP")
     resistors()
     guard()
     tracks()

@@ -1,0 +1,185 @@
+Layout of the power cell
+========================
+
+pa_core is drawn by layout/pa_core.py with gdstk and written to
+build/gds/pa_core.gds by ``make layout``. The GDS is not kept in the
+repository. The script draws only this cell: its rows, wells, taps,
+resistors and the metal between them, on the layers and rules of the kit's
+KLayout and Magic technology files. A plot of the drawn cell is in
+doc/plots/pa_core_layout.png (``make layout-png``).
+
+1 Floorplan
+-----------
+
+The common-source p-wells are stripes in the order A B R B A from left to
+right, so that the two halves share a centroid and the replica R sits at it.
+A is the INP half and B the INN half. Each A or B stripe holds 50 fingers of
+3 um at L = 0.18 um, D S D ... D, with one dummy finger at each end. The two
+stripes of a half are joined in metal, and LVS merges them into the
+schematic's w = 300, nf = 100 device. The replica stripe holds one repeating
+unit of the cell (D S D) and a dummy at each end.
+
+The common-gate devices lie in a row above the wells, one block of 50
+fingers of 8 um over each A or B stripe and two fingers over the replica,
+with sources S D S ... S. Each common-source drain is carried straight up to
+the common-gate sources above it on metal 3, so the drain nets are short.
+The rows are placed as listed below, from the bottom of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band (um from the bottom)
+     - Contents
+   * - 0 to 5
+     - VSS bus on metal 3 over the substrate ring
+   * - 6 to 14.3
+     - tracks VPA, INP, INN and VB on metal 4
+   * - 16.5 to 28
+     - common-source stripes in their wells
+   * - 29 to 58.3
+     - tracks BP, BN, BR, dr, dp, dn and VCAS, with the body resistors at
+       the right end
+   * - 59.9 to 69.6
+     - common-gate row, in HVI
+   * - 71 to 80.8
+     - tracks OUTP, OUTN and X
+
+The gate feed resistors (5.73 um by 6.3 um) sit at the right end of the gate
+tracks, the damping resistors (2.85 um by 16.8 um) at the right end of the
+output tracks, and a metal 3 riser takes VPA from the bottom track to the
+damping resistors. The body resistors of the halves and the replica's 50 in
+series lie in one row at the right of the middle band. Every port and the
+inner nets dp, dn and dr are labelled on their metal 4 track (VSS on the
+metal 3 bus). The cell measures 258.3 um by 82.9 um (21,400 um2).
+
+2 Wells and guard rings
+-----------------------
+
+Every common-source stripe has its own deep n-well. From the devices
+outwards each stripe has:
+
+* a p+ tap ring on the stripe's own body (BP, BN or BR), 0.4 um from the
+  diffusion at the sides, 1.3 um below it (room for the gate bar) and 0.9 um
+  above it (room for the dummy gate contacts),
+* an n-well ring 2 um wide with an n+ tap ring, on VPA for A and B and on X
+  for the replica,
+* the deep n-well, 1.5 um beyond the n-well hole and 0.5 um inside the ring's
+  outer edge.
+
+Deep n-wells of neighbouring stripes are at least 7 um apart (the rule is
+6.3 um). The dummy gates and the outer dummy diffusions are tied in local
+interconnect to the p+ ring of their own well, never to VSS. The cell is
+surrounded by a p+ substrate ring on VSS with metal 1 all round. Substrate
+strips run between the columns, and a substrate strip lies above each
+common-gate block so that no n+ diffusion is more than 15 um from a p+ tap.
+
+3 Schematic from the drawing
+----------------------------
+
+The junctions in spice/pa_core.spice are taken from the drawn strips (0.29 um
+wide, 0.87 um2 and 6.58 um around at 3 um, 2.32 um2 and 16.58 um at 8 um).
+Ports, widths, lengths, finger totals and resistor values are unchanged. The
+entries that changed are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Before
+     - Drawn
+   * - xm1p, xm1n (ad, pd)
+     - 44.37 um2, 335.58 um (51 drain strips)
+     - 45.24 um2, 342.16 um (52 drain strips, 26 in each stripe)
+   * - xd1p, xd1n
+     - w = 6, nf = 2, as = 1.74, ps = 13.16
+     - w = 12, nf = 4, as = 3.48, ps = 26.32 (two dummies in each of two wells)
+   * - xm2p, xm2n (as, ps)
+     - 118.32 um2, 845.58 um (51 source strips)
+     - 120.64 um2, 862.16 um (52 source strips, 26 in each block)
+
+The replica's devices and the emitter areas in spice/pa_wells.spice (43.5 um2
+of source strips a half, 0.87 um2 in the replica) already matched the
+drawing.
+
+4 Extracted wiring capacitance
+------------------------------
+
+Magic extracts capacitance only. The pex check of ``signoff run
+signoff/pa_core.toml`` reports 1,563 fF of wiring capacitance in all. The
+signal nets carry the amounts listed below (extracted netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - Largest parts (fF)
+   * - dp, dn
+     - 335
+     - 138 to OUTP or OUTN, 106 to VSS, 45 to VCAS
+   * - OUTP, OUTN
+     - 214, 222
+     - 138 to dp or dn, 36 to VCAS, 25 to VSS, 16 between them
+   * - VCAS
+     - 228
+     - 63 to VSS, 46 to each drain net
+   * - INP, INN
+     - 92, 86
+     - 40 to VSS, 15 to the body
+
+Most of the coupling between a common-gate drain and its source is between
+the alternating metal 1 and local interconnect strips of the fingers and
+under the metal 2 plates, and comes with any multi-finger drawing. The first
+drawing had 3 um wide tracks for every drain net and carried the full width
+of each stripe from row to row, which gave 430 fF on dp and dn and 250 fF on
+the outputs. The tracks that carry no drain current are now 0.6 um to
+0.8 um wide, and metal 3 necks of 8 um join the rows and reach the output
+tracks.
+
+5 Sign-off
+----------
+
+``signoff run signoff/pa_core.toml`` passes DRC (the kit's KLayout deck on one
+thread, and Magic's full rules), LVS (65 devices and 12 ports) and the iq_core
+row at every corner with ten samples. The planted fault
+tests/faults/dummy_diffusion_on_vss.patch straps the outer dummy diffusions
+of the left A well to the source metal, and LVS catches it.
+
+6 DRC and LVS failures met
+--------------------------
+
+The failures found while drawing are listed below, each with its cause and
+fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seen
+     - Cause
+     - Fix
+   * - m2.3ab, met2.3b, m3.3cd, met3.3d, m3.2 at the middle of every row
+     - the drain and source plates were split by 0.14 um, but plates wider
+       than 3 um need 0.28 um on metal 2 and 0.4 um on metal 3
+     - split of 0.28 um on metal 2 and 0.4 um on metal 3
+   * - licon.8 at the ends of the common-source gate bars
+     - a contact centred on a 0.18 um gate at the end of the bar had 0.005 um
+       of poly beyond it
+     - bar contacts placed between the gates
+   * - LU.2 on the common-gate blocks
+     - the middle of each 40 um block was more than 15 um from a p+ tap
+     - a substrate strip above each block, joined to the strips between
+       the columns
+   * - LVS, VB lacking one nfet_01v8 gate
+     - the replica's bar had only end contacts, and those had been dropped
+       for licon.8, so its gates floated
+     - the same fix as licon.8, which leaves one contact between the
+       replica's two gates
+   * - via.5a and via.5a - via.4a on every finger
+     - metal 1 strips 0.26 um wide left 0.055 um each side of a via 1, and
+       the rule needs 0.085 um on two adjacent sides
+     - metal 1 strips 0.32 um wide
+   * - licon.2, ct.2, mcon.2 and psdm.1 where the new substrate strips met
+       the strips between the columns
+     - contact arrays of the two strips overlapped, and one strip's implant
+       ended 0.375 um from the next
+     - the strips above the blocks end at the edges of the column strips
