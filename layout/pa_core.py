@@ -47,6 +47,8 @@ RING     = 2.00     # n-well ring, 0.5 of it outside the deep n-well
 DNW_IN   = 1.50     # deep n-well beyond the n-well hole
 SPLIT2   = 0.14     # half the gap between drain and source plates, metal 2
 SPLIT3   = 0.20     # and metal 3, both wider than 3 um
+BUS_LOW  = (-3.0, -1.0)   # common-gate source bus, from the bottom of the row
+BUS_HIGH = (0.3, 2.8)     # common-gate drain bus, from the top of the row
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -55,7 +57,7 @@ PITCH    = 46.0     # column of an A or B stripe, set by the common-gate row
 R_PITCH  = 14.0     # column of the replica
 RIGHT    = 200.0    # resistors start here
 WIDTH    = 256.0    # inner edge of the guard ring at the right
-TOP      = 82.0
+TOP      = 83.5
 
 # metal 4 tracks: net, bottom, top, right end. Only the output tracks carry the
 # drain current; the rest are narrow to keep the drain nets' capacitance down.
@@ -63,8 +65,8 @@ TRACKS = {
     "VPA":  (6.0, 7.5, 221.5),    "INP":  (8.5, 9.3, 211.0),    "INN": (10.3, 11.1, 213.5),
     "VB":   (13.5, 14.3, 205.0),  "BP":   (29.0, 29.6, 252.0),  "BN":  (30.6, 31.2, 253.0),
     "BR":   (32.2, 32.8, 201.0),  "dr":   (33.8, 34.4, 250.0),  "dp":  (50.0, 50.6, 252.0),
-    "dn":   (52.6, 53.2, 253.0),  "VCAS": (57.5, 58.3, 199.0),  "OUTP": (71.0, 74.0, 202.5),
-    "OUTN": (76.0, 79.0, 202.5),  "X":    (80.0, 80.8, 110.0),
+    "dn":   (52.6, 53.2, 253.0),  "VCAS": (56.0, 56.8, 199.0),  "OUTP": (72.5, 75.5, 202.5),
+    "OUTN": (77.5, 80.5, 202.5),  "X":    (81.5, 82.3, 110.0),
 }
 NECK     = 8.0            # metal 3 between the rows and up to the outputs
 VSS_BUS  = (0.0, 5.0)     # metal 3
@@ -305,7 +307,7 @@ def cs_stripe(cx, fingers, gate, body, well, well_up=False):
 
 
 def cg_block(cx, fingers):
-    """Common-gate fingers S D S ... S on the substrate. Returns the source and drain extents."""
+    """Common-gate fingers S D S ... S on the substrate, with a source bus below and a drain bus above."""
     roles = ["S"] + ["D", "S"] * (fingers // 2)
     width = len(roles) * STRIP + (len(roles) - 1) * CG_L
     x0, y0 = snap(cx - width / 2), CG_Y
@@ -322,11 +324,18 @@ def cg_block(cx, fingers):
     drains = [x for x, role in zip(centres, roles) if role == "D"]
     sx0, sx1 = sources[0] - 0.2, sources[-1] + 0.2
     ex0, ex1 = drains[0] - 0.2, drains[-1] + 0.2
-    rect("met2", sx0, y0, sx1, middle - SPLIT2)
-    cuts("via2", sx0, y0, sx1, middle - SPLIT3)
-    rect("met3", sx0, y0, sx1, middle - SPLIT3)
-    rect("met2", ex0, middle + SPLIT2, ex1, y0 + CG_W)
-    cuts("via2", ex0, middle + SPLIT3, ex1, y0 + CG_W)
+    # Each strip's metal 2 stays over its own strip and half and meets a bus
+    # outside the row. Plates over the whole row gave 138 fF from drain to
+    # source a side, which took the core's Rollett factor below 1 at 10 GHz.
+    y1 = y0 + CG_W
+    for x in sources:
+        rect("met2", x - 0.16, y0 + BUS_LOW[0], x + 0.16, middle - SPLIT2)
+    for x in drains:
+        rect("met2", x - 0.16, middle + SPLIT2, x + 0.16, y1 + BUS_HIGH[1])
+    for (low, high), base, (a, b) in ((BUS_LOW, y0, (sx0, sx1)), (BUS_HIGH, y1, (ex0, ex1))):
+        rect("met2", a, base + low, b, base + high)
+        rect("met3", a, base + low, b, base + high)
+        cuts("via2", a, base + low, b, base + high)
 
     # substrate taps above the row, joined to the strips between columns, for latch-up
     if dx1 - dx0 > 10:
@@ -334,21 +343,19 @@ def cg_block(cx, fingers):
     else:
         left, right = snap(cx - R_PITCH / 2), snap(cx + R_PITCH / 2)
     tap_strip(left + TAP / 2, y0 + CG_W + 1.4, right - TAP / 2, y0 + CG_W + 1.4 + TAP, "psdm", True)
-    return (sx0, sx1), (ex0, ex1), middle
 
 
 def column(cx, fingers, gate, body, well, drain, output, well_up=False):
     """One CS stripe, its CG block above, and the metal 3 necks between them and up to the output."""
     cs = cs_stripe(cx, fingers, gate, body, well, well_up)
-    _, cg_drain, middle = cg_block(cx, fingers)
+    cg_block(cx, fingers)
     half = min(NECK, cs[1] - cs[0]) / 2
     rect("met3", cs[0], CS_Y + CS_W / 2 + SPLIT3, cs[1], cs[2])
-    rect("met3", cx - half, cs[2] - 1.0, cx + half, CG_Y + 1.0)
+    rect("met3", cx - half, cs[2] - 1.0, cx + half, CG_Y + BUS_LOW[1])
     bottom, top, _ = TRACKS[drain]
     cuts("via3", cx - half, bottom, cx + half, top)
-    rect("met3", cg_drain[0], middle + SPLIT3, cg_drain[1], CG_Y + CG_W)
     bottom, top, _ = TRACKS[output]
-    rect("met3", cx - half, CG_Y + CG_W - 1.0, cx + half, top)
+    rect("met3", cx - half, CG_Y + CG_W + BUS_HIGH[0], cx + half, top)
     cuts("via3", cx - half, bottom, cx + half, top)
 
 
@@ -427,11 +434,11 @@ def resistors():
     rect("rpm", RIGHT - 0.2, 5.8, RIGHT + 2.6 + 10.46 + 0.2, 12.73 + 5.73 + 0.2)
 
     # drain damping, 2 kOhm, OUTP and OUTN to VPA
-    rdp = resistor(RIGHT, 71.0, 2.85, 16.8, True)
-    rdn = resistor(RIGHT, 76.0, 2.85, 16.8, True)
+    rdp = resistor(RIGHT, 72.5, 2.85, 16.8, True)
+    rdn = resistor(RIGHT, 77.5, 2.85, 16.8, True)
     to_track(rdp[0], "OUTP")
     to_track(rdn[0], "OUTN")
-    rect("rpm", RIGHT - 0.2, 70.8, RIGHT + 20.96 + 0.2, 76.0 + 2.85 + 0.2)
+    rect("rpm", RIGHT - 0.2, 72.3, RIGHT + 20.96 + 0.2, 77.5 + 2.85 + 0.2)
     vx0, vx1 = rdp[1][0], rdp[1][2]
     for head in (rdp[1], rdn[1]):
         stack("met1", "met3", *head)
