@@ -59,8 +59,8 @@ RIGHT    = 200.0    # resistors start here
 WIDTH    = 256.0    # inner edge of the guard ring at the right
 TOP      = 83.5
 
-# metal 4 tracks: net, bottom, top, right end. Only the output tracks carry the
-# drain current; the rest are narrow to keep the drain nets' capacitance down.
+# metal 4 tracks: net, bottom, top, right end. Only the output tracks carry
+# drain current, and the rest are narrow to keep the drain nets' capacitance down.
 TRACKS = {
     "VPA":  (6.0, 7.5, 221.5),    "INP":  (8.5, 9.3, 211.0),    "INN": (10.3, 11.1, 213.5),
     "VB":   (13.5, 14.3, 205.0),  "BP":   (29.0, 29.6, 252.0),  "BN":  (30.6, 31.2, 253.0),
@@ -201,7 +201,7 @@ def via1_column(x, y0, y1):
 def mos_row(x0, y0, width, length, roles, high_voltage=False):
     """Vertical fingers over one diffusion. roles names each strip: D (via 1 in the upper half),
     S (via 1 in the lower half) or B (a dummy's outer diffusion, local interconnect only).
-    Real gates join a poly bar below; the gates next to a B strip are dummies."""
+    Real gates join a poly bar below, and the gates next to a B strip are dummies."""
     centres = [x0 + STRIP / 2 + i * (STRIP + length) for i in range(len(roles))]
     x1 = centres[-1] + STRIP / 2
     y1 = y0 + width

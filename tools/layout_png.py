@@ -2,8 +2,8 @@
 # ------------------------------------------------------------------------------
 # layout_png.py    PNG of a drawn cell from its GDS
 # ------------------------------------------------------------------------------
-# The PNG that this writes is generated; rerun `make layout-png` after a
-# change to the layout instead of editing it.
+# The PNG that this writes is generated. Rerun `make layout-png` after a
+# change to the layout rather than editing it.
 import sys
 
 import klayout.db as db

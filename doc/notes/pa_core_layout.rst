@@ -22,8 +22,11 @@ unit of the cell (D S D) and a dummy at each end.
 The common-gate devices lie in a row above the wells, one block of 50
 fingers of 8 um over each A or B stripe and two fingers over the replica,
 with sources S D S ... S. Each common-source drain is carried straight up to
-the common-gate sources above it on metal 3, so the drain nets are short.
-The rows are placed as listed below, from the bottom of the cell.
+the source bus below its common-gate block on a metal 3 neck 8 um wide, so
+the drain nets are short. In the common-gate blocks each strip's metal 2
+covers only its own strip and half (drains the upper half, sources the lower)
+and meets a bus outside the row, the source bus below and the drain bus
+above. The rows are placed as listed below, from the bottom of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -36,21 +39,23 @@ The rows are placed as listed below, from the bottom of the cell.
      - tracks VPA, INP, INN and VB on metal 4
    * - 16.5 to 28
      - common-source stripes in their wells
-   * - 29 to 58.3
+   * - 29 to 56.8
      - tracks BP, BN, BR, dr, dp, dn and VCAS, with the body resistors at
        the right end
-   * - 59.9 to 69.6
-     - common-gate row, in HVI
-   * - 71 to 80.8
+   * - 58 to 71.8
+     - common-gate row in HVI, with its source bus below and drain bus above
+   * - 72.5 to 82.3
      - tracks OUTP, OUTN and X
 
 The gate feed resistors (5.73 um by 6.3 um) sit at the right end of the gate
 tracks, the damping resistors (2.85 um by 16.8 um) at the right end of the
 output tracks, and a metal 3 riser takes VPA from the bottom track to the
 damping resistors. The body resistors of the halves and the replica's 50 in
-series lie in one row at the right of the middle band. Every port and the
+series lie in one row at the right of the middle band. Only the output
+tracks carry drain current and are 3 um wide. The others are 0.6 um to
+1.5 um wide to keep the drain nets' capacitance down. Every port and the
 inner nets dp, dn and dr are labelled on their metal 4 track (VSS on the
-metal 3 bus). The cell measures 258.3 um by 82.9 um (21,400 um2).
+metal 3 bus). The cell measures 258.3 um by 84.4 um (21,790 um2).
 
 2 Wells and guard rings
 -----------------------
@@ -105,7 +110,7 @@ drawing.
 ------------------------------
 
 Magic extracts capacitance only. The pex check of ``signoff run
-signoff/pa_core.toml`` reports 1,563 fF of wiring capacitance in all. The
+signoff/pa_core.toml`` reports 1,532 fF of wiring capacitance in all. The
 signal nets carry the amounts listed below (extracted netlist).
 
 .. list-table::
@@ -115,33 +120,28 @@ signal nets carry the amounts listed below (extracted netlist).
      - Total (fF)
      - Largest parts (fF)
    * - dp, dn
-     - 335
-     - 138 to OUTP or OUTN, 106 to VSS, 45 to VCAS
+     - 301, 302
+     - 109 to VSS, 90 to OUTP or OUTN, 57 to VCAS
    * - OUTP, OUTN
-     - 214, 222
-     - 138 to dp or dn, 36 to VCAS, 25 to VSS, 16 between them
+     - 185, 193
+     - 90 to dp or dn, 40 to VCAS, 38 to VSS, 18 between them
    * - VCAS
-     - 228
-     - 63 to VSS, 46 to each drain net
+     - 259
+     - 64 to VSS, 57 to each drain net, 40 to each output
    * - INP, INN
      - 92, 86
      - 40 to VSS, 15 to the body
 
-Most of the coupling between a common-gate drain and its source is between
-the alternating metal 1 and local interconnect strips of the fingers and
-under the metal 2 plates, and comes with any multi-finger drawing. The first
-drawing had 3 um wide tracks for every drain net and carried the full width
-of each stripe from row to row, which gave 430 fF on dp and dn and 250 fF on
-the outputs. The tracks that carry no drain current are now 0.6 um to
-0.8 um wide, and metal 3 necks of 8 um join the rows and reach the output
-tracks.
+The coupling between a common-gate drain and its source lies between the
+alternating metal 1 and local interconnect strips of the fingers. It comes
+with any multi-finger drawing and sets the core's stability (section 7).
 
 5 Sign-off
 ----------
 
 ``signoff run signoff/pa_core.toml`` passes DRC (the kit's KLayout deck on one
-thread, and Magic's full rules), LVS (65 devices and 12 ports) and the iq_core
-row at every corner with ten samples. The planted fault
+thread, and Magic's full rules), LVS (65 devices and 12 ports), and the
+iq_core row at every corner with ten samples. The planted fault
 tests/faults/dummy_diffusion_on_vss.patch straps the outer dummy diffusions
 of the left A well to the source metal, and LVS catches it.
 
@@ -183,3 +183,70 @@ fix.
      - contact arrays of the two strips overlapped, and one strip's implant
        ended 0.375 um from the next
      - the strips above the blocks end at the edges of the column strips
+
+7 Amplifier on the extracted cell
+---------------------------------
+
+signoff/wigeon_pa.toml gives pa_core its layout, so the amplifier's benches
+simulate the extracted cell. The figures below compare it with the
+schematic, with the trim code found by each run (signoff sim, samples 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Schematic
+     - Extracted
+   * - core, tt
+     - iq_ma
+     - 18.64 mA
+     - 18.62 mA
+   * - trim, tt
+     - trim code, iq_ma, iq_pretrim_ma
+     - 15, 17.54 mA, 17.15 mA
+     - 15, 17.52 mA, 17.13 mA
+   * - sweep, ss_hot
+     - psat_dbm, pae_sat_pct
+     - 14.40 dBm, 30.6 %
+     - 14.34 dBm, 30.1 %
+   * - sweep, tt
+     - psat_dbm, pae_sat_pct
+     - 17.10 dBm, 41.5 %
+     - 17.16 dBm, 40.8 %
+   * - sparam, ff_hot
+     - k_min (core), k_amp_min
+     - 1.12, 4.07
+     - -0.28 at 10 GHz, 2.84
+
+The quiescent point and the output power move by less than 0.1 dB. The core's
+Rollett factor does not hold, as described below.
+
+8 Design failures met
+---------------------
+
+**Saturated power short at ss_hot.** With the first drawing, which carried
+every track 3 um wide and the full width of each stripe from row to row, the
+sweep at ss_hot gave 13.99 dBm and 27.7 % PAE (sweep bench, ss_hot,
+extracted, trim code 21), below the 14 dBm limit. The drain nets then had
+430 fF of wiring each and the outputs 250 fF. Cause: the wiring loads the
+low-impedance drain nodes and detunes the output balun. Fix: narrow tracks
+where no drain current flows and 8 um necks between the rows, which gave
+14.26 dBm and 30.2 % in the same bench, and the common-gate bus arrangement
+of section 1, which gave 14.34 dBm and 30.1 %.
+
+**Core Rollett factor below 1 at 10 GHz.** The sparam bench on the
+extracted cell gave a least core K of -0.78 at 10 GHz at ff_hot with the
+first drawing, against 1.12 on the schematic. Removing only the
+drain-to-source capacitance of the common-gate blocks (138 fF a side) from
+that netlist restored 1.15. Scaled to 40 %, 20 % and 10 % of its value, it
+gave 0.49, 1.00 and 1.08 (scratch netlists through signoff sim, sparam,
+ff_hot). The common-gate buses of section 1 brought the coupling to 90 fF
+and K to -0.28 at ff_hot (extracted). The other corners gave -0.56 (tt),
+-0.52 (ss_hot), -0.88 (ss_cold) and -0.71 (ff_cold), all at 10 GHz and in
+the differential mode, while the amplifier with its baluns stayed above 2.8.
+Metal 1 over only each strip's own half would bring the coupling to 40 fF,
+which is still above the 20 fF to 28 fF that K of 1 needs, and leaves half
+of each strip's current on local interconnect. The row therefore needs
+damping in the circuit (for example in the common-gate gate or drain
+paths), which is outside the drawing and is not yet done.
