@@ -71,7 +71,7 @@ outwards each stripe has:
 * the deep n-well, 1.5 um beyond the n-well hole and 0.5 um inside the ring's
   outer edge.
 
-Deep n-wells of neighbouring stripes are at least 7 um apart (the rule is
+Deep n-wells of neighbouring stripes are at least 10.8 um apart (the rule is
 6.3 um). The dummy gates and the outer dummy diffusions are tied in local
 interconnect to the p+ ring of their own well, never to VSS. The cell is
 surrounded by a p+ substrate ring on VSS with metal 1 all round. Substrate
@@ -219,8 +219,9 @@ schematic, with the trim code found by each run (signoff sim, samples 0).
      - 1.12, 4.07
      - -0.28 at 10 GHz, 2.84
 
-The quiescent point and the output power move by less than 0.1 dB. The core's
-Rollett factor does not hold, as described below.
+The quiescent current moves by less than 0.2 % and the saturated power by
+less than 0.1 dB. The core's Rollett factor does not hold, as described
+below.
 
 8 Design failures met
 ---------------------
@@ -235,18 +236,18 @@ where no drain current flows and 8 um necks between the rows, which gave
 14.26 dBm and 30.2 % in the same bench, and the common-gate bus arrangement
 of section 1, which gave 14.34 dBm and 30.1 %.
 
-**Core Rollett factor below 1 at 10 GHz.** The sparam bench on the
-extracted cell gave a least core K of -0.78 at 10 GHz at ff_hot with the
-first drawing, against 1.12 on the schematic. Removing only the
-drain-to-source capacitance of the common-gate blocks (138 fF a side) from
-that netlist restored 1.15. Scaled to 40 %, 20 % and 10 % of its value, it
-gave 0.49, 1.00 and 1.08 (scratch netlists through signoff sim, sparam,
-ff_hot). The common-gate buses of section 1 brought the coupling to 90 fF
+**Core Rollett factor below 1 at 10 GHz.** With the narrow tracks and necks
+but metal 2 and 3 plates over the whole common-gate rows, the sparam bench
+gave a least core K of -0.78 at 10 GHz at ff_hot (extracted), against 1.12
+on the schematic. Removing only the drain-to-source capacitance of the
+common-gate blocks (138 fF a side) from that netlist restored 1.15. Scaled
+to 40 %, 20 % and 10 % of its value, it gave 0.49, 0.998 and 1.08 (scratch
+netlists through signoff sim, sparam, ff_hot). The common-gate buses of section 1 brought the coupling to 90 fF
 and K to -0.28 at ff_hot (extracted). The other corners gave -0.56 (tt),
 -0.52 (ss_hot), -0.88 (ss_cold) and -0.71 (ff_cold), all at 10 GHz and in
 the differential mode, while the amplifier with its baluns stayed above 2.8.
 Metal 1 over only each strip's own half would bring the coupling to 40 fF,
-which is still above the 20 fF to 28 fF that K of 1 needs, and leaves half
+which is still above the 28 fF or less that K of 1 needs, and leaves half
 of each strip's current on local interconnect. The row therefore needs
 damping in the circuit (for example in the common-gate gate or drain
 paths), which is outside the drawing and is not yet done.
