@@ -248,6 +248,11 @@ and K to -0.28 at ff_hot (extracted). The other corners gave -0.56 (tt),
 the differential mode, while the amplifier with its baluns stayed above 2.8.
 Metal 1 over only each strip's own half would bring the coupling to 40 fF,
 which is still above the 28 fF or less that K of 1 needs, and leaves half
-of each strip's current on local interconnect. The row therefore needs
-damping in the circuit (for example in the common-gate gate or drain
-paths), which is outside the drawing and is not yet done.
+of each strip's current on local interconnect. The row therefore needs a
+change in the circuit, which is outside the drawing and is not yet done.
+Scratch schematics with 90 fF added from each common-gate drain to its
+source (signoff sim, sparam, ff_hot, schematic) show where it does not lie.
+The added capacitance alone gave K = -0.25 at 8.7 GHz. A 50 Ohm resistor in
+series with the gates of each common-gate half made it worse (-0.34 at
+2.3 GHz, and 0.10 for the amplifier with its baluns), and damping resistors
+of 1 kOhm in place of 2 kOhm left it at -0.05.
