@@ -6,9 +6,10 @@ CONFIG  ?= signoff/wigeon_pa.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl gmid test system sim sweep-tight signoff plots pending mismatch crossings clean
+.PHONY: all setup rtl gmid layout layout-png test system sim sweep-tight signoff plots pending mismatch
+.PHONY: crossings clean
 
-all: rtl
+all: rtl layout
 
 # ------------------------------------------------------------------------------
 # Set-up and build
@@ -25,23 +26,30 @@ $(BUILD)/rtl/trim_sar.vvp: rtl/trim_sar.sv
 gmid:
 	$(PYTHON) tools/gmid.py $(BUILD)/gmid $(CORNER)
 
+layout:
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/pa_core.py $(BUILD)/gds/pa_core.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} tools/layout_png.py $(BUILD)/gds/pa_core.gds doc/plots/pa_core_layout.png
+
 # ------------------------------------------------------------------------------
 # Tests and benches
 # ------------------------------------------------------------------------------
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-system: rtl
+system: rtl layout
 	signoff sim $(CONFIG) system --corner $(CORNER)
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # placed sweep again at a tenth of the step, with the change in each figure
-sweep-tight: rtl
+sweep-tight: rtl layout
 	SWEEP_TIGHT=1 signoff sim $(CONFIG) sweep --corner $(CORNER) --samples 0
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -51,11 +59,11 @@ SAMPLES   ?= 200
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_fast_passives ff_cold_slow_passives
 SHORTEST  := startup loop trim trim_open ibias sparam sweep
 
-mismatch: rtl
+mismatch: rtl layout
 	signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) | tee $(BUILD)/mismatch.log
 	$(PYTHON) tools/mismatch.py $(BUILD)/signoff/wigeon_pa.sim.trim/spec/values.csv | tee -a $(BUILD)/mismatch.log
 
-crossings: rtl
+crossings: rtl layout
 	rm -f $(BUILD)/crossings.log
 	for corner in $(CROSSINGS); do for bench in $(SHORTEST); do \
 	    signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
