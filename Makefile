@@ -36,7 +36,7 @@ layout-png: layout
 # ------------------------------------------------------------------------------
 # Tests and benches
 # ------------------------------------------------------------------------------
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
 
 system: rtl layout

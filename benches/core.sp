@@ -29,7 +29,7 @@ vrf    rf_src 0 0
 rsrc   rf_src rfin 50
 xbin   rfin inp inn 0                                     balun_in
 
-xcore  inp inn outp outn vb vcas x vpa 0 bp bn br         pa_core
+xcore  inp inn outp outn vb vcas x vpa 0 bp bn br dp dn   pa_core
 xwells bp bn br vpa x 0                                   pa_wells
 xbuf   x vb vpa vdd 0                                     rep_buf
 xdiv   vpa 0 vcas                                         cas_div

@@ -40,7 +40,8 @@ rload  rfout 0 50
 * apart from the cell's. The cell's feed also carries its drain damping
 * resistors, so their current is booked with the cell.
 xbin   rfin inp inn 0                                     balun_in
-xcore  inp inn outp outn vb vcas x vpa_cell 0 bp bn br    pa_core
+xcore  inp inn outp outn vb vcas x vpa_cell 0 bp bn br dp dn pa_core
+xdamp  outp outn dp dn 0                                  out_damp
 xwells bp bn br dnw x 0                                   pa_wells
 vdnw   vpa dnw 0
 xbuf   x vb vpa_bias vdd 0                                rep_buf

@@ -37,7 +37,8 @@ rsrc   rf_src rfin 50
 rload  rfout 0 50
 xbin   rfin inp inn 0                                     balun_in
 
-xcore  inp inn outp outn vb_gate vcas x vpa 0 bp bn br    pa_core
+xcore  inp inn outp outn vb_gate vcas x vpa 0 bp bn br dp dn pa_core
+xdamp  outp outn dp dn 0                                  out_damp
 xwells bp bn br dnw x 0                                   pa_wells
 vdnw   vpa dnw 0
 xbuf   x vb_drive vpa vdd 0                               rep_buf

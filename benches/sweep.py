@@ -18,6 +18,10 @@ RECORD = "wrdata sweep_levels.dat"
 # SWEEP_TIGHT=1 repeats the placed run with a step limit ten times shorter
 # and reltol a hundred times lower, to show that the figures have converged.
 TIGHTEN = 10
+
+# The coarse run only places the levels, so it runs at four times the step
+# limit, which halves the sweep's time on the extracted cell.
+COARSE_TIGHTEN = 0.25
 COMPARED = {"ampm_deg": "ampm_change_deg", "psat_dbm": "psat_change_db", "pae_sat_pct": "pae_change_pct"}
 
 
@@ -41,7 +45,7 @@ def main():
     print(f"trim_code = {code}")
 
     # coarse run
-    coarse, seconds = sweep(conditions, "sweep_coarse", code, COARSE_DRIVES)
+    coarse, seconds = sweep(conditions, "sweep_coarse", code, COARSE_DRIVES, tighten=COARSE_TIGHTEN)
     estimate = analyse(coarse, placed=False)
     for name, value in estimate.items():
         print(f"coarse_{name} = {value:.4f}")

@@ -76,7 +76,7 @@ xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en
 
 .option method=gear num_threads=1
 .save v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) i(v.xpa.xmacro.xanalog.vdnw)
-+ v(xpa.inp) v(xpa.inn) v(xpa.xmacro.xanalog.xcore.dp) v(xpa.xmacro.xanalog.xcore.dn)
++ v(xpa.inp) v(xpa.inn) v(xpa.xmacro.xanalog.dp) v(xpa.xmacro.xanalog.dn)
 + v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn) v(xpa.outp) v(xpa.outn)
 + v(xpa.xmacro.xanalog.vcas) i(v.xpa.vcell)
 .tran {rf_step} {t_rf+8*t_level} {t_rf-2u}
@@ -94,7 +94,7 @@ unset nostepsizelimit
 option reltol=$&rf_reltol
 resume
 wrdata sweep_levels.dat v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) i(v.xpa.xmacro.xanalog.vdnw)
-+ v(xpa.inp) v(xpa.inn) v(xpa.xmacro.xanalog.xcore.dp) v(xpa.xmacro.xanalog.xcore.dn)
++ v(xpa.inp) v(xpa.inn) v(xpa.xmacro.xanalog.dp) v(xpa.xmacro.xanalog.dn)
 + v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn) v(xpa.outp) v(xpa.outn)
 + v(xpa.xmacro.xanalog.vcas) i(v.xpa.vcell)
 .endc

@@ -123,3 +123,108 @@ found when each was simulated.
        during the search (one unit sink switched by EN in bias_dac).
      - logic testbench cases at ideal codes 14.4 and 14.6; iq_trim at five
        corners on the transistors.
+
+3 Review of the first circuit
+-----------------------------
+
+The first circuit at five corners was read again, net by net and bench by
+bench, and the cases below were found and run. Each row names the run or
+test that now covers it. Runs are signoff benches of
+signoff/wigeon_pa.toml, on the schematic unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The constant-gm reference spread by 2.0 over process and resistor
+       corners, so samples at ss_cold trimmed to code 0 and at ff_hot to
+       code 31 with SAT raised.
+     - High
+     - The reference core runs in weak inversion, where IREF goes as 1/R.
+       Its spread over the nine process and resistor pairings fell to 1.35,
+       and a nominal part still trims near code 14.
+     - Row trim_in_range (trim.trim_sat, five corners, ten samples). The
+       trim bench prints the codes left at each end (codes 6 to 23 found,
+       no SAT). iq_drift is reported at every corner.
+   * - D2
+     - Only one sweep level lay between the 0 dBm output drive and the 1 dB
+       compression drive, so both were interpolated across 6 to 14 dB.
+     - High
+     - The eight levels are placed from a coarse sweep so that the 0 dBm
+       output drive, the 1 dB compression drive and saturation each have a
+       level within 1 dB. The interpolating functions refuse a bracket wider
+       than 2 dB.
+     - Rapp curve test in tests/test_measure.py (17 dB gain, 15 dBm
+       saturation, smoothness 2), and the sweep bench at five corners.
+   * - D3
+     - At default tolerances the output phase jumped by up to 0.3 deg
+       between levels.
+     - High
+     - reltol 1e-4 and a step of 1/200 of a period from just before the
+       drive. The system bench runs at reltol 1e-4.
+     - ``make sweep-tight`` at tt: AM-PM moved by 0.002 deg, Psat by
+       0.000 dB and PAE by 0.007 points against a run with a tenth of the
+       step and reltol 1e-6 (sweep convergence note).
+   * - D4
+     - No schematic carried wire loads.
+     - Medium
+     - Estimated route capacitance on every schematic block from a floorplan
+       (wire loads note). The drawn cell takes its extracted capacitance.
+     - Every bench, since the loads are in the blocks.
+   * - D5
+     - With the start-up kick disabled the reference rested at 45 pA and the
+       start-up row still passed.
+     - Medium
+     - The startup bench prints the final reference and cell currents of
+       both rail orders, held by the rows startup_iref (5 uA or more) and
+       startup_cell (9 mA or more).
+     - Planted fault tests/faults/startup_kick_gate_on_vdd.patch, caught by
+       startup_iref.
+   * - D6
+     - The loop bench ran at code 14, while the floor headroom of X moves
+       with the code.
+     - Medium
+     - The loop bench runs at the code trimmed at 25 C for its corner, and
+       prints the low-frequency loop phase and the count of unity-gain
+       crossings, failing on a phase far from zero. The follower was
+       narrowed to raise X.
+     - Rows loop, x_floor and x_top at five corners. Least headroom 0.24 V
+       at ff_hot, least room below VPA less 0.5 V 0.46 V at ss_cold.
+   * - D7
+     - The S-parameter bench held every rail at ideal AC ground and judged
+       K alone.
+     - Medium
+     - Rails through a package of 1 nH and 0.2 Ohm on each supply pin and
+       0.3 nH on each ground pin, with the input balun on a ground pin of
+       its own. mu is printed beside K for every two-port.
+     - Row rollett at five corners with the package, on the extracted cell.
+       The drawn cell's drain-to-source coupling took K below zero at
+       10 GHz, which out_damp (neutralisation and common-mode damping)
+       mends, see the note on the core Rollett factor.
+   * - D8
+     - The bias current bench ran at code 14 and counted the damping
+       resistors' current as bias.
+     - Low
+     - The bench runs at the trimmed code, and the cell's VPA feed (with its
+       damping resistors) is kept apart from the bias blocks' feed.
+     - Row ibias at tt, 0.40 mA.
+   * - D9
+     - The system bench did not print SAT, so a saturated trim could pass
+       the function rows.
+     - Low
+     - The system bench prints trim_sat and the cell current.
+     - Row function_trim at five corners.
+   * - D10
+     - The replica was 1:50 on the strength of a scratch deck run without
+       signoff's start-up file.
+     - Medium
+     - The replica is one repeating unit again (1:100) with a 200 kOhm body
+       resistor, and the note on the model bin is corrected.
+     - Trim bench at five corners (row iq_trim), and the row iq_core on the
+       extracted cell.

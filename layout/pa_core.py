@@ -433,9 +433,9 @@ def resistors():
     to_track(rgn[1], "INN")
     rect("rpm", RIGHT - 0.2, 5.8, RIGHT + 2.6 + 10.46 + 0.2, 12.73 + 5.73 + 0.2)
 
-    # drain damping, 2 kOhm, OUTP and OUTN to VPA
-    rdp = resistor(RIGHT, 72.5, 2.85, 16.8, True)
-    rdn = resistor(RIGHT, 77.5, 2.85, 16.8, True)
+    # drain damping, 4 kOhm, OUTP and OUTN to VPA
+    rdp = resistor(RIGHT, 72.5, 1.41, 16.8, True)
+    rdn = resistor(RIGHT, 77.5, 1.41, 16.8, True)
     to_track(rdp[0], "OUTP")
     to_track(rdn[0], "OUTN")
     rect("rpm", RIGHT - 0.2, 72.3, RIGHT + 20.96 + 0.2, 77.5 + 2.85 + 0.2)

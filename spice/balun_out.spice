@@ -1,12 +1,14 @@
 * ------------------------------------------------------------------------------
 * balun_out.spice    output balun, lumped coupled-inductor model
 * ------------------------------------------------------------------------------
-* The drains see about 250 Ohm in parallel with an inductance that tunes out
-* their own 0.16 pF at 2.45 GHz. Each winding has a series resistance for a
-* Q of 12. The primary is two coupled halves about the centre tap on VPA.
+* The primary tunes out at 2.45 GHz the drains' own capacitance, their
+* extracted wiring and the 0.25 pF that out_damp puts across them, and the
+* turns ratio was set for output power at ss_hot on the extracted cell. Each
+* winding has a series resistance for a Q of 12. The primary is two coupled
+* halves about the centre tap on VPA.
 
 .subckt balun_out OUTP OUTN VPA RFOUT VSS
-.param freq=2.45g q=12 lpri=7.93n lsec=1.59n kcouple=0.8 khalf=0.9
+.param freq=2.45g q=12 lpri=3.8n lsec=0.69n kcouple=0.8 khalf=0.9
 .param lhalf={lpri / (2 * (1 + khalf))} khs={kcouple * sqrt(lpri / lhalf) / 2}
 
 * ------------------------------------------------------------------------------
@@ -26,6 +28,5 @@ kbs    lpb ls   {khs}
 * ------------------------------------------------------------------------------
 * Tuning
 * ------------------------------------------------------------------------------
-cp     OUTP  OUTN  0.159p
-cs     RFOUT VSS   1.615p
+cs     RFOUT VSS   3.72p
 .ends balun_out

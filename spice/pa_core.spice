@@ -7,7 +7,7 @@
 * strips and every finger has the source junction of half a strip. Junctions
 * are entered from these strips, and each dummy's own is its outer strip.
 
-.subckt pa_core INP INN OUTP OUTN VB VCAS X VPA VSS BP BN BR
+.subckt pa_core INP INN OUTP OUTN VB VCAS X VPA VSS BP BN BR dp dn
 
 * ------------------------------------------------------------------------------
 * Gate feeds
@@ -46,8 +46,8 @@ xm2n    OUTN VCAS dn VSS  sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=100
 * The cascode drains are almost lossless, so the core alone is not
 * unconditionally stable. Each drain sees a resistor to VPA, which carries no
 * DC and loads both the differential and the common mode.
-xrdp    OUTP VPA VSS  sky130_fd_pr__res_high_po w=2.85 l=16.8          $ 2 kOhm, 4 kOhm across the drains
-xrdn    OUTN VPA VSS  sky130_fd_pr__res_high_po w=2.85 l=16.8
+xrdp    OUTP VPA VSS  sky130_fd_pr__res_high_po w=1.41 l=16.8          $ 4 kOhm, 8 kOhm across the drains
+xrdn    OUTN VPA VSS  sky130_fd_pr__res_high_po w=1.41 l=16.8
 
 * ------------------------------------------------------------------------------
 * Replica, 1:100

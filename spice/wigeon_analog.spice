@@ -7,7 +7,8 @@
 * through a 0 V tap that benches read.
 
 .subckt wigeon_analog INP INN OUTP OUTN VPA VDD VSS ITRIM EN D4 D3 D2 D1 D0 CMP
-xcore  INP INN OUTP OUTN vb vcas x VPA VSS bp bn br       pa_core
+xcore  INP INN OUTP OUTN vb vcas x VPA VSS bp bn br dp dn pa_core
+xdamp  OUTP OUTN dp dn VSS                               out_damp
 xwells bp bn br dnw x VSS                                pa_wells
 vdnw   VPA dnw 0
 xbuf   x vb VPA VDD VSS                                   rep_buf

@@ -48,7 +48,7 @@ above. The rows are placed as listed below, from the bottom of the cell.
      - tracks OUTP, OUTN and X
 
 The gate feed resistors (5.73 um by 6.3 um) sit at the right end of the gate
-tracks, the damping resistors (2.85 um by 16.8 um) at the right end of the
+tracks, the damping resistors (1.41 um by 16.8 um, 4 kOhm) at the right end of the
 output tracks, and a metal 3 riser takes VPA from the bottom track to the
 damping resistors. The body resistors of the halves and the replica's 50 in
 series lie in one row at the right of the middle band. Only the output
@@ -242,14 +242,16 @@ gave a least core K of -0.78 at 10 GHz at ff_hot (extracted), against 1.12
 on the schematic. Removing only the drain-to-source capacitance of the
 common-gate blocks (138 fF a side) from that netlist restored 1.15. Scaled
 to 40 %, 20 % and 10 % of its value, it gave 0.49, 0.998 and 1.08 (scratch
-netlists through signoff sim, sparam, ff_hot). The common-gate buses of section 1 brought the coupling to 90 fF
+netlists through signoff sim, sparam, ff_hot). The common-gate buses of
+section 1 brought the coupling to 90 fF
 and K to -0.28 at ff_hot (extracted). The other corners gave -0.56 (tt),
 -0.52 (ss_hot), -0.88 (ss_cold) and -0.71 (ff_cold), all at 10 GHz and in
 the differential mode, while the amplifier with its baluns stayed above 2.8.
 Metal 1 over only each strip's own half would bring the coupling to 40 fF,
 which is still above the 28 fF or less that K of 1 needs, and leaves half
 of each strip's current on local interconnect. The row therefore needs a
-change in the circuit, which is outside the drawing and is not yet done.
+change in the circuit, which the note on the core Rollett factor describes
+(neutralisation and common-mode damping in the block out_damp).
 Scratch schematics with 90 fF added from each common-gate drain to its
 source (signoff sim, sparam, ff_hot, schematic) show where it does not lie.
 The added capacitance alone gave K = -0.25 at 8.7 GHz. A 50 Ohm resistor in
