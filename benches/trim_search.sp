@@ -48,7 +48,9 @@ cst sat   0 5p
 .option num_threads=1 method=gear
 
 .save v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(sat) v(vdd)
-.tran 20n {t_read}
+* The step is held to 10 ns, because a step rejected after the trim logic
+* has moved on stops Icarus with a time reversal.
+.tran 20n {t_read} 0 10n
 
 .control
 run

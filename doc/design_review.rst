@@ -48,12 +48,11 @@ are signoff benches of signoff/wigeon_pa.toml on the schematic.
      - An unshared replica finger has a larger source junction, so the replica
        body sits lower and the cell runs hot.
      - High
-     - Replica copies the cell's repeating unit with shared sources. The model
-       bin of a two-finger device differs from the cell's, so the replica is
-       two repeating units (four fingers, 1:50).
-     - trim bench prints body_offset_mv (replica body minus cell body, -7 to
-       -10 mV on ten samples at tt) and the found code. Not yet run on an
-       extracted core.
+     - Replica copies the cell's repeating unit with shared sources (1:100,
+       see D10).
+     - trim bench prints body_offset_mv (replica body minus cell body) and
+       the found code, on the extracted cell since it was drawn, and the
+       row iq_core holds the drawn replica against the drawn cell.
    * - R6
      - The vertical npn under each body was not modelled.
      - Medium
@@ -65,9 +64,9 @@ are signoff benches of signoff/wigeon_pa.toml on the schematic.
      - The floor on X left the replica's common-gate device in triode.
      - Medium
      - Floor is the replica CS drain plus the CG saturation voltage plus 0.2 V.
-     - loop bench prints x_headroom_v and x_top_v, held by the project's
-       rows x_floor and x_top at five corners. The least headroom is
-       0.057 V at ff_hot.
+     - loop bench prints x_headroom_v and x_top_v at the trimmed code,
+       held by the project's rows x_floor and x_top at five corners (see
+       D6).
    * - R8
      - Peaks read up to a drive step past saturation.
      - Medium
@@ -194,8 +193,9 @@ signoff/wigeon_pa.toml, on the schematic unless the row says extracted.
        prints the low-frequency loop phase and the count of unity-gain
        crossings, failing on a phase far from zero. The follower was
        narrowed to raise X.
-     - Rows loop, x_floor and x_top at five corners. Least headroom 0.24 V
-       at ff_hot, least room below VPA less 0.5 V 0.46 V at ss_cold.
+     - Rows loop, x_floor and x_top at five corners. Least headroom 0.28 V
+       at ff_hot, least room below VPA less 0.5 V 0.40 V at ss_cold
+       (extracted).
    * - D7
      - The S-parameter bench held every rail at ideal AC ground and judged
        K alone.

@@ -18,10 +18,19 @@ ff_hot and left the peak at 22.4 mA, and a threshold high enough to help
 would have held the cell off at ss_cold with VPA at 3.0 V, so it was
 dropped.
 
-Fix: the follower is narrowed from w = 10 um, l = 0.5 um (two fingers) to
-w = 4 um, l = 0.5 um. Its larger gate-source voltage raises X above its floor
+Second attempt: the follower is narrowed from w = 10 um, l = 0.5 um (two
+fingers) to w = 4 um, l = 0.5 um. Its larger gate-source voltage raises X above its floor
 at every corner and holds VB lower while X runs up. The startup bench then
 gave peaks of 20.9 mA at ff_hot and 21.1 mA at ff_cold, and the loop bench a
 least headroom of 0.24 V (ff_hot) and a least room below VPA less 0.5 V of
 0.46 V (ss_cold), with a phase margin of 78 deg or more (schematic, trimmed
 code at each corner).
+
+On the extracted cell, with out_damp and the retuned output balun, the same
+follower gave 21.33 mA at ff_hot (signoff run, extracted). Third attempt:
+the follower narrowed to w = 3 um, which gave 20.84 mA at ff_hot but
+21.243 mA at ff_cold, 3 uA over the bound, with 0.28 V of headroom at ff_hot
+and 0.40 V below VPA less 0.5 V at ss_cold (startup and loop benches,
+extracted). The row stays open at ff_cold. The overshoot is about 20 % of the
+final current for about a microsecond, and the next step would be to hold
+the loop until VCAS has settled rather than to narrow the follower further.
