@@ -60,7 +60,7 @@ CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_fast_passives ff_cold_
 SHORTEST  := startup loop trim trim_open ibias sparam sweep
 
 mismatch: rtl layout
-	signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) | tee $(BUILD)/mismatch.log
+	TRIM_DRIFT=0 signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) | tee $(BUILD)/mismatch.log
 	$(PYTHON) tools/mismatch.py $(BUILD)/signoff/wigeon_pa.sim.trim/spec/values.csv | tee -a $(BUILD)/mismatch.log
 
 crossings: rtl layout

@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # trim.py    trim at 25 C, then quiescent current and its drift
 # ------------------------------------------------------------------------------
+import os
 import sys
 from pathlib import Path
 
@@ -10,6 +11,10 @@ from wigeon.simulate import Conditions, SimulationError, run, trim  # noqa: E402
 
 NOMINAL_CODE = 14
 TEMPERATURES = (-40.0, 105.0)
+
+# TRIM_DRIFT=0 leaves out the drift runs, for the long mismatch run, which
+# reads only the currents at 25 C.
+DRIFT = os.environ.get("TRIM_DRIFT", "1") != "0"
 
 
 def main():
@@ -22,11 +27,10 @@ def main():
     # frozen code at the corner's supplies
     at_25 = run(conditions, "benches/iq.sp", "iq_25c", params={"code": code, "code_pre": NOMINAL_CODE}, temp=25.0)
     drift = {}
-    for temp in TEMPERATURES:
+    for temp in TEMPERATURES if DRIFT else ():
         found = run(conditions, "benches/iq.sp", f"iq_{temp:+.0f}c", params={"code": code, "code_pre": code}, temp=temp)
         drift[temp] = 100.0 * (found["iq_ma"] - at_25["iq_ma"]) / at_25["iq_ma"]
 
-    worst = max(drift.values(), key=abs)
     print(f"trim_code = {code}")
     print(f"trim_sat = {search['sat']:.0f}")
     print(f"codes_below = {code}")
@@ -37,7 +41,8 @@ def main():
     print(f"idnw_ua = {at_25['idnw_ua']:.4f}")
     for temp, percent in drift.items():
         print(f"iq_drift_{'cold' if temp < 25 else 'hot'}_pct = {percent:.3f}")
-    print(f"iq_drift_pct = {worst:.3f}")
+    if drift:
+        print(f"iq_drift_pct = {max(drift.values(), key=abs):.3f}")
 
 
 if __name__ == "__main__":
