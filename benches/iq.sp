@@ -14,17 +14,19 @@ rvpa  vpa_src vpa 0.2
 vvdd  vdd_src 0 pwl(0 0 {t_ramp} {vdd})
 rvdd  vdd_src vdd 0.5
 
-* SoC pins: reset pulse once the rails are up, the fuse code with VDD and
-* the trimmed one at t_load
-vrst  rst_src 0 pwl(0 0 {t_ramp} {vdd} {t_reset-1u} {vdd} {t_reset-1u+1n} 0 {t_reset} 0 {t_reset+1n} {vdd})
+* SoC pins: reset and the fuse code released once the rails are up, a reset
+* pulse, and the trimmed code at t_load. Pins that ramped with VDD crossed
+* the logic threshold slowly, and a step rejected there stopped Icarus with a
+* time reversal.
+vrst  rst_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd} {t_reset-1u} {vdd} {t_reset-1u+1n} 0 {t_reset} 0 {t_reset+1n} {vdd})
 rrst  rst_src rst_n 50
 vten  trim_en 0 0
 vclk  clk 0 0
-vci4  ci4_src 0 pwl(0 0 {t_ramp} {vdd*bit(code_pre,16)} {t_load} {vdd*bit(code_pre,16)} {t_load+1n} {vdd*bit(code,16)})
-vci3  ci3_src 0 pwl(0 0 {t_ramp} {vdd*bit(code_pre,8)}  {t_load} {vdd*bit(code_pre,8)}  {t_load+1n} {vdd*bit(code,8)})
-vci2  ci2_src 0 pwl(0 0 {t_ramp} {vdd*bit(code_pre,4)}  {t_load} {vdd*bit(code_pre,4)}  {t_load+1n} {vdd*bit(code,4)})
-vci1  ci1_src 0 pwl(0 0 {t_ramp} {vdd*bit(code_pre,2)}  {t_load} {vdd*bit(code_pre,2)}  {t_load+1n} {vdd*bit(code,2)})
-vci0  ci0_src 0 pwl(0 0 {t_ramp} {vdd*bit(code_pre,1)}  {t_load} {vdd*bit(code_pre,1)}  {t_load+1n} {vdd*bit(code,1)})
+vci4  ci4_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd*bit(code_pre,16)} {t_load} {vdd*bit(code_pre,16)} {t_load+1n} {vdd*bit(code,16)})
+vci3  ci3_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd*bit(code_pre,8)}  {t_load} {vdd*bit(code_pre,8)}  {t_load+1n} {vdd*bit(code,8)})
+vci2  ci2_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd*bit(code_pre,4)}  {t_load} {vdd*bit(code_pre,4)}  {t_load+1n} {vdd*bit(code,4)})
+vci1  ci1_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd*bit(code_pre,2)}  {t_load} {vdd*bit(code_pre,2)}  {t_load+1n} {vdd*bit(code,2)})
+vci0  ci0_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd*bit(code_pre,1)}  {t_load} {vdd*bit(code_pre,1)}  {t_load+1n} {vdd*bit(code,1)})
 rci4  ci4_src code_in4 50
 rci3  ci3_src code_in3 50
 rci2  ci2_src code_in2 50

@@ -13,8 +13,8 @@ rvpa  vpa_src vpa 0.2
 vvdd  vdd_src 0 pwl(0 0 {t_ramp} {vdd})
 rvdd  vdd_src vdd 0.5
 
-* tester pins, 1 ns edges through 50 Ohm
-vrst  rst_src 0 pwl(0 0 {t_ramp} {vdd} {t_reset-1u} {vdd} {t_reset-1u+1n} 0 {t_reset} 0 {t_reset+1n} {vdd})
+* tester pins, 1 ns edges through 50 Ohm, reset held until the rails are up
+vrst  rst_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd} {t_reset-1u} {vdd} {t_reset-1u+1n} 0 {t_reset} 0 {t_reset+1n} {vdd})
 rrst  rst_src rst_n 50
 vten  ten_src 0 pwl(0 0 {t_trim} 0 {t_trim+1n} {vdd})
 rten  ten_src trim_en 50

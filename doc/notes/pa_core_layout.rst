@@ -219,8 +219,10 @@ schematic, with the trim code found by each run (signoff sim, samples 0).
      - 1.12, 4.07
      - -0.28 at 10 GHz, 2.84
 
-The quiescent current moves by less than 0.2 % and the saturated power by
-less than 0.1 dB. The core's Rollett factor does not hold, as described
+These runs came before out_damp, the retuned output balun and the 4 kOhm
+damping resistors, so they show the effect of extraction alone. The
+quiescent current moves by less than 0.2 % and the saturated power by less
+than 0.1 dB. The core's Rollett factor does not hold, as described
 below.
 
 8 Design failures met

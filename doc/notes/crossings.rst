@@ -1,0 +1,98 @@
+Runs at the crossings of the ranges
+===================================
+
+Every block's shortest bench was run once outside CI at four corners that
+the specification's ranges allow beyond the five of the limits, by
+``make crossings`` (configuration signoff/crossings/crossings.toml, one
+sample each, pa_core extracted, the other blocks schematic). The corners are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD, VPA
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_high_supply
+     - ss
+     - 1.98 V, 3.6 V
+     - -40 C
+     - low
+   * - ff_hot_low_supply
+     - ff
+     - 1.62 V, 3.0 V
+     - 105 C
+     - high
+   * - ss_hot_fast_passives
+     - ss
+     - 1.62 V, 3.0 V
+     - 105 C
+     - low
+   * - ff_cold_slow_passives
+     - ff
+     - 1.98 V, 3.6 V
+     - -40 C
+     - high
+
+The figures are listed below. The trim codes are the codes found at 25 C
+with the tester's supplies for that corner's process and passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_hot_fast_passives
+     - ff_cold_slow_passives
+   * - trim code, iq after trim (mA)
+     - 7, 16.91
+     - 21, 17.36
+     - 7, 16.00
+     - 21, 18.33
+   * - startup settle (us), peak cell current (mA)
+     - 3.5, 19.7
+     - 4.7, 19.4
+     - 4.6, 23.5
+     - 3.6, 17.9
+   * - loop phase margin (deg), X headroom and top (V)
+     - 80, 0.77, 1.12
+     - 77, 0.64, 0.72
+     - 79, 1.07, 0.37
+     - 78, 0.34, 1.45
+   * - ITRIM open: SAT, highest 1.8 V stress (V)
+     - 1, 1.957
+     - 1, 1.935
+     - 1, 1.957
+     - 1, 1.935
+   * - bias and trim current (mA)
+     - 0.371
+     - 0.425
+     - 0.447
+     - 0.334
+   * - least K, least mu, gain (dB)
+     - 1.27, 1.007, 18.3
+     - 1.84, 1.013, 19.2
+     - 1.68, 1.009, 17.9
+     - 1.50, 1.012, 20.1
+   * - Psat (dBm), PAE (%), AM-PM (deg)
+     - 18.96, 45.2, 1.03
+     - 15.44, 32.9, 0.61
+     - 13.98, 27.2, 0.66
+     - 19.17, 45.6, 0.58
+   * - peaks CS, CG gate-drain, CG gate-source (V)
+     - 1.35, 4.48, 1.91
+     - 1.18, 3.29, 1.50
+     - 1.21, 3.01, 1.52
+     - 1.29, 4.53, 1.90
+
+Every block works at every crossing. Two rows are missed at
+ss_hot_fast_passives, and both are listed in signoff/pending with that
+corner. Psat is 13.98 dBm against 14 dBm. The corner differs from ss_hot
+only in its resistor and capacitor corner, and which of the two costs the
+power (the trimmed code, or the MIM capacitors of out_damp and the wiring
+that the output match absorbs) was not run apart. The peak cell current during power-up
+at code 14 is 23.5 mA against the project's bound of 21.24 mA, because with
+low resistors the untrimmed part's final current is already 22.6 mA.
