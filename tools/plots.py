@@ -38,7 +38,7 @@ def main():
     efficiency.set_ylabel("PAE (%)")
     lines = power.get_lines() + efficiency.get_lines()
     power.legend(lines, [line.get_label() for line in lines], loc="upper left", fontsize=8)
-    power.set_title(f"Drive sweep, {label}, schematic", fontsize=9)
+    power.set_title(f"Drive sweep, {label}, pa_core extracted", fontsize=9)
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, metadata={"Software": "tools/plots.py", "Source": str(table.name),
