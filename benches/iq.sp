@@ -47,8 +47,8 @@ xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en
 
 .save i(v.xpa.vcell) i(vvpa) i(vvdd) i(v.xpa.xmacro.xanalog.vdnw)
 .save v(xpa.xmacro.xanalog.br) v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn)
-* The step is held to 10 ns, because a step rejected after the trim logic
-* has moved on stops Icarus with a time reversal.
+* The step is held to 10 ns. A sample still met an Icarus time reversal with
+* this limit alone, and releasing the logic pins after the ramp ended it.
 .tran 50n {t_end} 0 10n
 
 .control

@@ -48,8 +48,8 @@ cst sat   0 5p
 .option num_threads=1 method=gear
 
 .save v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(sat) v(vdd)
-* The step is held to 10 ns, because a step rejected after the trim logic
-* has moved on stops Icarus with a time reversal.
+* The step is held to 10 ns. A sample still met an Icarus time reversal with
+* this limit alone, and releasing the logic pins after the ramp ended it.
 .tran 20n {t_read} 0 10n
 
 .control
