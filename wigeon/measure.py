@@ -121,8 +121,9 @@ def _amplitudes(grid, samples, frequencies):
     return solution[1:count + 1] - 1j * solution[count + 1:]
 
 
-def imd3_dbc(t, v, f1, f2, periods):
-    """Worse third-order product against the mean tone power, in dBc."""
+def two_tone(t, v, f1, f2, periods):
+    """Peak amplitudes of the lower and upper tones and of the lower and upper
+    third-order products (2 f_low - f_high and 2 f_high - f_low)."""
     low, high = sorted((float(f1), float(f2)))
     spacing = high - low
     if low <= 0 or spacing <= 0:
@@ -141,13 +142,18 @@ def imd3_dbc(t, v, f1, f2, periods):
 
     what = f"imd3 over {periods} periods of the {spacing / 1e6:.6g} MHz spacing"
     grid, samples = _resample(t, v, periods / spacing, count, what)
-    power = np.abs(_amplitudes(grid, samples, frequencies)) ** 2 / 2
-    tone = dict(zip(orders, power))
+    amplitude = dict(zip(orders, np.abs(_amplitudes(grid, samples, frequencies))))
+    return {"tone_low": amplitude[0], "tone_high": amplitude[1],
+            "imd_low": amplitude[-1], "imd_high": amplitude[2]}
 
-    carrier = (tone[0] + tone[1]) / 2
+
+def imd3_dbc(t, v, f1, f2, periods):
+    """Worse third-order product against the mean tone power, in dBc."""
+    found = two_tone(t, v, f1, f2, periods)
+    carrier = (found["tone_low"] ** 2 + found["tone_high"] ** 2) / 2
     if carrier <= 0:
         raise MeasureError("imd3: both tones are absent from the record")
-    product = max(tone[-1], tone[2])
+    product = max(found["imd_low"], found["imd_high"]) ** 2
     if product <= 0:
         return -math.inf
     return 10 * math.log10(product / carrier)
