@@ -15,6 +15,7 @@ all: rtl layout
 # Set-up and build
 # ------------------------------------------------------------------------------
 setup:
+	bash tools/check_setup.sh $(PYTHON)
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 rtl: $(BUILD)/rtl/trim_sar.vvp
@@ -38,6 +39,7 @@ layout-png: layout
 # ------------------------------------------------------------------------------
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
+	bash benches/logic.sh
 
 system: rtl layout
 	signoff sim $(CONFIG) system --corner $(CORNER)
