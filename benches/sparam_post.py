@@ -15,6 +15,7 @@ from wigeon.measure import MeasureError, read_wrdata  # noqa: E402
 FREQUENCY = 2.45e9
 BAND = (0.1e9, 10e9)
 PORT_OHMS = 50.0
+CURVES = "sparam_curves.csv"
 
 
 # ------------------------------------------------------------------------------
@@ -75,6 +76,37 @@ def at_frequency(two_port, frequency):
 
 
 # ------------------------------------------------------------------------------
+# Curve table
+# ------------------------------------------------------------------------------
+def curves(two_ports):
+    """Columns of the curve table: the differential core's Sdd21, Sdd11 and
+    Sdd22 and the amplifier's S21 in dB, then K and mu of every two-port."""
+    differential = two_ports["dd"]
+    for name, two_port in two_ports.items():
+        if two_port.f.size != differential.f.size or not np.allclose(two_port.f, differential.f):
+            raise MeasureError(f"{two_port.name}: frequencies differ from the {differential.name}")
+
+    columns = {
+        "freq_hz": differential.f,
+        "sdd21_db": differential.s_db[:, 1, 0],
+        "sdd11_db": differential.s_db[:, 0, 0],
+        "sdd22_db": differential.s_db[:, 1, 1],
+        "s21_db": two_ports["amp"].s_db[:, 1, 0],
+    }
+    for name, two_port in two_ports.items():
+        columns[f"k_{name}"] = np.real(two_port.stability)
+        columns[f"mu_{name}"] = edge_stability(two_port.s)
+    return columns
+
+
+def write_curves(columns, path):
+    with open(path, "w") as out:
+        out.write(",".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            out.write(",".join(f"{value:.6g}" for value in row) + "\n")
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 def main():
@@ -96,6 +128,7 @@ def main():
     amplifier.name = "amplifier"
 
     two_ports = {"dd": differential, "cc": common, "amp": amplifier}
+    write_curves(curves(two_ports), folder / CURVES)
     results = {name: least(two_port, two_port.stability, "Rollett factor") for name, two_port in two_ports.items()}
     edges = {name: least(two_port, edge_stability(two_port.s), "edge-stability factor")
              for name, two_port in two_ports.items()}

@@ -1,10 +1,13 @@
 # ------------------------------------------------------------------------------
 # test_sparam.py    edge-stability factor on two-ports with known answers
 # ------------------------------------------------------------------------------
+import csv
+
 import numpy as np
 import pytest
+import skrf
 
-from benches.sparam_post import edge_stability
+from benches.sparam_post import curves, edge_stability, write_curves
 from wigeon.measure import MeasureError
 
 
@@ -41,3 +44,43 @@ def test_phase_of_the_feedback_matters():
 def test_wrong_shape_fails():
     with pytest.raises(MeasureError):
         edge_stability(np.zeros((3, 2)))
+
+
+# ------------------------------------------------------------------------------
+# Curve table
+# ------------------------------------------------------------------------------
+def network(s, frequencies, name):
+    s = np.broadcast_to(np.asarray(s, dtype=complex), (len(frequencies), 2, 2))
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequencies, unit="Hz"), s=s, z0=50, name=name)
+
+
+def test_curve_table_of_known_two_ports(tmp_path):
+    # 6 dB pad with 20 dB return loss as the core: delta = -0.24, so
+    # K = (1 - 0.02 + 0.0576) / 0.5 = 2.0752 and mu = 0.99 / (0.124 + 0.25)
+    frequencies = [1e9, 2.45e9, 5e9]
+    pad = [[0.1, 0.5], [0.5, 0.1]]
+    two_ports = {"dd": network(pad, frequencies, "differential core"),
+                 "cc": network(pad, frequencies, "common-mode core"),
+                 "amp": network([[0.1, 0.01], [8, 0.2]], frequencies, "amplifier")}
+    path = tmp_path / "curves.csv"
+    write_curves(curves(two_ports), path)
+
+    with open(path, newline="") as table:
+        rows = list(csv.DictReader(table))
+    assert list(rows[0]) == ["freq_hz", "sdd21_db", "sdd11_db", "sdd22_db", "s21_db",
+                             "k_dd", "mu_dd", "k_cc", "mu_cc", "k_amp", "mu_amp"]
+    assert [float(row["freq_hz"]) for row in rows] == frequencies
+    assert float(rows[1]["sdd21_db"]) == pytest.approx(-6.0206, abs=1e-4)
+    assert float(rows[1]["sdd11_db"]) == pytest.approx(-20.0, abs=1e-4)
+    assert float(rows[1]["sdd22_db"]) == pytest.approx(-20.0, abs=1e-4)
+    assert float(rows[1]["s21_db"]) == pytest.approx(18.0618, abs=1e-4)
+    assert float(rows[1]["k_dd"]) == pytest.approx(2.0752, rel=1e-5)
+    assert float(rows[1]["mu_dd"]) == pytest.approx(0.99 / 0.374, rel=1e-5)
+
+
+def test_curve_table_needs_one_frequency_grid():
+    pad = [[0.1, 0.5], [0.5, 0.1]]
+    two_ports = {"dd": network(pad, [1e9, 2e9], "differential core"),
+                 "amp": network(pad, [1e9, 3e9], "amplifier")}
+    with pytest.raises(MeasureError, match="amplifier: frequencies differ"):
+        curves(two_ports)
