@@ -72,8 +72,7 @@ crossings: rtl layout
 	        | tee -a $(BUILD)/crossings.log || exit 1; done; done
 
 plots:
-	$(PYTHON) tools/plots.py $(BUILD)/signoff/wigeon_pa/spec/sweep/tt/sweep_levels.csv doc/plots/sweep_tt.png tt
-	$(PYTHON) tools/plots.py $(BUILD)/signoff/wigeon_pa/spec/sweep/ss_hot/sweep_levels.csv doc/plots/sweep_ss_hot.png ss_hot
+	$(PYTHON) tools/plots.py $(BUILD)/signoff doc/plots
 
 pending:
 	@cat signoff/pending
