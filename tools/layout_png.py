@@ -4,7 +4,10 @@
 # ------------------------------------------------------------------------------
 # The PNG that this writes is generated. Rerun `make layout-png` after a
 # change to the layout rather than editing it.
+import struct
 import sys
+import zlib
+from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
@@ -64,6 +67,18 @@ def render(gds, png):
     view.max_hier()
     view.zoom_fit()
     view.save_image_with_options(png, WIDTH, HEIGHT, 1, 2, 0, db.DBox(), False)
+    label(png, {"Software": "tools/layout_png.py", "Source": Path(gds).name})
+
+
+def label(png, entries):
+    """Adds tEXt chunks ahead of the PNG's IEND chunk."""
+    data = Path(png).read_bytes()
+    chunks = b""
+    for key, text in entries.items():
+        body = key.encode("latin-1") + b"\0" + text.encode("latin-1")
+        chunks += struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    end = data.rindex(b"IEND") - 4
+    Path(png).write_bytes(data[:end] + chunks + data[end:])
 
 
 if __name__ == "__main__":
