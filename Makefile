@@ -15,6 +15,7 @@ all: rtl layout
 # Set-up and build
 # ------------------------------------------------------------------------------
 setup:
+	bash tools/check_setup.sh $(PYTHON)
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 rtl: $(BUILD)/rtl/trim_sar.vvp
@@ -38,6 +39,7 @@ layout-png: layout
 # ------------------------------------------------------------------------------
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
+	bash benches/logic.sh
 
 system: rtl layout
 	signoff sim $(CONFIG) system --corner $(CORNER)
@@ -70,8 +72,7 @@ crossings: rtl layout
 	        | tee -a $(BUILD)/crossings.log || exit 1; done; done
 
 plots:
-	$(PYTHON) tools/plots.py $(BUILD)/signoff/wigeon_pa/spec/sweep/tt/sweep_levels.csv doc/plots/sweep_tt.png tt
-	$(PYTHON) tools/plots.py $(BUILD)/signoff/wigeon_pa/spec/sweep/ss_hot/sweep_levels.csv doc/plots/sweep_ss_hot.png ss_hot
+	$(PYTHON) tools/plots.py $(BUILD)/signoff doc/plots
 
 pending:
 	@cat signoff/pending
