@@ -7,7 +7,7 @@ CORNER  ?= tt
 BUILD   := build
 
 .PHONY: all setup rtl gmid layout layout-png test system sim sweep-tight signoff plots pending mismatch
-.PHONY: crossings clean
+.PHONY: crossings trim-part clean
 
 all: rtl layout
 
@@ -58,10 +58,16 @@ signoff: rtl layout
 SAMPLES   ?= 200
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_fast_passives ff_cold_slow_passives
 SHORTEST  := startup loop trim trim_open ibias sparam sweep
+SEED      ?= 1
 
 mismatch: rtl layout
 	TRIM_DRIFT=0 signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) | tee $(BUILD)/mismatch.log
 	$(PYTHON) tools/mismatch.py $(BUILD)/signoff/wigeon_pa.sim.trim/spec/values.csv | tee -a $(BUILD)/mismatch.log
+
+# one part of the draw SEED, trimmed as the tester does and retested at CORNER
+trim-part: rtl layout
+	signoff sim signoff/tester/tester.toml trim_part --corner $(CORNER) --samples 2 --seed $(SEED) -j 2
+	$(PYTHON) tools/trim_report.py $(CORNER) $(SEED) $(BUILD)/tester
 
 crossings: rtl layout
 	rm -f $(BUILD)/crossings.log

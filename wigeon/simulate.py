@@ -122,13 +122,14 @@ def figures(text):
 # ------------------------------------------------------------------------------
 # Trim at the tester's conditions
 # ------------------------------------------------------------------------------
-def trim(conditions, itrim_ua=90.0, name="trim_search"):
-    """The code that the search finds at 25 C with the tester's supplies."""
+def trim(conditions, itrim_ua=90.0, name="trim_search", need_done=True):
+    """The code that the search finds at 25 C with the tester's supplies. A search
+    that never raises DONE is an error unless need_done is false."""
     found = run(conditions, "benches/trim_search.sp", name, params=TESTER | {"itrim": f"{itrim_ua}u"},
                 temp=TESTER["temp"])
     for figure in ("code", "done", "sat"):
         if figure not in found:
             raise SimulationError(f"{name}: the search printed no {figure}")
-    if found["done"] < 0.5 and itrim_ua > 0:
+    if need_done and found["done"] < 0.5 and itrim_ua > 0:
         raise SimulationError(f"{name}: the search never raised DONE")
     return found
