@@ -28,26 +28,29 @@ def main():
                 int(conditions.seed), search["done"] > 0.5, search["sat"] > 0.5)
     fuses = read_fuses(place.with_suffix(".fuses"))
 
-    # retest with the fused code at the corner's supplies
+    # Retest with the fused code at the corner's supplies. The part is judged
+    # at 25 C, where the trimmed current is specified, and the corner's own
+    # temperature only shows the drift.
     currents = {}
-    for temp in dict.fromkeys((conditions.temp, 25.0, COLD, HOT)):
+    for temp in dict.fromkeys((25.0, conditions.temp, COLD, HOT)):
         found = run(conditions, "benches/iq.sp", f"iq_{temp:+.0f}c",
                     params={"code": fuses["code"], "code_pre": fuses["code"]}, temp=temp)
         currents[temp] = found["iq_ma"]
     write_record(place.with_suffix(".record"),
-                 {"vdd": conditions.vdd, "vpa": conditions.vpa, "temp": conditions.temp,
-                  "iq_ma": currents[conditions.temp], "iq_25c_ma": currents[25.0],
+                 {"vdd": conditions.vdd, "vpa": conditions.vpa, "temp": 25.0,
+                  "iq_ma": currents[25.0], "iq_25c_ma": currents[25.0],
                   "iq_cold_ma": currents[COLD], "iq_hot_ma": currents[HOT]})
 
     drift = [drift_pct(currents[temp], currents[25.0]) for temp in (COLD, HOT)]
     print(f"trim_code = {fuses['code']}")
     print(f"trim_done = {fuses['done']}")
     print(f"trim_sat = {fuses['sat']}")
-    print(f"iq_ma = {currents[conditions.temp]:.4f}")
+    print(f"iq_ma = {currents[25.0]:.4f}")
+    print(f"iq_corner_temp_ma = {currents[conditions.temp]:.4f}")
     print(f"iq_drift_cold_pct = {drift[0]:.3f}")
     print(f"iq_drift_hot_pct = {drift[1]:.3f}")
     print(f"iq_drift_pct = {worst(drift):.3f}")
-    print(f"part_pass = {int(not verdict(currents[conditions.temp], fuses['done'], fuses['sat']))}")
+    print(f"part_pass = {int(not verdict(currents[25.0], fuses['done'], fuses['sat']))}")
 
 
 if __name__ == "__main__":

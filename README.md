@@ -173,8 +173,9 @@ The search runs at the tester's conditions of section 3, and its code, DONE
 and SAT are written as the fuse map build/tester/CORNER_sample_N.fuses (N
 being the part's ngspice seed), one line each for CODE_IN[4:0], the code,
 the corner, the seed, DONE and SAT. The part is then powered up again at the
-corner's supplies and temperature with the fused code on CODE_IN and TRIM_EN
-low, and at 25, -40 and 105 C for the drift. The target exits non-zero when
+corner's supplies with the fused code on CODE_IN and TRIM_EN low, at 25 C,
+where the trimmed current is specified and the part is judged, and at -40 and
+105 C for the drift. The target exits non-zero when
 the part fails.
 
 The printed lines are listed below.
@@ -184,8 +185,7 @@ The printed lines are listed below.
 | Corner, sample | corner and ngspice seed of the part |
 | Code (CODE_IN[4:0]) | fused code, in decimal and in binary |
 | DONE, SAT | search outputs at the end of the search |
-| Cell current at the corner's conditions | judged against 14.76 to 21.24 mA |
-| Cell current, 25 C | reference of the drift, where the corner is not at 25 C |
+| Cell current, 25 C, corner's supplies | judged against 14.76 to 21.24 mA |
 | Cell current, -40 C and 105 C | with its drift from 25 C |
 | Worst drift, -40 to 105 C | the larger drift in magnitude |
 | PASS or FAIL | FAIL with its reasons, which are SAT raised, DONE never raised, or the cell current outside its limits |
@@ -194,10 +194,10 @@ The two parts below were run with `make trim-part` (trim_part bench, tester
 configuration, extracted pa_core and schematic of the other blocks). Both
 pass.
 
-| Run | Code | DONE, SAT | Cell current at the corner | -40 C | 105 C |
+| Run | Code | DONE, SAT | Cell current, 25 C | -40 C | 105 C |
 |---|---|---|---|---|---|
-| CORNER=tt SEED=1 (sample 10001, 25 C) | 15 | 1, 0 | 18.567 mA | 15.480 mA (-16.62 %) | 21.993 mA (+18.45 %) |
-| CORNER=ss_hot SEED=3 (sample 30001, 105 C) | 21 | 1, 0 | 18.725 mA | 12.698 mA (-18.56 %) | 18.725 mA (+20.10 %) |
+| CORNER=tt SEED=1 (sample 10001, 1.8 V and 3.3 V) | 15 | 1, 0 | 18.567 mA | 15.480 mA (-16.62 %) | 21.993 mA (+18.45 %) |
+| CORNER=ss_hot SEED=3 (sample 30001, 1.62 V and 3.0 V) | 21 | 1, 0 | 15.592 mA | 12.698 mA (-18.56 %) | 18.725 mA (+20.10 %) |
 
 ## 6 Layout of the project
 
