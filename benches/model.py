@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.sweep import sweep  # noqa: E402
 from benches.sweep_post import level_table, read_record  # noqa: E402
-from wigeon.measure import MeasureError, read_wrdata, two_tone  # noqa: E402
+from wigeon.measure import MeasureError, phasor, read_wrdata, two_tone  # noqa: E402
 from wigeon.model import AmPm, ModelError, dbm  # noqa: E402
 from wigeon.simulate import Conditions, SimulationError, compose, run_text, trim  # noqa: E402
 
@@ -41,6 +41,10 @@ T_SETTLE = 30e-9
 ENVELOPES = 2
 TWO_TONE_CORNERS = ("tt",)
 
+# wrdata columns after the time scale, in the deck's order
+COLUMNS = ["src", "rfin", "rfout", "vpa", "i_vpa", "bp", "bn", "vb"]
+SLOW_NODES = ("bp", "bn", "vb")
+
 
 def fit(conditions, code):
     path, seconds = sweep(conditions, "model_sweep", code, DRIVES)
@@ -58,8 +62,10 @@ def transistors(conditions, code, tone_dbm):
         raise SimulationError(f"{TWO_TONE_DECK} must write its record once, as {TWO_TONE_RECORD}")
     run_text(conditions, text, "two_tone", minutes=30)
 
-    samples = read_wrdata(conditions.folder / "two_tone.dat", 8)
-    time, output = samples[:, 0], samples[:, 3]
+    samples = read_wrdata(conditions.folder / "two_tone.dat", len(COLUMNS) + 1)
+    time = samples[:, 0]
+    record = {name: samples[:, k + 1] for k, name in enumerate(COLUMNS)}
+    output = record["rfout"]
     start = T_RF + T_SETTLE
     if time[-1] < start + ENVELOPES / SPACING * (1 - 1e-9):
         raise MeasureError(f"the two-tone record stops at {time[-1] * 1e6:.5f} us, before its last envelope")
@@ -73,7 +79,21 @@ def transistors(conditions, code, tone_dbm):
     # the second envelope alone, against both, shows whether the record has settled
     late = time >= start + (ENVELOPES - 1) / SPACING - 1e-9
     settled = two_tone(time[late], output[late], low, high, 1)
-    return worse_imd3(rising), total_dbm(rising), worse_imd3(settled)
+    slow = {node: envelope_response(time[inside], record[node][inside]) for node in SLOW_NODES}
+    return worse_imd3(rising), total_dbm(rising), worse_imd3(settled), slow
+
+
+def envelope_response(time, values):
+    """Ripple (mV) of a bias node at the tone spacing, and the corner (MHz) of
+    a first-order lag that would give its phase against the drive's envelope.
+    The tones start in sine phase at T_RF, so the drive's power envelope goes
+    as 1 + cos(2 pi spacing (t - T_RF))."""
+    response = phasor(time - T_RF, values, SPACING, ENVELOPES)
+    angle = math.degrees(np.angle(response))
+    lag = 180 - angle if abs(angle) > 90 else -angle
+    lag = (lag + 180) % 360 - 180
+    corner = SPACING / math.tan(math.radians(lag)) / 1e6 if lag > 0 else math.inf
+    return 1e3 * abs(response), corner
 
 
 def worse_imd3(found):
@@ -91,6 +111,13 @@ def write_tables(folder, table, model):
         writer.writerow(["pavail_dbm", "pout_dbm", "phase_deg", "model_pout_dbm", "model_phase_deg"])
         fitted, phase = model.single_tone(table["pavail_dbm"])
         for row in zip(table["pavail_dbm"], table["pout_dbm"], np.degrees(table["phase_rad"]), fitted, phase):
+            writer.writerow([f"{value:.5g}" for value in row])
+
+    with open(folder / "model_curve.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["pavail_dbm", "pout_dbm", "phase_deg"])
+        drive = np.arange(DRIVES[0], DRIVES[-1] + 0.01, 0.25)
+        for row in zip(drive, *model.single_tone(drive)):
             writer.writerow([f"{value:.5g}" for value in row])
 
     with open(folder / "model_imd3.csv", "w", newline="") as out:
@@ -126,13 +153,17 @@ def main():
     # transistors against the model at 8 dBm total
     if conditions.corner in TWO_TONE_CORNERS:
         tone_input, _ = model.at_total_output(TOTALS_DBM["imd3_8dbm"])
-        imd3, total, settled = transistors(conditions, code, tone_input)
+        imd3, total, settled, slow = transistors(conditions, code, tone_input)
         predicted = model.at_total_output(total)[1]
         print(f"two_tone_total_dbm = {total:.4f}")
         print(f"two_tone_imd3_dbc = {imd3:.4f}")
         print(f"two_tone_settling_db = {settled - imd3:.4f}")
         print(f"model_imd3_dbc = {predicted:.4f}")
         print(f"imd3_err_db = {abs(predicted - imd3):.4f}")
+        for node, (ripple, corner) in slow.items():
+            print(f"{node}_ripple_mv = {ripple:.4f}")
+            if math.isfinite(corner):
+                print(f"{node}_corner_mhz = {corner:.1f}")
 
 
 if __name__ == "__main__":

@@ -58,6 +58,7 @@ xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en
 
 .option method=gear num_threads=1
 .save v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn)
++ v(xpa.xmacro.xanalog.vb)
 .tran {rf_step} {t_stop} {t_rf-2u}
 
 .control
@@ -70,5 +71,6 @@ unset nostepsizelimit
 option reltol=$&rf_reltol
 resume
 wrdata two_tone.dat v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn)
++ v(xpa.xmacro.xanalog.vb)
 .endc
 .end

@@ -39,6 +39,9 @@ TEXT = 7
 # most this far apart, and wider gaps show as markers alone.
 JOIN_DB = 3.0
 
+# corners drawn one plot each: typical and the one with the least output power
+PLOT_CORNERS = ("tt", "ss_hot")
+
 LIMIT_STYLE = {"color": "tab:red", "linestyle": "--", "linewidth": 0.9}
 DRIVE_STYLE = {"color": "0.4", "linestyle": ":", "linewidth": 0.9}
 QUOTED_STYLE = {"marker": "*", "markersize": 10, "markeredgecolor": "black", "markeredgewidth": 0.5,
@@ -337,6 +340,67 @@ def ampm_plot(sweep):
 
 
 # ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+def model_curve(build, corner):
+    """The AM-AM and AM-PM model's dense curve at a corner, or None."""
+    runs = [run for run in bench_runs(build, "model", "model_curve.csv") if run.corner == corner]
+    if not runs:
+        return None
+    data = np.genfromtxt(runs[0].folder / "model_curve.csv", delimiter=",", names=True)
+    return runs[0], {name: np.asarray(data[name], dtype=float) for name in data.dtype.names}
+
+
+def overlay_model(build, sweep, axes):
+    """The model's output power and phase over the sweep's power and AM-PM axes."""
+    found = model_curve(build, sweep.run.corner)
+    if found is None:
+        return []
+    run, curve = found
+    label = f"model ({run.command})"
+    if "power" in axes:
+        add_curve(axes["power"], curve["pavail_dbm"], curve["pout_dbm"], label, linestyle="-")
+    if "phase" in axes:
+        phase = np.unwrap(curve["phase_deg"], period=360)
+        phase -= np.interp(sweep.printed["pin_0dbm_dbm"], curve["pavail_dbm"], phase)
+        add_curve(axes["phase"], curve["pavail_dbm"], phase, label, linestyle="-")
+    return [run.folder / "model_curve.csv"]
+
+
+def imd3_plot(runs):
+    """IMD3 against total two-tone output from each corner's model, with the
+    transistors' two-tone figure where the bench ran one."""
+    figure, (axes,) = new_figure()
+    colors = dict(zip(corners(), ("black", "tab:red", "tab:blue", "tab:green", "tab:orange")))
+    sources, notes = [], []
+    for run in runs:
+        data = np.genfromtxt(run.folder / "model_imd3.csv", delimiter=",", names=True)
+        printed = run.printed()
+        color = colors.get(run.corner, "tab:gray")
+        axes.plot(data["total_output_dbm"], data["imd3_dbc"], color=color, linewidth=1,
+                  label=f"model, {run.corner} (code {printed.get('trim_code', float('nan')):.0f})")
+        for total, name in ((8.0, "imd3_8dbm_dbc"), (11.0, "imd3_11dbm_dbc")):
+            if name in printed:
+                axes.plot(total, printed[name], marker="o", markersize=3, color=color, linestyle="none")
+        if "two_tone_imd3_dbc" in printed:
+            quoted(axes, printed["two_tone_total_dbm"], printed["two_tone_imd3_dbc"],
+                   f"transistors {printed['two_tone_imd3_dbc']:.1f} dBc, model off by "
+                   f"{printed['imd3_err_db']:.2f} dB", color, offset=(-10, 10))
+        sources += [run.folder / "model_imd3.csv", run.folder / "command.log"]
+        notes.append(run.command)
+
+    row = limit("model.imd3_11dbm_dbc")
+    total = 11.0
+    axes.plot(total, row["max"], marker="v", markersize=7, color="tab:red", linestyle="none",
+              label=f"stretch limit {row['max']:g} {row['unit']} at {total:g} dBm")
+    axes.set_xlabel("total output power of two tones 20 MHz apart (dBm)", fontsize=TEXT + 1)
+    axes.set_ylabel("IMD3 (dBc)", fontsize=TEXT + 1)
+    netlist = runs[0].netlist()
+    heading(axes, "IMD3, AM-AM and AM-PM model", f"{netlist}, {'; '.join(sorted(set(notes)))}")
+    return figure, sources
+
+
+# ------------------------------------------------------------------------------
 # S-parameters
 # ------------------------------------------------------------------------------
 def sparam_plot(run):
@@ -455,6 +519,7 @@ NEEDS = {
     "sweep": "make sim BENCH=sweep CORNER=tt, or make signoff",
     "sparam": "make sim BENCH=sparam CORNER=tt, or make signoff",
     "trim": "make sim BENCH=trim CORNER=tt, make mismatch or make signoff",
+    "model": "make sim BENCH=model CORNER=tt, or make signoff",
 }
 
 
@@ -464,18 +529,27 @@ def main():
     build, out = Path(sys.argv[1]), Path(sys.argv[2])
     missing = []
 
-    sweeps = bench_runs(build, "sweep", "sweep_levels.csv")
+    sweeps = [run for run in bench_runs(build, "sweep", "sweep_levels.csv") if run.corner in PLOT_CORNERS]
     for run in sweeps:
         sweep = Sweep.read(run)
         source = [run.folder / "sweep_levels.csv", run.folder / "command.log"]
-        figure, _ = power_plot(sweep)
-        save(figure, out / f"sweep_{run.corner}.png", source, run.command, "center left", (0.0, 0.54))
-        figure, _ = ampm_plot(sweep)
-        save(figure, out / f"ampm_{run.corner}.png", source, run.command, "lower center")
+        figure, axes = power_plot(sweep)
+        model = overlay_model(build, sweep, axes)
+        save(figure, out / f"sweep_{run.corner}.png", source + model, run.command, "center left", (0.0, 0.54))
+        figure, axes = ampm_plot(sweep)
+        model = overlay_model(build, sweep, axes)
+        save(figure, out / f"ampm_{run.corner}.png", source + model, run.command, "lower center")
     if not sweeps:
         missing.append("sweep")
 
-    sparams = bench_runs(build, "sparam", "sparam_curves.csv")
+    models = bench_runs(build, "model", "model_imd3.csv")
+    if models:
+        figure, sources = imd3_plot(models)
+        save(figure, out / "imd3.png", sources, "; ".join(sorted({run.command for run in models})), "lower right")
+    else:
+        missing.append("model")
+
+    sparams = [run for run in bench_runs(build, "sparam", "sparam_curves.csv") if run.corner in PLOT_CORNERS]
     for run in sparams:
         figure, path = sparam_plot(run)
         save(figure, out / f"sparam_{run.corner}.png", [path, run.folder / "command.log"], run.command,

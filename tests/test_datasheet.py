@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# test_datasheet.py    characteristics table from sign-off values
+# ------------------------------------------------------------------------------
+import pytest
+
+from tools.datasheet import DatasheetError, limit, line, replace, values, worst_at
+
+LOWER = {"name": "psat", "about": "Psat", "figure": "sweep.psat_dbm", "min": 14, "unit": "dBm"}
+UPPER = {"name": "ampm", "about": "AM-PM", "figure": "sweep.ampm_deg", "max": 12, "unit": "deg"}
+WINDOW = {"name": "iq_trim", "about": "Iq", "figure": "trim.iq_ma", "min": 14.76, "max": 21.24, "unit": "mA"}
+
+
+@pytest.mark.parametrize("points", [[("tt", 17.3), ("ss_hot", 14.1)], [("ss_hot", 14.1), ("tt", 17.3)]],
+                         ids=["worst_last", "worst_first"])
+def test_worst_of_a_lower_limit(points):
+    assert worst_at(LOWER, points) == "ss_hot"
+
+
+@pytest.mark.parametrize("points", [[("tt", 0.39), ("ff_cold", 0.54)], [("ff_cold", 0.54), ("tt", 0.39)]],
+                         ids=["worst_last", "worst_first"])
+def test_worst_of_an_upper_limit(points):
+    assert worst_at(UPPER, points) == "ff_cold"
+
+
+def test_worst_of_a_window_is_nearest_either_end():
+    points = [("tt sample 1", 18.2), ("ss_cold sample 10", 15.6), ("ff_hot sample 3", 20.1)]
+    assert worst_at(WINDOW, points) == "ss_cold sample 10"
+    assert worst_at(WINDOW, points[::-1]) == "ss_cold sample 10"
+
+
+def test_line_takes_typical_from_tt_samples():
+    points = [("tt temp=25 sample 1", 17.0), ("tt temp=25 sample 2", 18.0), ("tt temp=25 sample 3", 19.0),
+              ("ss_cold temp=25 sample 1", 15.6)]
+    cells = line(WINDOW, points, {"status": "pass"}, extracted=True)
+    assert cells[1:6] == ("14.76 to 21.24 mA", "15.6", "18", "19", "ss_cold temp=25 sample 1")
+    assert cells[7] == "transistors, extracted core"
+
+
+def test_limits_and_sources():
+    assert limit(LOWER) == ">= 14 dBm"
+    assert limit(UPPER) == "<= 12 deg"
+    stretch = {"name": "imd3_11dbm", "about": "IMD3", "figure": "model.imd3_11dbm_dbc", "max": -30,
+               "unit": "dBc", "stretch": True}
+    cells = line(stretch, [("tt", -29.3)], {"status": "fail"}, extracted=True)
+    assert cells[6] == "fail (stretch)" and cells[7] == "model"
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="run `signoff run"):
+        values(tmp_path)
+
+
+def test_garbled_values_fail(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npsat,tt,high,dBm,layout\n")
+    with pytest.raises(DatasheetError, match="unreadable"):
+        values(tmp_path)
+
+
+def test_markers_out_of_order_fail():
+    with pytest.raises(DatasheetError):
+        replace(["a", ".. END x", ".. BEGIN x"], ".. BEGIN x", ".. END x", [], "sheet")
+    with pytest.raises(DatasheetError):
+        replace(["a"], ".. BEGIN x", ".. END x", [], "sheet")
