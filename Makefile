@@ -7,7 +7,7 @@ CORNER  ?= tt
 BUILD   := build
 
 .PHONY: all setup rtl gmid layout layout-png test system sim sweep-tight signoff plots pending mismatch
-.PHONY: crossings trim-part clean
+.PHONY: crossings trim-part datasheet clean
 
 all: rtl layout
 
@@ -76,6 +76,9 @@ crossings: rtl layout
 	for corner in $(CROSSINGS); do for bench in $(SHORTEST); do \
 	    signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
 	        | tee -a $(BUILD)/crossings.log || exit 1; done; done
+
+datasheet:
+	$(PYTHON) tools/datasheet.py $(BUILD)/signoff/wigeon_pa doc/datasheet.rst
 
 plots:
 	$(PYTHON) tools/plots.py $(BUILD)/signoff doc/plots

@@ -96,3 +96,13 @@ power (the trimmed code, or the MIM capacitors of out_damp and the wiring
 that the output match absorbs) was not run apart. The peak cell current during power-up
 at code 14 is 23.5 mA against the project's bound of 21.24 mA, because with
 low resistors the untrimmed part's final current is already 22.6 mA.
+
+A part at ss_hot_fast_passives is trimmed to code 7, not run at code 14, so
+the startup bench was run again at that corner with the part's code
+(``signoff sim signoff/crossings/crossings.toml startup --corner
+ss_hot_fast_passives --samples 0 --at code=7``, extracted pa_core). The peak
+cell current with VDD up first is then 19.87 mA, against a final current of
+19.03 mA at 105 C, and the other start-up rows are met (settling 4.6 us,
+reference 13.5 uA). The surge at code 14 belongs to an untrimmed part whose
+final current is already above the bound, so it is not listed as open. The
+Psat miss at this corner stays open.
