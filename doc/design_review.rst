@@ -42,8 +42,9 @@ are signoff benches of signoff/wigeon_pa.toml on the schematic.
      - Mismatch budgeted at the median worst of ten samples.
      - Medium
      - 2.6 sigma with sigma at most 3 %, gm/ID at most 8 at quiescent.
-     - iq_trim on ten fixed-seed samples at every corner. The longer
-       fixed-seed make target is not written yet.
+     - iq_trim on ten fixed-seed samples at every corner, and ``make
+       mismatch`` on 200 fixed-seed samples at tt (trimmed sigma 3.9 %,
+       worst sample 11.0 % below 18 mA, note on the long mismatch run).
    * - R5
      - An unshared replica finger has a larger source junction, so the replica
        body sits lower and the cell runs hot.
@@ -110,8 +111,10 @@ found when each was simulated.
        zero with the loop closed.
      - startup bench prints the peak of VB, X, the cell current and the VPA
        current in both rail orders, and the project's row startup_surge holds
-       the peak cell current to 21.24 mA at five corners (20.1 mA at most, at
-       ff_cold). With VPA first, X and VB rise no higher than their final
+       the peak cell current to 21.24 mA at five corners. On the extracted
+       cell it is missed at ff_cold by 3 uA (21.243 mA) and stands as out of
+       reach after three recorded attempts (note on the power-up surge).
+       With VPA first, X and VB rise no higher than their final
        values at tt. With VDD first, VB overshoots its final value by about
        0.25 V at tt while VPA ramps, because the replica's cascode is starved
        until VPA passes about 2.6 V.

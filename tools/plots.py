@@ -395,8 +395,9 @@ def imd3_plot(runs):
               label=f"stretch limit {row['max']:g} {row['unit']} at {total:g} dBm")
     axes.set_xlabel("total output power of two tones 20 MHz apart (dBm)", fontsize=TEXT + 1)
     axes.set_ylabel("IMD3 (dBc)", fontsize=TEXT + 1)
-    netlist = runs[0].netlist()
-    heading(axes, "IMD3, AM-AM and AM-PM model", f"{netlist}, {'; '.join(sorted(set(notes)))}")
+    kinds = sorted({note.split(" --corner")[0] for note in notes})
+    heading(axes, "IMD3, AM-AM and AM-PM model",
+            f"{runs[0].netlist()}, {' and '.join(kinds)} at {', '.join(run.corner for run in runs)}")
     return figure, sources
 
 
