@@ -274,8 +274,8 @@ their own.
        therefore holds for tone spacings well below 185 MHz. No run at a
        wider spacing was made.
    * - Gate bias (VB)
-     - replica loop, unity gain near 12 MHz (loop bench), 2 pF on VB and
-       30 pF on X
+     - replica loop, unity gain at 4.6 to 7.3 MHz over the corners (loop
+       bench), 2 pF on VB and 22 pF on X
      - VB moves by 0.6 mV at 20 MHz, so the loop does not follow the
        envelope. For tone spacings near or below the loop's unity-gain
        frequency the loop would start to track the average envelope, which

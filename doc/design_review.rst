@@ -112,8 +112,8 @@ found when each was simulated.
      - startup bench prints the peak of VB, X, the cell current and the VPA
        current in both rail orders, and the project's row startup_surge holds
        the peak cell current to 21.24 mA at five corners. On the extracted
-       cell it is missed at ff_cold by 3 uA (21.243 mA) and stands as out of
-       reach after three recorded attempts (note on the power-up surge).
+       cell the worst peak is 20.68 mA at ff_cold, after the fourth attempt
+       of the note on the power-up surge (22 pF on X).
        With VPA first, X and VB rise no higher than their final
        values at tt. With VDD first, VB overshoots its final value by about
        0.25 V at tt while VPA ramps, because the replica's cascode is starved

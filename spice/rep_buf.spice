@@ -19,7 +19,7 @@ xcvb   VB   VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32              $ 2 pF, RF gr
 * ------------------------------------------------------------------------------
 * A series resistor here gave the loop a flat gain above 1 past the VB pole,
 * so the capacitor goes straight to VSS.
-xcx    X    VSS  sky130_fd_pr__cap_mim_m3_1 w=122 l=122            $ 30 pF, unity gain near 12 MHz
+xcx    X    VSS  sky130_fd_pr__cap_mim_m3_1 w=104.5 l=104.5        $ 22 pF, unity gain near 6 MHz, see the power-up surge note
 
 * ------------------------------------------------------------------------------
 * Clamp while VDD is absent

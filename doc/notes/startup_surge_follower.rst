@@ -9,9 +9,12 @@ falls with high resistors.
 
 Cause: while VPA ramps, VCAS is still low, the replica's cascode is starved
 and the DAC charges X towards 2.0 V. The follower then lifts VB to 0.98 V
-(final 0.65 V), and the cell carries the excess as VPA comes up.
+(final 0.65 V), and the cell carries the excess as VPA comes up. The
+overshoot lasts until the loop pulls X back down, at the speed that the
+capacitor on X allows.
 
-Three attempts are recorded one a file in doc/notes/startup_surge, and the
-row startup_surge names them as out of reach. The best is the third, the
-follower at w = 3 um, which leaves 21.243 mA at ff_cold on the extracted
-cell, 3 uA over the bound.
+Fix: the attempts are recorded one a file in doc/notes/startup_surge. A VPA
+detector on the clamp release changed nothing, and narrowing the follower
+to 4 um and then 3 um left 21.243 mA at ff_cold on the extracted cell. The
+fourth attempt lowered the capacitor on X from 30 pF to 22 pF, which gave a
+worst peak of 20.68 mA at ff_cold with a least phase margin of 71.2 deg.

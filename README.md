@@ -108,6 +108,18 @@ LVS and the extracted cell's current at five corners with ten samples), and
 signoff/wigeon_pa.toml the amplifier, its model, the trim logic and its
 flow, with the planted faults of both.
 
+Each planted fault is a patch in tests/faults that signoff applies to a copy
+of the project, and each must make the named row fail. They are listed
+below.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| neutralisation_uncrossed | out_damp's neutralisation capacitors returned to their own half, which adds to the drain-source coupling. The model's gain rises by 0.5 dB and its IMD3 at 11 dBm falls by 1.2 dB, and the core's Rollett factor falls to -1.39 at 10 GHz (model and sparam benches at tt on a patched copy, extracted pa_core) | rollett |
+| comparator_cascode_missing | the cascode that takes ICOPY down from the VPA domain left out of trim_cmp | trim_open_stress |
+| startup_kick_gate_on_vdd | the reference's start-up kick gated from VDD, so it never fires | startup_iref |
+| sat_misses_full_scale | SAT not raised by a search that ends at code 31 | logic_bench |
+| dummy_diffusion_on_vss | the drawn cell's outer dummy diffusions strapped to VSS instead of the well body | LVS of pa_core |
+
 RELEASE_PLACEHOLDER
 
 ## 4 Layout of the project
