@@ -7,7 +7,7 @@ CORNER  ?= tt
 BUILD   := build
 
 .PHONY: all setup rtl gmid layout layout-png test system sim sweep-tight signoff plots pending mismatch
-.PHONY: crossings trim-part clean
+.PHONY: crossings trim-part body-compare clean
 
 all: rtl layout
 
@@ -61,6 +61,8 @@ SAMPLES   ?= 200
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_fast_passives ff_cold_slow_passives
 SHORTEST  := startup loop trim trim_open ibias sparam sweep
 SEED      ?= 1
+BODY_TIED    := $(BUILD)/body_tied
+BODY_DESIGNS := self_biased=spice body_tied=$(BODY_TIED)
 
 mismatch: rtl layout
 	TRIM_DRIFT=0 signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) | tee $(BUILD)/mismatch.log
@@ -76,6 +78,17 @@ crossings: rtl layout
 	for corner in $(CROSSINGS); do for bench in $(SHORTEST); do \
 	    signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
 	        | tee -a $(BUILD)/crossings.log || exit 1; done; done
+
+# Sweep and model on the schematics, as drawn and with the bodies on VSS. A
+# missed row does not stop the runs, and the table fails on a missing figure.
+body-compare: rtl
+	$(PYTHON) tools/body_tied.py $(BODY_TIED)
+	rm -f $(BUILD)/body_compare.log
+	for design in $(BODY_DESIGNS); do for bench in sweep model; do \
+	    signoff sim $(CONFIG) $$bench --corner tt,ss_hot -j 2 --schematic --samples 0 \
+	        -D schematics=$${design#*=} --out $(BUILD)/signoff/$${design%=*}.$$bench \
+	        | tee -a $(BUILD)/body_compare.log; done; done
+	$(PYTHON) tools/body_compare.py $(BUILD)/signoff doc/plots
 
 plots:
 	$(PYTHON) tools/plots.py $(BUILD)/signoff doc/plots
