@@ -43,7 +43,7 @@ TWO_TONE_CORNERS = ("tt",)
 
 # wrdata columns after the time scale, in the deck's order
 COLUMNS = ["src", "rfin", "rfout", "vpa", "i_vpa", "bp", "bn", "vb"]
-SLOW_NODES = ("bp", "bn", "vb")
+SLOW_NODES = ("bp", "bn", "vb", "vpa")
 
 
 def fit(conditions, code):

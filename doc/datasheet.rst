@@ -282,11 +282,10 @@ their own.
        the model does not hold.
    * - PA rail (VPA)
      - package inductance of 1 nH and 0.2 Ohm with the on-chip decoupling
-     - not recorded in the two-tone run, only in the drive sweep
-       (the sweep bench's record)
+     - VPA at the macro's pin moves by VPA_RIPPLE mV at 20 MHz.
 
 The bias-node ripple and corner are printed by the model bench
-(bp_ripple_mv, bp_corner_mhz, vb_ripple_mv), from the phase of each node at
+(bp_ripple_mv, bp_corner_mhz, vb_ripple_mv, vpa_ripple_mv), from the phase of each node at
 the tone spacing against the drive's power envelope. The model is also
 memoryless in temperature: it is fitted per corner and knows nothing of
 self-heating.
