@@ -293,7 +293,73 @@ self-heating.
 8 Self-body-biasing
 -------------------
 
-See the note on what the body bias buys (doc/notes/body_bias_effect.rst).
+The body of each common-source half rests about one diode drop above its
+source (0.67 V at tt, 0.50 V at ss_hot), which lowers the gate voltage that
+carries the trimmed current by 0.20 V at tt and 0.13 V at ss_hot. To show
+what this buys, ``make body-compare`` runs the sweep and model benches at tt
+and ss_hot on the design and on a generated copy whose common-source and
+replica bodies are tied to their sources (tools/body_tied.py). Both run on
+schematics, so that they are compared alike, and the figures therefore
+differ from the extracted ones of section 5. The main figures are listed
+below (``make body-compare``, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - Self-biased, tt
+     - Body on VSS, tt
+     - Self-biased, ss_hot
+     - Body on VSS, ss_hot
+   * - AM-PM, 0 dBm out to 1 dB compression (deg)
+     - 0.97
+     - 1.10
+     - 0.74
+     - 0.78
+   * - IMD3 at 8 dBm total output, model (dBc)
+     - -30.8
+     - -30.2
+     - -28.7
+     - -28.3
+   * - IMD3 at 11 dBm total output, model (dBc)
+     - -26.8
+     - -26.4
+     - -22.1
+     - -21.6
+   * - Psat (dBm)
+     - 16.56
+     - 16.42
+     - 13.56
+     - 13.36
+   * - PAE at saturation (%)
+     - 34.4
+     - 33.8
+     - 24.9
+     - 24.4
+   * - Small-signal gain (dB)
+     - 19.37
+     - 19.50
+     - 19.00
+     - 19.07
+
+In this design the body bias buys little. It lowers AM-PM by 0.04 to
+0.13 deg and IMD3 by 0.4 to 0.6 dB, and raises Psat by 0.14 to 0.20 dB and
+PAE by half a point, for 0.1 dB of gain. It does not place a gm3 null at the
+output level: neither design shows a dip in IMD3 from -4 to 14 dBm total
+output, as the plots below show. The null moves with the body in gate
+voltage, but the trim sets the current, and in current density the null
+only moves from 12.8 to 15.1 uA/um while the halves run at 29 uA/um (tt).
+Moving the null to 11 dBm total output needs the halves biased near
+15 uA/um, which at 18 mA means twice the fingers in each half. A scratch
+copy biased at half the current showed a broad shelf near -30 dBc from 10
+to 13 dBm, where the body bias was worth 1.5 dB, but it misses the
+quiescent current row and the model's agreement. The note on what the
+self-body-bias buys gives the runs, the device sweep and the scratch
+change.
+
+.. image:: plots/body_bias_tt.png
+.. image:: plots/body_bias_ss_hot.png
 
 9 Production trim
 -----------------

@@ -14,7 +14,7 @@ defined and carry no current. Every other block is the same file.
 1 Runs
 ------
 
-`make body-compare` writes the copy and runs the two benches at tt and
+``make body-compare`` writes the copy and runs the two benches at tt and
 ss_hot on both designs, all on schematics, then prints the table of
 section 2 and draws the plots (tools/body_compare.py). The runs are listed
 below and are named after their folders under build/signoff.
