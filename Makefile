@@ -7,7 +7,7 @@ CORNER  ?= tt
 BUILD   := build
 
 .PHONY: all setup rtl gmid layout layout-png test system sim sweep-tight signoff plots pending mismatch
-.PHONY: crossings trim-part body-compare datasheet clean
+.PHONY: crossings trim-part body-compare imd3-scan datasheet clean
 
 all: rtl layout
 
@@ -79,6 +79,10 @@ crossings: rtl layout
 	for corner in $(CROSSINGS); do for bench in $(SHORTEST); do \
 	    signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
 	        | tee -a $(BUILD)/crossings.log; done; done
+
+# two tones on the transistors at six output levels against the model
+imd3-scan: rtl layout
+	signoff sim signoff/studies/studies.toml imd3_scan --corner $(CORNER) --samples 0
 
 datasheet:
 	$(PYTHON) tools/datasheet.py $(BUILD)/signoff/wigeon_pa doc/datasheet.rst

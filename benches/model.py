@@ -54,15 +54,15 @@ def fit(conditions, code):
     return table, model
 
 
-def transistors(conditions, code, tone_dbm):
+def transistors(conditions, code, tone_dbm, name="two_tone"):
     """Tone powers and worse IMD3 of two equal tones on the transistors. The
     record is read with the tones given in both orders, which must agree."""
     text = compose(conditions, TWO_TONE_DECK, params={"code": code, "tone_dbm": f"{tone_dbm:.4f}"})
     if text.count(TWO_TONE_RECORD) != 1:
         raise SimulationError(f"{TWO_TONE_DECK} must write its record once, as {TWO_TONE_RECORD}")
-    run_text(conditions, text, "two_tone", minutes=30)
+    run_text(conditions, text.replace(TWO_TONE_RECORD, f"wrdata {name}.dat"), name, minutes=30)
 
-    samples = read_wrdata(conditions.folder / "two_tone.dat", len(COLUMNS) + 1)
+    samples = read_wrdata(conditions.folder / f"{name}.dat", len(COLUMNS) + 1)
     time = samples[:, 0]
     record = {name: samples[:, k + 1] for k, name in enumerate(COLUMNS)}
     output = record["rfout"]

@@ -23,6 +23,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches.sweep_post import QUIET, T_RF, mean, read_record, window  # noqa: E402
+from wigeon.simulate import figures  # noqa: E402
 from wigeon.measure import MeasureError  # noqa: E402
 
 LIMITS = ROOT / "signoff/wigeon_pa.limits.toml"
@@ -55,15 +56,7 @@ def printed(folder):
     log = folder / "command.log"
     if not log.exists():
         raise CompareError(f"{log}: no such file (run make body-compare)")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                pass
-    return found
+    return figures(log.read_text(errors="replace"))
 
 
 def schematic(folder):

@@ -25,6 +25,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches.sparam_post import FREQUENCY  # noqa: E402
 from benches.trim import NOMINAL_CODE  # noqa: E402
+from wigeon.simulate import figures  # noqa: E402
 
 LIMITS = ROOT / "signoff/wigeon_pa.limits.toml"
 SYSTEM_DECK = ROOT / "benches/system.sp"
@@ -63,18 +64,10 @@ class Run:
 
     def printed(self):
         """Figures that the bench printed, as name = number lines."""
-        found = {}
         log = self.folder / "command.log"
         if not log.exists():
             raise PlotError(f"{log}: no such file")
-        for line in log.read_text(errors="replace").splitlines():
-            match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-            if match:
-                try:
-                    found[match[1]] = float(match[2])
-                except ValueError:
-                    pass
-        return found
+        return figures(log.read_text(errors="replace"))
 
     def netlist(self):
         cells = self.folder / "cells.spice"
@@ -367,9 +360,19 @@ def overlay_model(build, sweep, axes):
     return [run.folder / "model_curve.csv"]
 
 
-def imd3_plot(runs):
+def scan_runs(build):
+    """Two-tone scans on the transistors (make imd3-scan), one a corner."""
+    found = []
+    for corner in corners():
+        folder = build / "studies.sim.imd3_scan" / "spec" / "imd3_scan" / corner
+        if (folder / "imd3_scan.csv").exists():
+            found.append(Run(folder, corner, f"make imd3-scan CORNER={corner}"))
+    return found
+
+
+def imd3_plot(runs, scans=()):
     """IMD3 against total two-tone output from each corner's model, with the
-    transistors' two-tone figure where the bench ran one."""
+    transistors' two-tone figures where a bench ran them."""
     figure, (axes,) = new_figure()
     colors = dict(zip(corners(), ("black", "tab:red", "tab:blue", "tab:green", "tab:orange")))
     sources, notes = [], []
@@ -388,6 +391,12 @@ def imd3_plot(runs):
                    f"{printed['imd3_err_db']:.2f} dB", color, offset=(-10, 10))
         sources += [run.folder / "model_imd3.csv", run.folder / "command.log"]
         notes.append(run.command)
+    for run in scans:
+        data = np.genfromtxt(run.folder / "imd3_scan.csv", delimiter=",", names=True)
+        axes.plot(data["total_output_dbm"], data["imd3_dbc"], marker="D", markersize=4, linestyle="none",
+                  markerfacecolor="none", color=colors.get(run.corner, "tab:gray"),
+                  label=f"transistors, {run.corner} ({run.command})")
+        sources.append(run.folder / "imd3_scan.csv")
 
     row = limit("model.imd3_11dbm_dbc")
     total = 11.0
@@ -545,7 +554,7 @@ def main():
 
     models = bench_runs(build, "model", "model_imd3.csv")
     if models:
-        figure, sources = imd3_plot(models)
+        figure, sources = imd3_plot(models, scan_runs(build))
         save(figure, out / "imd3.png", sources, "; ".join(sorted({run.command for run in models})), "lower right")
     else:
         missing.append("model")

@@ -52,7 +52,9 @@ convergence check), `make mismatch` (200 fixed-seed samples of the trimmed
 and untrimmed cell current at tt), `make crossings` (every block's
 shortest bench at the corners that the ranges allow beyond the five),
 `make body-compare` (the design against a copy with its common-source
-bodies tied to their sources) and `make trim-part` (section 2.1).
+bodies tied to their sources), `make imd3-scan` (two tones on the
+transistors at six output levels against the model, configuration
+signoff/studies/studies.toml) and `make trim-part` (section 2.1).
 
 The sign-off command `signoff` is a tool that the project needs, with
 ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, Magic, Netgen and the
