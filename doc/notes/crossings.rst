@@ -96,3 +96,9 @@ power (the trimmed code, or the MIM capacitors of out_damp and the wiring
 that the output match absorbs) was not run apart. The peak cell current during power-up
 at code 14 is 23.5 mA against the project's bound of 21.24 mA, because with
 low resistors the untrimmed part's final current is already 22.6 mA.
+
+The output balun was later retuned (Saturated power short at ss_hot,
+section 2). The sweep at ss_hot_fast_passives then gave 14.21 dBm (sweep
+bench, extracted), so Psat is met at this crossing. The core's capacitance
+across its drains is 535 fF here against 622 fF at ss_hot (sparam bench,
+extracted), which the balun now splits.

@@ -34,3 +34,9 @@ and 0.40 V below VPA less 0.5 V at ss_cold (startup and loop benches,
 extracted). The row stays open at ff_cold. The overshoot is about 20 % of the
 final current for about a microsecond, and the next step would be to hold
 the loop until VCAS has settled rather than to narrow the follower further.
+
+With the output balun retuned for saturated power (Saturated power short at
+ss_hot, section 2), whose primary has more winding resistance, the startup
+bench gave a peak of 21.221 mA at ff_cold, against 21.243 mA with the earlier
+balun, and 20.84 mA at ff_hot (extracted). The row is met at the five
+corners, with 19 uA to spare at ff_cold.
