@@ -104,5 +104,10 @@ ss_hot_fast_passives --samples 0 --at code=7``, extracted pa_core). The peak
 cell current with VDD up first is then 19.87 mA, against a final current of
 19.03 mA at 105 C, and the other start-up rows are met (settling 4.6 us,
 reference 13.5 uA). The surge at code 14 belongs to an untrimmed part whose
-final current is already above the bound, so it is not listed as open. The
-Psat miss at this corner stays open.
+final current is already above the bound, so it is not listed as open.
+
+The output balun was later retuned (Saturated power short at ss_hot,
+section 2). The sweep at ss_hot_fast_passives then gave 14.21 dBm (sweep
+bench, extracted), so Psat is met at this crossing. The core's capacitance
+across its drains is 535 fF here against 622 fF at ss_hot (sparam bench,
+extracted), which the balun now splits.

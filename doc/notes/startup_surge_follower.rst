@@ -18,3 +18,9 @@ detector on the clamp release changed nothing, and narrowing the follower
 to 4 um and then 3 um left 21.243 mA at ff_cold on the extracted cell. The
 fourth attempt lowered the capacitor on X from 30 pF to 22 pF, which gave a
 worst peak of 20.68 mA at ff_cold with a least phase margin of 71.2 deg.
+
+The output balun retuned for saturated power (note on the saturated power
+short at ss_hot, section 2) has more winding resistance in its primary.
+With the 30 pF capacitor still on X it gave 21.221 mA at ff_cold (startup
+bench, extracted), so the balun alone would have met the row by 19 uA. The
+22 pF capacitor is kept for its larger margin.
