@@ -231,3 +231,69 @@ signoff/wigeon_pa.toml, on the schematic unless the row says extracted.
        resistor, and the note on the model bin is corrected.
      - Trim bench at five corners (row iq_trim), and the row iq_core on the
        extracted cell.
+
+4 Review of the model, the tester trim and the datasheet
+--------------------------------------------------------
+
+The model bench, the tester target and the datasheet were read against the
+circuit and its runs, and the cases below were found. Runs are on the
+extracted pa_core unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model's fit in powers of r in sqrt(W) gave the same IMD3 for
+       orders 9, 11 and 13, because r^6 and above lay below the solver's
+       resolution.
+     - Medium
+     - The powers are taken of r over the top level's r.
+     - tests/test_model.py recovers the third-order coefficient of a cubic
+       amplifier from eight sparse levels, and the model bench at five
+       corners (fit error 0.023 dB or less).
+   * - M2
+     - Psat at ss_hot had 0.09 dB of margin and the crossing
+       ss_hot_fast_passives missed at 13.98 dBm, because the output balun
+       passed 76.5 % of the drain power.
+     - Medium
+     - Balun retuned for 240 Ohm across the drains, 78.9 % passed (note on
+       the saturated power short at ss_hot, section 2).
+     - Row psat at five corners (14.31 dBm at ss_hot), and the sweep bench
+       at ss_hot_fast_passives (14.21 dBm).
+   * - M3
+     - The power-up peak at ff_cold was 21.243 mA against 21.24 mA after
+       three attempts on the follower.
+     - Medium
+     - The capacitor on X lowered from 30 pF to 22 pF, so the loop pulls VB
+       down sooner.
+     - Rows startup_surge (20.66 mA at ff_cold) and loop (71.2 deg at
+       ff_hot) at five corners.
+   * - M4
+     - The tester target judged the part at its corner's temperature,
+       where the trimmed current is not specified, so a hot part failed on
+       drift.
+     - Medium
+     - The part is judged at 25 C with its corner's supplies, and -40 and
+       105 C give the drift.
+     - ``make trim-part`` at tt and ss_hot, tests/test_tester.py.
+   * - M5
+     - The documents said that the body bias moves the gm3 null toward the
+       output level, which no run showed.
+     - Low
+     - The README and the datasheet say what the body bias buys, from the
+       comparison with the bodies on VSS.
+     - ``make body-compare`` at tt and ss_hot (schematic), note on what the
+       self-body-bias buys.
+   * - M6
+     - The crossing's power-up surge was judged at code 14, where the
+       untrimmed part's final current already lies above the bound.
+     - Low
+     - The crossing was run again at the part's trimmed code.
+     - Startup bench at ss_hot_fast_passives, code 7 (19.87 mA), note on
+       the crossings.

@@ -41,8 +41,12 @@ def test_limits_and_sources():
     assert limit(UPPER) == "<= 12 deg"
     stretch = {"name": "imd3_11dbm", "about": "IMD3", "figure": "model.imd3_11dbm_dbc", "max": -30,
                "unit": "dBc", "stretch": True}
-    cells = line(stretch, [("tt", -29.3)], {"status": "fail"}, extracted=True)
-    assert cells[6] == "fail (stretch)" and cells[7] == "model"
+    cells = line(stretch, [("tt", -29.3), ("ff_cold", -35.5)], None, extracted=True)
+    assert cells[6] == "missed (stretch)" and cells[7] == "model"
+    cells = line(stretch, [("ff_cold", -35.5)], None, extracted=True)
+    assert cells[6] == "met (stretch)"
+    reported = {"name": "iq_drift", "about": "drift", "figure": "trim.iq_drift_pct", "stretch": True}
+    assert line(reported, [("tt", 19.4)], None, extracted=True)[6] == "reported (stretch)"
 
 
 def test_missing_run_fails(tmp_path):

@@ -102,12 +102,22 @@ def worst_at(row, points):
     return ""
 
 
+def stretch_status(row, points):
+    """A stretch row is only noted by signoff, so its status is read here."""
+    if not points:
+        return "not run (stretch)"
+    if "min" not in row and "max" not in row:
+        return "reported (stretch)"
+    inside = all(row.get("min", -float("inf")) <= value <= row.get("max", float("inf")) for _, value in points)
+    return f"{'met' if inside else 'missed'} (stretch)"
+
+
 def line(row, points, item, extracted):
     status = item.get("status", "not run") if item else "not run"
     if item and item.get("pending"):
         status += ", pending"
     if row.get("stretch"):
-        status += " (stretch)"
+        status = stretch_status(row, points)
     if not points:
         return (row["about"], limit(row), "", "", "", "", status, source(row, extracted))
     numbers = [value for _, value in points]

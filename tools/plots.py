@@ -40,8 +40,10 @@ TEXT = 7
 # most this far apart, and wider gaps show as markers alone.
 JOIN_DB = 3.0
 
-# corners drawn one plot each: typical and the one with the least output power
+# Corners drawn one plot each. The drive sweep is drawn at typical and at the
+# corner with the least output power, AM-PM and S-parameters at typical.
 PLOT_CORNERS = ("tt", "ss_hot")
+TYPICAL = "tt"
 
 LIMIT_STYLE = {"color": "tab:red", "linestyle": "--", "linewidth": 0.9}
 DRIVE_STYLE = {"color": "0.4", "linestyle": ":", "linewidth": 0.9}
@@ -546,6 +548,8 @@ def main():
         figure, axes = power_plot(sweep)
         model = overlay_model(build, sweep, axes)
         save(figure, out / f"sweep_{run.corner}.png", source + model, run.command, "center left", (0.0, 0.54))
+        if run.corner != TYPICAL:
+            continue
         figure, axes = ampm_plot(sweep)
         model = overlay_model(build, sweep, axes)
         save(figure, out / f"ampm_{run.corner}.png", source + model, run.command, "lower center")
@@ -559,7 +563,7 @@ def main():
     else:
         missing.append("model")
 
-    sparams = [run for run in bench_runs(build, "sparam", "sparam_curves.csv") if run.corner in PLOT_CORNERS]
+    sparams = [run for run in bench_runs(build, "sparam", "sparam_curves.csv") if run.corner == TYPICAL]
     for run in sparams:
         figure, path = sparam_plot(run)
         save(figure, out / f"sparam_{run.corner}.png", [path, run.folder / "command.log"], run.command,

@@ -42,7 +42,7 @@ The table below compares the two designs. The quiescent gate, body and drain
 of the halves are the means of the sweep record over the last 1 us before
 the drive. IMD3 is from the model, and the two-tone figure on the
 transistors is made by the model bench at tt only. All figures are from the
-schematic.
+schematic, from ``make body-compare`` on the clean clone of commit 6ad181e.
 
 .. list-table::
    :header-rows: 1
@@ -54,35 +54,35 @@ schematic.
      - Self-biased, ss_hot
      - Body on VSS, ss_hot
    * - AM-PM, 0 dBm out to 1 dB compression (deg)
-     - 0.97
-     - 1.10
-     - 0.74
-     - 0.78
+     - 1.06
+     - 1.18
+     - 0.80
+     - 0.83
    * - IMD3 at 8 dBm total output, model (dBc)
-     - -30.8
-     - -30.2
-     - -28.7
-     - -28.3
+     - -31.3
+     - -30.7
+     - -29.4
+     - -29.0
    * - IMD3 at 11 dBm total output, model (dBc)
-     - -26.8
-     - -26.4
+     - -27.0
+     - -26.5
+     - -22.6
      - -22.1
-     - -21.6
    * - Psat (dBm)
-     - 16.56
-     - 16.42
-     - 13.56
-     - 13.36
+     - 16.52
+     - 16.41
+     - 13.80
+     - 13.61
    * - PAE at saturation (%)
-     - 34.4
-     - 33.8
-     - 24.9
-     - 24.4
+     - 35.5
+     - 35.1
+     - 26.7
+     - 26.2
    * - Small-signal gain (dB)
-     - 19.37
-     - 19.50
-     - 19.00
-     - 19.07
+     - 19.76
+     - 19.90
+     - 19.38
+     - 19.45
    * - Trim code (sweep and model)
      - 15
      - 15
@@ -90,8 +90,8 @@ schematic.
      - 20
    * - Quiescent cell current (mA)
      - 17.39
-     - 16.80
-     - 19.66
+     - 16.79
+     - 19.65
      - 19.27
    * - Gate, quiescent (V)
      - 0.677
@@ -105,12 +105,12 @@ schematic.
      - 0
    * - Drain, quiescent (V)
      - 0.825
-     - 0.829
+     - 0.828
      - 0.632
      - 0.635
    * - Two tones on the transistors, 8 dBm total (dBc)
-     - -30.6
-     - -29.9
+     - -31.1
+     - -30.4
      - not run
      - not run
    * - IMD3 dip of the model (gm3 null)
@@ -134,19 +134,19 @@ same code in both designs, because the replica's body is connected as the
 cell's. The drain of the halves, which is the source of the common-gate
 devices, moves by 4 mV at most, so the common-gate side sees the same bias.
 
-What it improves is small. With the bodies self-biased, AM-PM is 0.13 deg
-lower at tt and 0.04 deg lower at ss_hot, the model's IMD3 is 0.4 to 0.6 dB
-lower at both output levels, Psat is 0.14 to 0.20 dB higher and PAE 0.5
-points higher. It costs 0.07 to 0.13 dB of small-signal gain and 13 uA of
+What it improves is small. With the bodies self-biased, AM-PM is 0.12 deg
+lower at tt and 0.03 deg lower at ss_hot, the model's IMD3 is 0.4 to 0.6 dB
+lower at both output levels, Psat is 0.11 to 0.19 dB higher and PAE 0.4 to
+0.5 points higher. It costs 0.07 to 0.14 dB of small-signal gain and 13 uA of
 npn collector current from VPA at tt (idnw_q_ma of the sweep bench, 0.0129
-mA against below 1 nA). At the same code the self-biased cell draws 0.59 mA
-more at tt, a 3.5 % difference in how the replica tracks the halves.
+mA against below 1 nA). At the same code the self-biased cell draws 0.60 mA
+more at tt, a 3.6 % difference in how the replica tracks the halves.
 
 What it does not do is move the gm3 null to the output level. Neither
 design shows a dip in IMD3 from -4 to 14 dBm total output. Both rise at
 2 dB/dB up to about 8 dBm and more slowly above, and both miss the
-specification's -30 dBc at 11 dBm (stretch row), by 3.2 and 3.6 dB at tt
-and by 7.9 and 8.4 dB at ss_hot.
+specification's -30 dBc at 11 dBm (stretch row), by 3.0 and 3.5 dB at tt
+and by 7.4 and 7.9 dB at ss_hot.
 
 4 Where the gm3 null lies
 -------------------------
@@ -236,7 +236,10 @@ the replica to two repeating units, so the trim sets about 9 mA in the
 cell. The replica's body string was cut to 100 kOhm, and its common-gate
 device and npn area were doubled, to keep it a scaled copy. The sweep and
 model benches ran on it at tt (signoff sim, schematic, bodies self-biased)
-and gave the figures below.
+and gave the figures below. This section was run before the output balun
+was retuned (note on the saturated power short at ss_hot, section 2), and
+its product column comes from the same earlier balun, so it differs from
+section 2.
 
 .. list-table::
    :header-rows: 1
@@ -336,8 +339,9 @@ fallen only 0.97 dB by 6 dBm, the top coarse level.
 Every figure here is from schematics, so that the two designs are compared
 alike. The schematic lacks the drawn cell's drain-source coupling that
 out_damp neutralises, and the output balun was tuned on the extracted cell.
-Psat at ss_hot on the schematic is therefore 13.56 dBm (self-biased) and
-13.36 dBm (body on VSS), below the specification's 14 dBm, while the
-extracted self-biased cell gave 14.09 dBm in the sign-off run. No
+Psat at ss_hot on the schematic is therefore 13.80 dBm (self-biased) and
+13.61 dBm (body on VSS), below the specification's 14 dBm, while the
+extracted self-biased cell gave 14.31 dBm in the clean-clone sign-off run
+of commit 6ad181e. No
 extracted body-tied cell exists, and the ff corners, mismatch and the
 two-tone run at ss_hot were not run.

@@ -11,7 +11,7 @@ Cause: the drawn common-gate fingers couple each drain to its own source by
 about 90 fF (layout note, section 4). A drain voltage then moves the
 source through the source node's capacitance, and the common-gate device
 returns a current that lags it, so the drain shows a negative conductance of
-about w^2 Cds Cdp / gm. At ff_hot |Sdd22| of the core rose above 1 from
+about w^2 Cds Cdp / gm. At ff_hot \|Sdd22\| of the core rose above 1 from
 5.5 GHz up.
 
 Attempts, all on the extracted cell at ff_hot unless noted:

@@ -6,7 +6,7 @@ differential mode (1.66 GHz) and 0.24 for its common mode (0.87 GHz), while
 the amplifier through its baluns stayed above 5 (sparam bench, tt,
 schematic, trim code 13).
 
-Cause: the cascode drains are almost lossless (|Sdd22| near 0.99), so the
+Cause: the cascode drains are almost lossless (\|Sdd22\| near 0.99), so the
 numerator of K nearly vanishes although the reverse gain is below -55 dB. In
 the common mode, the gates of both halves share VB, which the follower holds
 only through about 1.7 kOhm, and the reverse coupling is 10 dB higher.

@@ -43,7 +43,8 @@ make setup test
 build/gds. `make setup` stops with a list of every missing tool, and of the
 kit if $PDK_ROOT/sky130A is absent, before it installs the Python packages.
 `make plots` redraws the datasheet's curves in doc/plots (tools/plots.py)
-from the newest sweep, sparam and trim runs, whether left by `make signoff`
+from the newest sweep, model, sparam and trim runs (and an imd3-scan run if
+there is one), whether left by `make signoff`
 or by `make sim`, and fails naming the run that it needs when one is
 missing. `make datasheet` writes the characteristics table and the open
 items into doc/datasheet.rst from the last `make signoff` (tools/datasheet.py).
@@ -116,13 +117,18 @@ below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| neutralisation_uncrossed | out_damp's neutralisation capacitors returned to their own half, which adds to the drain-source coupling. The model's gain rises by 0.5 dB and its IMD3 at 11 dBm falls by 1.2 dB, and the core's Rollett factor falls to -1.39 at 10 GHz (model and sparam benches at tt on a patched copy, extracted pa_core) | rollett |
+| neutralisation_uncrossed | out_damp's neutralisation capacitors returned to their own half, which adds to the drain-source coupling. The model's gain rises by 0.5 dB and its IMD3 at 11 dBm falls by 1.2 dB, and the core's Rollett factor falls to -1.39 at 10 GHz (model and sparam benches at tt on a patched copy, extracted pa_core, run before the output balun was retuned) | rollett |
 | comparator_cascode_missing | the cascode that takes ICOPY down from the VPA domain left out of trim_cmp | trim_open_stress |
 | startup_kick_gate_on_vdd | the reference's start-up kick gated from VDD, so it never fires | startup_iref |
 | sat_misses_full_scale | SAT not raised by a search that ends at code 31 | logic_bench |
 | dummy_diffusion_on_vss | the drawn cell's outer dummy diffusions strapped to VSS instead of the well body | LVS of pa_core |
 
-RELEASE_PLACEHOLDER
+The last whole run of `.ci/run` on a clean clone of commit 6ad181e, with an
+empty HOME, ended SIGNOFF PASS for both configurations in about 27 minutes,
+and its figures are those of the datasheet. `signoff run --release` was then
+tried on the same clone for both configurations, and both ended SIGNOFF PASS.
+The one item left in signoff/pending is the stretch row on IMD3 at 11 dBm,
+which gates nothing and is missed at four corners (datasheet, section 11).
 
 ## 4 Layout of the project
 
