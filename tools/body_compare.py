@@ -10,7 +10,6 @@ designs side by side and draws body_bias_CORNER.png into OUT_FOLDER."""
 
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +22,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches.sweep_post import QUIET, T_RF, mean, read_record, window  # noqa: E402
+from tools.plots import PlotError, limit, read_limits  # noqa: E402
 from wigeon.simulate import figures  # noqa: E402
 from wigeon.measure import MeasureError  # noqa: E402
 
@@ -159,18 +159,6 @@ def null_text(design):
 # ------------------------------------------------------------------------------
 # Limits
 # ------------------------------------------------------------------------------
-def read_limits():
-    with open(LIMITS, "rb") as source:
-        return tomllib.load(source)
-
-
-def limit(figure):
-    for row in read_limits()["spec"]:
-        if row["figure"] == figure:
-            return row
-    raise CompareError(f"{LIMITS.name} has no row on {figure}")
-
-
 def corner_text(corner):
     for row in read_limits()["corner"]:
         if row["name"] == corner:
@@ -326,5 +314,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (CompareError, MeasureError, OSError, KeyError, ValueError) as error:
+    except (CompareError, PlotError, MeasureError, OSError, KeyError, ValueError) as error:
         sys.exit(f"body_compare: {error}")
