@@ -3,14 +3,24 @@
 # ------------------------------------------------------------------------------
 import math
 import re
+import tomllib
 from pathlib import Path
 
 BITS = ("code_in4", "code_in3", "code_in2", "code_in1", "code_in0")
 FUSES = (*BITS, "code", "corner", "seed", "done", "sat")
 RECORD = ("vdd", "vpa", "temp", "iq_ma", "iq_25c_ma", "iq_cold_ma", "iq_hot_ma")
-LOW_MA = 14.76
-HIGH_MA = 21.24
+LIMITS = Path(__file__).resolve().parents[1] / "signoff/wigeon_pa.limits.toml"
 DRAWS = 100_000
+
+
+def trimmed_current_limits():
+    """Bounds of the trimmed cell current, from the specification's row iq_trim."""
+    with open(LIMITS, "rb") as source:
+        row = next(row for row in tomllib.load(source)["spec"] if row["name"] == "iq_trim")
+    return row["min"], row["max"]
+
+
+LOW_MA, HIGH_MA = trimmed_current_limits()
 
 
 class PartError(Exception):
