@@ -111,3 +111,8 @@ section 2). The sweep at ss_hot_fast_passives then gave 14.21 dBm (sweep
 bench, extracted), so Psat is met at this crossing. The core's capacitance
 across its drains is 535 fF here against 622 fF at ss_hot (sparam bench,
 extracted), which the balun now splits.
+
+The table above and the run at code 7 predate the retuned output balun and
+the 22 pF capacitor on X (note on the power-up surge, attempt 4). Only the
+sweep and S-parameter benches at ss_hot_fast_passives were run again after
+the balun change. ``make crossings`` was not run again as a whole.
