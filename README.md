@@ -63,11 +63,12 @@ SKY130 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is
 signed off. While any row is open the run ends SIGNOFF OPEN, and
 signoff/pending gives the reason for each.
 
-A composed deck can be rerun by hand from its run folder under
-build/signoff, with the .spiceinit of that configuration's spice folder
-copied beside it. signoff's start-up file sets ngbehavior=hsa, which makes
-ngspice choose SKY130's model bin per finger. Without it the bias point
-moves.
+A composed deck can be rerun by hand from its run folder, for example
+build/signoff/wigeon_pa/spec/model/tt/two_tone.sp, once signoff's start-up
+file of the same run (build/signoff/wigeon_pa/spice/.spiceinit) is copied
+beside it, with `ngspice -b two_tone.sp` in that folder. The start-up file
+sets ngbehavior=hsa, which makes ngspice choose SKY130's model bin per
+finger. Without it the bias point moves.
 
 ### 2.1 Production trim
 
