@@ -617,6 +617,6 @@ The items below are open, each listed in signoff/pending with its reason.
 
 .. BEGIN open items
 
-- ``stretch_imd3_11dbm``: the stretch row imd3_11dbm (at most -30 dBc at 11 dBm total output, from the model) is printed and missed at four corners: -29.5 dBc at tt, -24.0 at ss_hot, -27.5 at ss_cold, -29.2 at ff_hot, and met at ff_cold with -35.5 (model bench, extracted, clean-clone CI run). Two tones on the transistors give -28.8 dBc at 11 dBm at tt (make imd3-scan, extracted). Two tones of 11 dBm total peak at 14 dBm, about the saturated power at ss_hot (14.3 dBm), and the halves run at twice the current density of their gm3 null. Meeting it needs about 3.5 dB more saturated power at ss_hot, or halves with twice the fingers at the same 18 mA so that they sit near the null (note on what the self-body-bias buys), a redrawn cell that was not simulated
+- ``stretch_imd3_11dbm``: the stretch row imd3_11dbm (at most -30 dBc at 11 dBm total output, from the model; it gates nothing) is missed at four corners, best -29.2 dBc at ff_hot and -29.5 dBc at tt, worst -24.0 dBc at ss_hot, and met at ff_cold with -35.5 dBc (model bench, extracted, clean-clone CI run of 6ad181e). Two tones on the transistors give -28.8 dBc at 11 dBm at tt (make imd3-scan, extracted). Two tones of 11 dBm total peak at 14 dBm, about the saturated power at ss_hot (14.3 dBm), and the halves run at twice the current density of their gm3 null. Three recorded attempts: the output balun retuned for power (ss_hot -23.5 to -24.0 dBc, note on the saturated power short at ss_hot), and the cell biased at a half and a third of its current through a wider replica (note on what the self-body-bias buys, section 5: -30.5 dBc on the transistors at half the current but the quiescent current row and the model's agreement missed, and 12.9 dB of gain at a third). Meeting it within the rows needs halves with twice the fingers at 18 mA, a redrawn cell that was not simulated
 
 .. END open items

@@ -140,8 +140,9 @@ def grid(lines):
     return out
 
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+def commit(run):
+    """The commit of the checkout that made the run, which may be a clone."""
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=run, capture_output=True, text=True)
     return done.stdout.strip() or "unknown"
 
 
@@ -152,7 +153,7 @@ def block(run):
     lines = [HEADINGS] + [line(row, table.get(row["name"], []), items.get(row["name"]), extracted)
                           for row in rows()]
     return [BEGIN,
-            f"   from `signoff run signoff/wigeon_pa.toml` of commit {commit()}, verdict {found.get('verdict')}",
+            f"   from `signoff run signoff/wigeon_pa.toml` of commit {commit(run)}, verdict {found.get('verdict')}",
             "", *grid(lines), "", END]
 
 
