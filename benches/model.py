@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 import csv
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.sweep import sweep  # noqa: E402
 from benches.sweep_post import level_table, read_record  # noqa: E402
-from wigeon.measure import MeasureError, phasor, read_wrdata, two_tone  # noqa: E402
+from wigeon.measure import MeasureError, phasor, read_wrdata, two_tone, worse_imd3_dbc  # noqa: E402
 from wigeon.model import AmPm, ModelError, dbm  # noqa: E402
 from wigeon.simulate import Conditions, SimulationError, compose, run_text, trim  # noqa: E402
 
@@ -64,7 +63,7 @@ def transistors(conditions, code, tone_dbm, name="two_tone"):
 
     samples = read_wrdata(conditions.folder / f"{name}.dat", len(COLUMNS) + 1)
     time = samples[:, 0]
-    record = {name: samples[:, k + 1] for k, name in enumerate(COLUMNS)}
+    record = {column: samples[:, k + 1] for k, column in enumerate(COLUMNS)}
     output = record["rfout"]
     start = T_RF + T_SETTLE
     if time[-1] < start + ENVELOPES / SPACING * (1 - 1e-9):
@@ -80,7 +79,7 @@ def transistors(conditions, code, tone_dbm, name="two_tone"):
     late = time >= start + (ENVELOPES - 1) / SPACING - 1e-9
     settled = two_tone(time[late], output[late], low, high, 1)
     slow = {node: envelope_response(time[inside], record[node][inside]) for node in SLOW_NODES}
-    return worse_imd3(rising), total_dbm(rising), worse_imd3(settled), slow
+    return worse_imd3_dbc(rising), total_dbm(rising), worse_imd3_dbc(settled), slow
 
 
 def envelope_response(time, values):
@@ -94,11 +93,6 @@ def envelope_response(time, values):
     lag = (lag + 180) % 360 - 180
     corner = SPACING / math.tan(math.radians(lag)) / 1e6 if lag > 0 else math.inf
     return 1e3 * abs(response), corner
-
-
-def worse_imd3(found):
-    carrier = (found["tone_low"] ** 2 + found["tone_high"] ** 2) / 2
-    return 10 * math.log10(max(found["imd_low"], found["imd_high"]) ** 2 / carrier)
 
 
 def total_dbm(found):

@@ -149,7 +149,11 @@ def two_tone(t, v, f1, f2, periods):
 
 def imd3_dbc(t, v, f1, f2, periods):
     """Worse third-order product against the mean tone power, in dBc."""
-    found = two_tone(t, v, f1, f2, periods)
+    return worse_imd3_dbc(two_tone(t, v, f1, f2, periods))
+
+
+def worse_imd3_dbc(found):
+    """IMD3 in dBc of the amplitudes that two_tone gives."""
     carrier = (found["tone_low"] ** 2 + found["tone_high"] ** 2) / 2
     if carrier <= 0:
         raise MeasureError("imd3: both tones are absent from the record")

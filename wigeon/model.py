@@ -13,7 +13,8 @@ amplitudes in sqrt(W): a tone of power P has |x| = sqrt(P), and two equal
 tones of P each have an envelope that peaks at 2 sqrt(P).
 
 Beyond the highest level of the sweep the output amplitude and phase are held
-at that level's, and an envelope that goes beyond it is reported."""
+at that level's, and at_total_output refuses an output level whose
+envelope would go beyond it."""
 
 import dataclasses
 import math
@@ -69,7 +70,6 @@ class AmPm:
         scaled, *_ = np.linalg.lstsq(basis * weight[:, None], gain * weight, rcond=None)
         self.coefficients = scaled / self.top ** powers
         self._scaled = scaled
-        self.peak = 0.0
 
     # --------------------------------------------------------------------------
     # Envelope response
@@ -83,7 +83,6 @@ class AmPm:
     def respond(self, envelope):
         """Output envelope for a complex input envelope, in sqrt(W)."""
         envelope = np.asarray(envelope, dtype=complex)
-        self.peak = max(self.peak, float(np.max(np.abs(envelope), initial=0.0)))
         return self.gain(np.abs(envelope)) * envelope
 
     def single_tone(self, pin_dbm):
