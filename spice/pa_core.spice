@@ -7,7 +7,8 @@
 * strips and every finger has the source junction of half a strip. Junctions
 * are entered from these strips, and each dummy's own is its outer strip.
 
-.subckt pa_core INP INN OUTP OUTN VB VCAS X VPA VSS BP BN BR dp dn
+.subckt pa_core INP INN INP2 INN2 OUTP OUTN VB VCAS VCAS2 X VPA VSS BP BN BR dp dn
++ BP2 BN2 dp2 dn2
 
 * ------------------------------------------------------------------------------
 * Gate feeds
@@ -38,6 +39,26 @@ xrbn    BN dn VSS   sky130_fd_pr__res_high_po w=0.35 l=3.05
 xm2p    OUTP VCAS dp VSS  sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=100
 + ad=116 as=120.64 pd=829 ps=862.16
 xm2n    OUTN VCAS dn VSS  sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=100
++ ad=116 as=120.64 pd=829 ps=862.16
+
+* ------------------------------------------------------------------------------
+* Second segment
+* ------------------------------------------------------------------------------
+* The same unit again on the same drains, for the high-power mode. Its gates
+* are reached only through the mode switches, and its common-gate gates have
+* their own net, so that the off segment can be held from both sides.
+xm3p    dp2 INP2 VSS BP2  sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=100
++ ad=45.24 as=43.5 pd=342.16 ps=329                                 $ a copy of the first, so the replica biases both
+xm3n    dn2 INN2 VSS BN2  sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=100
++ ad=45.24 as=43.5 pd=342.16 ps=329
+xd3p    dp2 BP2 BP2 BP2   sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=0 as=3.48 pd=0 ps=26.32
+xd3n    dn2 BN2 BN2 BN2   sky130_fd_pr__nfet_01v8 w=12 l=0.18 nf=4 ad=0 as=3.48 pd=0 ps=26.32
+xrb3p   BP2 dp2 VSS   sky130_fd_pr__res_high_po w=0.35 l=3.05       $ 4 kOhm body to drain
+xrb3n   BN2 dn2 VSS   sky130_fd_pr__res_high_po w=0.35 l=3.05
+
+xm4p    OUTP VCAS2 dp2 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=100
++ ad=116 as=120.64 pd=829 ps=862.16
+xm4n    OUTN VCAS2 dn2 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=100
 + ad=116 as=120.64 pd=829 ps=862.16
 
 * ------------------------------------------------------------------------------

@@ -9,8 +9,10 @@
 * so no pw2dn diode is added: with both, the power-up transient stops on the
 * diode model.
 
-.subckt pa_wells BP BN BR DNW X VSS
+.subckt pa_wells BP BN BR BP2 BN2 DNW X VSS
 xqp     DNW BP VSS VSS  sky130_fd_pr__npn_05v5_W1p00L1p00 m=43.5
 xqn     DNW BN VSS VSS  sky130_fd_pr__npn_05v5_W1p00L1p00 m=43.5
+xqp2    DNW BP2 VSS VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=43.5
+xqn2    DNW BN2 VSS VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=43.5
 xqr     X   BR VSS VSS  sky130_fd_pr__npn_05v5_W1p00L1p00 m=0.87
 .ends pa_wells
