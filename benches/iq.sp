@@ -4,7 +4,7 @@ quiescent current with a code on CODE_IN
 * ------------------------------------------------------------------------------
 .include ../spice/wigeon_pa.spice
 
-.param vdd=1.8 vpa=3.3 code=14 code_pre=14
+.param vdd=1.8 vpa=3.3 hp=0 code=14 code_pre=14
 .param t_ramp=2u t_reset=4u t_load=30u t_end=56u
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
 
@@ -21,6 +21,8 @@ rvdd  vdd_src vdd 0.5
 vrst  rst_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd} {t_reset-1u} {vdd} {t_reset-1u+1n} 0 {t_reset} 0 {t_reset+1n} {vdd})
 rrst  rst_src rst_n 50
 vten  trim_en 0 0
+vhp   hp_src 0 pwl(0 0 {t_ramp} {vdd*hp})
+rhp   hp_src hp_en 50
 vclk  clk 0 0
 vci4  ci4_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd*bit(code_pre,16)} {t_load} {vdd*bit(code_pre,16)} {t_load+1n} {vdd*bit(code,16)})
 vci3  ci3_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd*bit(code_pre,8)}  {t_load} {vdd*bit(code_pre,8)}  {t_load+1n} {vdd*bit(code,8)})
@@ -39,7 +41,7 @@ rsrc  rf_src rfin 50
 rload rfout 0 50
 ritrim itrim_pin 0 100meg
 
-xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en
+xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en hp_en
 + code_in4 code_in3 code_in2 code_in1 code_in0 code4 code3 code2 code1 code0 done sat wigeon_pa
 
 * The power-up and the search run with gear integration, see the design notes.

@@ -29,9 +29,16 @@ def drives(levels):
     return {f"drive{k}": level for k, level in enumerate(levels, start=1)}
 
 
+# The mode is the bench's argument, standard unless "high" is given. The
+# high-power mode saturates at a higher drive, so its coarse plan starts higher.
+HIGH_POWER = sys.argv[1:] == ["high"]
+HIGH_POWER_OFFSET_DB = 6.0
+
+
 def sweep(conditions, name, code, levels, tighten=1):
     """One run of the deck, which writes its record under the run's own name."""
-    text = compose(conditions, DECK, params={"code": code, "tighten": tighten} | drives(levels))
+    params = {"code": code, "tighten": tighten, "hp": int(HIGH_POWER)} | drives(levels)
+    text = compose(conditions, DECK, params=params)
     if text.count(RECORD) != 1:
         raise SimulationError(f"{DECK} must write its record once, as {RECORD}")
     begun = time.monotonic()
@@ -45,7 +52,8 @@ def main():
     print(f"trim_code = {code}")
 
     # coarse run
-    coarse, seconds = sweep(conditions, "sweep_coarse", code, COARSE_DRIVES, tighten=COARSE_TIGHTEN)
+    plan = [drive + HIGH_POWER_OFFSET_DB * HIGH_POWER for drive in COARSE_DRIVES]
+    coarse, seconds = sweep(conditions, "sweep_coarse", code, plan, tighten=COARSE_TIGHTEN)
     estimate = analyse(coarse, placed=False)
     for name, value in estimate.items():
         print(f"coarse_{name} = {value:.4f}")

@@ -4,7 +4,7 @@ large-signal drive sweep at the trimmed code
 * ------------------------------------------------------------------------------
 .include ../spice/wigeon_pa.spice
 
-.param vdd=1.8 vpa=3.3 code=14 freq=2.45g
+.param vdd=1.8 vpa=3.3 hp=0 code=14 freq=2.45g
 .param t_ramp=2u t_reset=4u t_rf=20u periods=36 t_level={periods / freq}
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
 .func peak(drive) {sqrt(8 * 50 * 1m * pwr(10, drive / 10))}
@@ -29,6 +29,8 @@ rvdd  vdd_src vdd 0.5
 vrst  rst_src 0 pwl(0 0 {t_ramp} {vdd} {t_reset-1u} {vdd} {t_reset-1u+1n} 0 {t_reset} 0 {t_reset+1n} {vdd})
 rrst  rst_src rst_n 50
 vten  trim_en 0 0
+vhp   hp_src 0 pwl(0 0 {t_ramp} {vdd*hp})
+rhp   hp_src hp_en 50
 vclk  clk 0 0
 vci4  ci4_src 0 pwl(0 0 {t_ramp} {vdd*bit(code,16)})
 vci3  ci3_src 0 pwl(0 0 {t_ramp} {vdd*bit(code,8)})
@@ -59,7 +61,7 @@ vlev8 rf_src lev7 sin(0 {swing8 - swing7} {freq} {t_rf + 7 * t_level} 0 0)
 rsrc  rf_src rfin 50
 rload rfout 0 50
 
-xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en
+xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en hp_en
 + code_in4 code_in3 code_in2 code_in1 code_in0 code4 code3 code2 code1 code0 done sat wigeon_pa
 
 * ------------------------------------------------------------------------------

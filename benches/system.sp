@@ -4,7 +4,7 @@ power-up, fuse code, reset and rated drive
 * ------------------------------------------------------------------------------
 .include ../spice/wigeon_pa.spice
 
-.param vdd=1.8 vpa=3.3 code=14 pin_dbm=2 freq=2.45g
+.param vdd=1.8 vpa=3.3 hp=0 code=14 pin_dbm=2 freq=2.45g
 .param t_ramp=2u t_reset=4u t_pulse=14u t_rf=20u t_end={t_rf+20n}
 .param vrf={sqrt(8 * 50 * 1m * pwr(10, pin_dbm / 10))}
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
@@ -19,6 +19,8 @@ rvdd  vdd_src vdd 0.5
 vrst  rst_src 0 pwl(0 0 {t_ramp*1.5} {vdd} {t_reset-1u} {vdd} {t_reset-1u+1n} 0 {t_reset} 0 {t_reset+1n} {vdd} {t_pulse} {vdd} {t_pulse+1n} 0 {t_pulse+1u} 0 {t_pulse+1u+1n} {vdd})
 rrst  rst_src rst_n 50
 vten  trim_en 0 0
+vhp   hp_src 0 pwl(0 0 {t_ramp} {vdd*hp})
+rhp   hp_src hp_en 50
 vclk  clk 0 0
 vci4  ci4_src 0 pwl(0 0 {t_ramp*1.5} {vdd*bit(code,16)})
 vci3  ci3_src 0 pwl(0 0 {t_ramp*1.5} {vdd*bit(code,8)})
@@ -37,7 +39,7 @@ vrf   rf_src 0 sin(0 {vrf} {freq} {t_rf} 0 0)
 rsrc  rf_src rfin 50
 rload rfout 0 50
 
-xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en
+xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en hp_en
 + code_in4 code_in3 code_in2 code_in1 code_in0 code4 code3 code2 code1 code0 done sat wigeon_pa
 
 * The power-up and the search run with gear integration, see the design notes.

@@ -4,7 +4,7 @@ trim search at the tester's conditions
 * ------------------------------------------------------------------------------
 .include ../spice/wigeon_pa.spice
 
-.param vdd=1.8 vpa=3.3 itrim=90u
+.param vdd=1.8 vpa=3.3 hp=0 itrim=90u
 .param t_ramp=2u t_reset=4u t_trim=24u period=1u t_read=32.5u
 
 * tester supplies
@@ -18,6 +18,8 @@ vrst  rst_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd} {t_reset-1u} {vdd} {t_reset
 rrst  rst_src rst_n 50
 vten  ten_src 0 pwl(0 0 {t_trim} 0 {t_trim+1n} {vdd})
 rten  ten_src trim_en 50
+vhp   hp_src 0 pwl(0 0 {t_ramp} {vdd*hp})
+rhp   hp_src hp_en 50
 vclk  clk_src 0 pulse(0 {vdd} {t_trim+period/2} 1n 1n {period/2-1n} {period})
 rclk  clk_src clk 50
 itrim 0 itrim_pin dc {itrim}
@@ -32,7 +34,7 @@ vrf   rf_src 0 0
 rsrc  rf_src rfin 50
 rload rfout 0 50
 
-xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en
+xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en hp_en
 + code_in4 code_in3 code_in2 code_in1 code_in0 code4 code3 code2 code1 code0 done sat wigeon_pa
 
 * tester inputs

@@ -6,10 +6,10 @@
 * 240 Ohm in parallel with an inductance that tunes out 580 fF, between the
 * core's own 622 fF at ss_hot and 535 fF with low capacitors.
 
-.subckt balun_out OUTP OUTN VPA RFOUT VSS
+.subckt balun_out OUTP OUTN VPA RFOUT RET VSS
 .param freq=2.45g q=12 kcouple=0.8 khalf=0.9
-.param lpri=5.14n                                 $ tunes out 580 fF across the drains, with lsec and cs
-.param lsec=1.10n                                 $ turns ratio 2.16, for 240 Ohm across the drains
+.param lpri=3.53n                                 $ tunes out 850 fF across the drains, with lsec and cs
+.param lsec=1.98n                                 $ 240 Ohm across the drains with cret in the return, 120 Ohm without
 .param lhalf={lpri / (2 * (1 + khalf))} khs={kcouple * sqrt(lpri / lhalf) / 2}
 
 * ------------------------------------------------------------------------------
@@ -19,8 +19,8 @@ lpa    OUTP  pa    {lhalf}
 rpa    pa    VPA   {2 * 3.14159265 * freq * lpri / (2 * q)}
 lpb    VPA   pb    {lhalf}
 rpb    pb    OUTN  {2 * 3.14159265 * freq * lpri / (2 * q)}
-ls     RFOUT sa    {lsec}
-rs     sa    VSS   {2 * 3.14159265 * freq * lsec / q}
+ls     top   sa    {lsec}
+rs     sa    RET   {2 * 3.14159265 * freq * lsec / q}
 
 kab    lpa lpb  {khalf}
 kas    lpa ls   {khs}
@@ -29,5 +29,6 @@ kbs    lpb ls   {khs}
 * ------------------------------------------------------------------------------
 * Tuning
 * ------------------------------------------------------------------------------
-cs     RFOUT VSS   1.62p                          $ least winding loss at that load, 79 % efficiency
+cblk   top   RFOUT 10p                            $ DC block, the secondary sits at VDD in standard mode
+cs     RFOUT VSS   0.99p
 .ends balun_out

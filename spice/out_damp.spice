@@ -10,13 +10,15 @@
 * the drains' midpoint to VSS damps. The differential signal sees only the
 * two capacitors in series.
 
-.subckt out_damp OUTP OUTN dp dn VSS
+.subckt out_damp OUTP OUTN dp dn dp2 dn2 VSS
 
 * ------------------------------------------------------------------------------
 * Neutralisation
 * ------------------------------------------------------------------------------
 xcnp   OUTP dn   sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6                $ 90 fF, the extracted drain-source coupling
 xcnn   OUTN dp   sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+xcnp2  OUTP dn2  sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6                $ the second segment's, in both modes
+xcnn2  OUTN dp2  sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 
 * ------------------------------------------------------------------------------
 * Common-mode damping

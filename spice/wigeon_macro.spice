@@ -7,11 +7,11 @@
 
 .include wigeon_analog.spice
 
-.subckt wigeon_macro INP INN OUTP OUTN VPA VDD VSS ITRIM CLK RST_N TRIM_EN
+.subckt wigeon_macro INP INN OUTP OUTN VPA VDD VSS ITRIM CLK RST_N TRIM_EN HP_EN
 + CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 CODE4 CODE3 CODE2 CODE1 CODE0 DONE SAT
 
 * analog blocks
-xanalog INP INN OUTP OUTN VPA VDD VSS ITRIM en d4 d3 d2 d1 d0 cmp wigeon_analog
+xanalog INP INN OUTP OUTN VPA VDD VSS ITRIM en d4 d3 d2 d1 d0 cmp HP_EN wigeon_analog
 
 * pin receivers and drivers
 .model pin_in  adc_bridge (in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=150p fall_delay=150p)
