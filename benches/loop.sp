@@ -2,6 +2,7 @@ replica bias loop phase margin
 * ------------------------------------------------------------------------------
 * loop.sp    phase margin and headroom of the replica bias loop
 * ------------------------------------------------------------------------------
+.include ../spice/wigeon_analog.spice
 .include ../spice/balun_in.spice
 .include ../spice/balun_out.spice
 
@@ -28,42 +29,35 @@ ven    en 0 0
 ritrim itrim 0 100meg
 
 * ------------------------------------------------------------------------------
-* Amplifier with its baluns, loop opened at VB
+* Amplifier with its baluns
 * ------------------------------------------------------------------------------
-* The blocks are wired as in wigeon_analog, with VB split between the
-* follower's output and the gates that it drives, for the injection.
 vrf    rf_src 0 0
 rsrc   rf_src rfin 50
 rload  rfout 0 50
 xbin   rfin inp inn 0                                     balun_in
-
-xcore  inp inn outp outn vb_gate vcas x vpa 0 bp bn br dp dn pa_core
-xdamp  outp outn dp dn 0                                  out_damp
-xwells bp bn br dnw x 0                                   pa_wells
-vdnw   vpa dnw 0
-xbuf   x vb_drive vpa vdd 0                               rep_buf
-xref   vdd 0 iref                                         bias_ref
-xdac   vpa vdd 0 iref d4 d3 d2 d1 d0 en x icopy           bias_dac
-xdiv   vpa 0 vcas                                         cas_div
-xcmp   vdd 0 en icopy itrim cmp                           trim_cmp
-
+xanalog inp inn outp outn vpa vdd 0 itrim en d4 d3 d2 d1 d0 cmp wigeon_analog
 vcell  vpa vpa_cell 0
 xbout  outp outn vpa_cell rfout 0                         balun_out
 
-* series voltage and shunt current injection
-vinj   vb_gate vb_drive dc 0 ac 0
-iinj   0 vb_drive dc 0 ac 0
+* ------------------------------------------------------------------------------
+* Loop injection at VB
+* ------------------------------------------------------------------------------
+* The series voltage goes in on the macro's 0 V probe vinj, between the
+* follower's output (vb_drive) and the gates (vb). The shunt current enters
+* vb_drive.
+iinj   0 xanalog.vb_drive dc 0 ac 0
 
 * Copy of the replica's common-gate device at its terminal voltages, for its
 * saturation voltage. The cell's own devices lose their names on extraction.
-egate  sense_g 0 vcas 0 1
-edrain sense_d 0 x 0 1
-esrc   sense_s 0 xcore.dr 0 1
+egate  sense_g 0 xanalog.vcas 0 1
+edrain sense_d 0 xanalog.x 0 1
+esrc   sense_s 0 xanalog.xcore.dr 0 1
 xsense sense_d sense_g sense_s 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 .option klu method=gear num_threads=1
-.save i(vcell) i(vinj) v(x) v(xcore.dr) v(vpa) v(vb_drive) v(vb_gate)
+.save i(vcell) i(v.xanalog.vinj) v(xanalog.x) v(xanalog.xcore.dr) v(vpa)
++ v(xanalog.vb_drive) v(xanalog.vb)
 .tran 20n {t_end}
 
 .control
@@ -88,18 +82,18 @@ end
 
 * headroom of X
 let vdsat_cg = @m.xsense.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let x_headroom_v = v(x) - v(xcore.dr) - vdsat_cg - 0.2
-let x_top_v = v(vpa) - 0.5 - v(x)
+let x_headroom_v = v(xanalog.x) - v(xanalog.xcore.dr) - vdsat_cg - 0.2
+let x_top_v = v(vpa) - 0.5 - v(xanalog.x)
 print x_headroom_v x_top_v
 
 * Middlebrook's double injection
-alter vinj ac = 1
+alter v.xanalog.vinj ac = 1
 ac dec 40 1k 10g
-let tv = -v(vb_drive) / v(vb_gate)
-alter vinj ac = 0
+let tv = -v(xanalog.vb_drive) / v(xanalog.vb)
+alter v.xanalog.vinj ac = 0
 alter iinj ac = 1
 ac dec 40 1k 10g
-let ti = -(1 + i(vinj)) / i(vinj)
+let ti = -(1 + i(v.xanalog.vinj)) / i(v.xanalog.vinj)
 let loop_gain = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_db = db(loop_gain)
 let loop_deg = 180 / pi * cph(loop_gain)
