@@ -2,6 +2,7 @@ bias start-up in both rail orders
 * ------------------------------------------------------------------------------
 * startup.sp    bias settling and surge for both rail orders
 * ------------------------------------------------------------------------------
+.include ../spice/wigeon_analog.spice
 .include ../spice/balun_in.spice
 .include ../spice/balun_out.spice
 
@@ -31,28 +32,16 @@ ritrim itrim 0 100meg
 * ------------------------------------------------------------------------------
 * Amplifier with its baluns
 * ------------------------------------------------------------------------------
-* The blocks are wired as in wigeon_analog, with a probe added on IREF.
 vrf    rf_src 0 0
 rsrc   rf_src rfin 50
 rload  rfout 0 50
 xbin   rfin inp inn 0                                     balun_in
-
-xcore  inp inn outp outn vb vcas x vpa 0 bp bn br dp dn    pa_core
-xdamp  outp outn dp dn 0                                  out_damp
-xwells bp bn br dnw x 0                                   pa_wells
-vdnw   vpa dnw 0
-xbuf   x vb vpa vdd 0                                     rep_buf
-xref   vdd 0 iref_out                                     bias_ref
-viref  iref_out iref 0
-xdac   vpa vdd 0 iref d4 d3 d2 d1 d0 en x icopy           bias_dac
-xdiv   vpa 0 vcas                                         cas_div
-xcmp   vdd 0 en icopy itrim cmp                           trim_cmp
-
+xanalog inp inn outp outn vpa vdd 0 itrim en d4 d3 d2 d1 d0 cmp wigeon_analog
 vcell  vpa vpa_cell 0
 xbout  outp outn vpa_cell rfout 0                         balun_out
 
 .option klu method=gear num_threads=1
-.save v(vb) v(x) i(viref) i(vcell) i(vvpa)
+.save v(xanalog.vb) v(xanalog.x) i(v.xanalog.viref) i(vcell) i(vvpa)
 .tran 20n {t_end}
 
 .control
@@ -69,7 +58,7 @@ foreach order vpa_first vdd_first
   run
 
   * final values
-  let iref_a = i(viref)
+  let iref_a = i(v.xanalog.viref)
   let icell_a = i(vcell)
   let ivpa_a = -i(vvpa)
   let iref_final = -1
@@ -77,7 +66,7 @@ foreach order vpa_first vdd_first
   let vb_final = -1
   meas tran iref_final avg iref_a from=$&t_final to=$&t_end
   meas tran icell_final avg icell_a from=$&t_final to=$&t_end
-  meas tran vb_final avg v(vb) from=$&t_final to=$&t_end
+  meas tran vb_final avg v(xanalog.vb) from=$&t_final to=$&t_end
 
   * last exit from the 2 % band
   let iref_error = abs(iref_a / iref_final - 1)
@@ -92,8 +81,8 @@ foreach order vpa_first vdd_first
   let x_peak = -1
   let icell_peak = -1
   let ivpa_peak = -1
-  meas tran vb_peak max v(vb)
-  meas tran x_peak max v(x)
+  meas tran vb_peak max v(xanalog.vb)
+  meas tran x_peak max v(xanalog.x)
   meas tran icell_peak max icell_a
   meas tran ivpa_peak max ivpa_a
 
