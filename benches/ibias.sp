@@ -2,6 +2,7 @@ bias and trim current, power cell excluded
 * ------------------------------------------------------------------------------
 * ibias.sp    bias current of both rails without the power cell
 * ------------------------------------------------------------------------------
+.include ../spice/wigeon_analog.spice
 .include ../spice/balun_in.spice
 .include ../spice/balun_out.spice
 
@@ -32,29 +33,18 @@ ritrim itrim 0 100meg
 * ------------------------------------------------------------------------------
 * Amplifier with its baluns
 * ------------------------------------------------------------------------------
+* The bias blocks' VPA current is read on the macro's probe vbias, which
+* leaves out the cell's drain damping resistors and deep n-wells.
 vrf    rf_src 0 0
 rsrc   rf_src rfin 50
 rload  rfout 0 50
-
-* The blocks are wired as in wigeon_analog, with the bias blocks' VPA feed
-* apart from the cell's. The cell's feed also carries its drain damping
-* resistors, so their current is booked with the cell.
 xbin   rfin inp inn 0                                     balun_in
-xcore  inp inn outp outn vb vcas x vpa_cell 0 bp bn br dp dn pa_core
-xdamp  outp outn dp dn 0                                  out_damp
-xwells bp bn br dnw x 0                                   pa_wells
-vdnw   vpa dnw 0
-xbuf   x vb vpa_bias vdd 0                                rep_buf
-xref   vdd 0 iref                                         bias_ref
-xdac   vpa_bias vdd 0 iref d4 d3 d2 d1 d0 en x icopy      bias_dac
-xdiv   vpa_bias 0 vcas                                    cas_div
-xcmp   vdd 0 en icopy itrim cmp                           trim_cmp
-vbias  vpa vpa_bias 0
+xanalog inp inn outp outn vpa vdd 0 itrim en d4 d3 d2 d1 d0 cmp wigeon_analog
 vcell  vpa vpa_cell 0
 xbout  outp outn vpa_cell rfout 0                         balun_out
 
 .option klu method=gear num_threads=1
-.save i(vvpa) i(vvdd) i(vcell) i(vbias) i(vdnw)
+.save i(vvpa) i(vvdd) i(vcell) i(v.xanalog.vbias) i(v.xanalog.vdnw)
 .tran 20n {t_end}
 
 .control
@@ -63,7 +53,7 @@ run
 * averages, normal mode then trim mode
 let t_normal = t_trim - t_avg
 let t_trimmed = t_end - t_avg
-let bias_vpa = i(vbias)
+let bias_vpa = i(v.xanalog.vbias)
 let bias_vdd = -i(vvdd)
 let bias_all = bias_vpa + bias_vdd
 let trim_vdd_a = -1
