@@ -6,7 +6,7 @@ bias and trim current, power cell excluded
 .include ../spice/balun_in.spice
 .include ../spice/balun_out.spice
 
-.param vdd=1.8 vpa=3.3 code=14 itrim=90u
+.param vdd=1.8 vpa=3.3 hp=0 code=14 itrim=90u
 .param t_ramp=2u t_trim=20u t_end=40u t_avg=4u
 .csparam t_trim={t_trim} t_end={t_end} t_avg={t_avg}
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
@@ -24,6 +24,7 @@ vd3    d3 0 pwl(0 0 {t_ramp} {vdd*bit(code,8)})
 vd2    d2 0 pwl(0 0 {t_ramp} {vdd*bit(code,4)})
 vd1    d1 0 pwl(0 0 {t_ramp} {vdd*bit(code,2)})
 vd0    d0 0 pwl(0 0 {t_ramp} {vdd*bit(code,1)})
+vhp    hp_en 0 pwl(0 0 {t_ramp} {vdd*hp})
 
 * normal mode, then trim mode with the tester current
 ven    en 0 pwl(0 0 {t_trim} 0 {t_trim+100n} {vdd})
@@ -39,9 +40,10 @@ vrf    rf_src 0 0
 rsrc   rf_src rfin 50
 rload  rfout 0 50
 xbin   rfin inp inn 0                                     balun_in
-xanalog inp inn outp outn vpa vdd 0 itrim en d4 d3 d2 d1 d0 cmp wigeon_analog
+xanalog inp inn outp outn vpa vdd 0 itrim en d4 d3 d2 d1 d0 cmp hp_en wigeon_analog
 vcell  vpa vpa_cell 0
-xbout  outp outn vpa_cell rfout 0                         balun_out
+xbout  outp outn vpa_cell rfout ret 0                     balun_out
+xosw   hp_en ret vpa vdd 0                                out_sw
 
 .option klu method=gear num_threads=1
 .save i(vvpa) i(vvdd) i(vcell) i(v.xanalog.vbias) i(v.xanalog.vdnw)

@@ -6,7 +6,7 @@ replica bias loop phase margin
 .include ../spice/balun_in.spice
 .include ../spice/balun_out.spice
 
-.param vdd=1.8 vpa=3.3 code=14
+.param vdd=1.8 vpa=3.3 hp=0 code=14
 .param t_ramp=2u t_end=20u t_avg=2u
 .csparam t_end={t_end} t_avg={t_avg}
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
@@ -25,6 +25,7 @@ vd3    d3 0 dc {vdd*bit(code,8)}  pwl(0 0 {t_ramp} {vdd*bit(code,8)})
 vd2    d2 0 dc {vdd*bit(code,4)}  pwl(0 0 {t_ramp} {vdd*bit(code,4)})
 vd1    d1 0 dc {vdd*bit(code,2)}  pwl(0 0 {t_ramp} {vdd*bit(code,2)})
 vd0    d0 0 dc {vdd*bit(code,1)}  pwl(0 0 {t_ramp} {vdd*bit(code,1)})
+vhp    hp_en 0 dc {vdd*hp} pwl(0 0 {t_ramp} {vdd*hp})
 ven    en 0 0
 ritrim itrim 0 100meg
 
@@ -35,9 +36,10 @@ vrf    rf_src 0 0
 rsrc   rf_src rfin 50
 rload  rfout 0 50
 xbin   rfin inp inn 0                                     balun_in
-xanalog inp inn outp outn vpa vdd 0 itrim en d4 d3 d2 d1 d0 cmp wigeon_analog
+xanalog inp inn outp outn vpa vdd 0 itrim en d4 d3 d2 d1 d0 cmp hp_en wigeon_analog
 vcell  vpa vpa_cell 0
-xbout  outp outn vpa_cell rfout 0                         balun_out
+xbout  outp outn vpa_cell rfout ret 0                     balun_out
+xosw   hp_en ret vpa vdd 0                                out_sw
 
 * ------------------------------------------------------------------------------
 * Loop injection at VB

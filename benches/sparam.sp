@@ -6,7 +6,7 @@ small-signal S-parameters of the core and of the amplifier
 .include ../spice/balun_in.spice
 .include ../spice/balun_out.spice
 
-.param vdd=1.8 vpa=3.3 code=14
+.param vdd=1.8 vpa=3.3 hp=0 code=14
 .param t_ramp=2u
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
 
@@ -43,12 +43,14 @@ vcd2  cd2 gnd_c dc {vdd*bit(code,4)}  pwl(0 0 {t_ramp} {vdd*bit(code,4)})
 vcd1  cd1 gnd_c dc {vdd*bit(code,2)}  pwl(0 0 {t_ramp} {vdd*bit(code,2)})
 vcd0  cd0 gnd_c dc {vdd*bit(code,1)}  pwl(0 0 {t_ramp} {vdd*bit(code,1)})
 vcen  cen gnd_c 0
+vchp  chp gnd_c dc {vdd*hp} pwl(0 0 {t_ramp} {vdd*hp})
 vad4  ad4 gnd_a dc {vdd*bit(code,16)} pwl(0 0 {t_ramp} {vdd*bit(code,16)})
 vad3  ad3 gnd_a dc {vdd*bit(code,8)}  pwl(0 0 {t_ramp} {vdd*bit(code,8)})
 vad2  ad2 gnd_a dc {vdd*bit(code,4)}  pwl(0 0 {t_ramp} {vdd*bit(code,4)})
 vad1  ad1 gnd_a dc {vdd*bit(code,2)}  pwl(0 0 {t_ramp} {vdd*bit(code,2)})
 vad0  ad0 gnd_a dc {vdd*bit(code,1)}  pwl(0 0 {t_ramp} {vdd*bit(code,1)})
 vaen  aen gnd_a 0
+vahp  ahp gnd_a dc {vdd*hp} pwl(0 0 {t_ramp} {vdd*hp})
 
 * ------------------------------------------------------------------------------
 * Core with four 50 Ohm ports
@@ -56,7 +58,7 @@ vaen  aen gnd_a 0
 * The drains are fed from the chip's VPA through ideal chokes and every port
 * is coupled through an ideal block. Both hold 1 nH and 1 fF during the
 * power-up and are raised to 1 H and 1 F before the small-signal runs.
-xcore  inp inn outp outn vpa_c vdd_c gnd_c itrim_core cen cd4 cd3 cd2 cd1 cd0 cmp_core wigeon_analog
+xcore  inp inn outp outn vpa_c vdd_c gnd_c itrim_core cen cd4 cd3 cd2 cd1 cd0 cmp_core chp wigeon_analog
 ricore itrim_core gnd_c 100meg
 vcore  vpa_c feed 0
 lchp   feed outp 1n
@@ -81,10 +83,11 @@ cblk4  t4 outn 1f
 * The baluns are on the die. The output centre tap takes the chip's VPA.
 xbin   rfin ainp ainn gnd_in                              balun_in
 lpkin  gnd_in 0 {lground}
-xamp   ainp ainn aoutp aoutn vpa_a vdd_a gnd_a itrim_amp aen ad4 ad3 ad2 ad1 ad0 cmp_amp wigeon_analog
+xamp   ainp ainn aoutp aoutn vpa_a vdd_a gnd_a itrim_amp aen ad4 ad3 ad2 ad1 ad0 cmp_amp ahp wigeon_analog
 riamp  itrim_amp gnd_a 100meg
 vcell  vpa_a vpa_cell 0
-xbout  aoutp aoutn vpa_cell rfout gnd_a                   balun_out
+xbout  aoutp aoutn vpa_cell rfout aret gnd_a              balun_out
+xosw   ahp aret vpa_a vdd_a gnd_a                         out_sw
 
 vamp1  a1 0 dc 0 ac 0
 vamp2  a2 0 dc 0 ac 0
