@@ -53,28 +53,56 @@ BUS_HIGH = (0.3, 2.8)     # common-gate drain bus, from the top of the row
 # ------------------------------------------------------------------------------
 # Floorplan (um)
 # ------------------------------------------------------------------------------
-PITCH    = 46.0     # column of an A or B stripe, set by the common-gate row
+PITCH    = 46.0     # column of a half's stripe, set by the common-gate row
 R_PITCH  = 14.0     # column of the replica
-RIGHT    = 200.0    # resistors start here
-WIDTH    = 256.0    # inner edge of the guard ring at the right
-TOP      = 83.5
+ORDER    = "CDABRBADC"
+SPAN     = sum(R_PITCH if half == "R" else PITCH for half in ORDER)
+RIGHT    = SPAN + 2.0     # resistors start here
+WIDTH    = RIGHT + 58.0   # inner edge of the guard ring at the right
+TOP      = 99.2
 
-# metal 4 tracks: net, bottom, top, right end. Only the output tracks carry
-# drain current, and the rest are narrow to keep the drain nets' capacitance down.
+# half: gate, body, drain, output, cascode gate
+HALVES = {
+    "A": ("INP",  "BP",  "dp",  "OUTP", "VCAS"),
+    "B": ("INN",  "BN",  "dn",  "OUTN", "VCAS"),
+    "C": ("INP2", "BP2", "dp2", "OUTP", "VCAS2"),
+    "D": ("INN2", "BN2", "dn2", "OUTN", "VCAS2"),
+}
+
+# metal 4 tracks, bottom and top. Each runs from the first to the last shape
+# that lands on it. Only the output tracks carry drain current, and the rest
+# are narrow to keep the drain nets' capacitance down.
 TRACKS = {
-    "VPA":  (6.0, 7.5, 221.5),    "INP":  (8.5, 9.3, 211.0),    "INN": (10.3, 11.1, 213.5),
-    "VB":   (13.5, 14.3, 205.0),  "BP":   (29.0, 29.6, 252.0),  "BN":  (30.6, 31.2, 253.0),
-    "BR":   (32.2, 32.8, 201.0),  "dr":   (33.8, 34.4, 250.0),  "dp":  (50.0, 50.6, 252.0),
-    "dn":   (52.6, 53.2, 253.0),  "VCAS": (56.0, 56.8, 199.0),  "OUTP": (72.5, 75.5, 202.5),
-    "OUTN": (77.5, 80.5, 202.5),  "X":    (81.5, 82.3, 110.0),
+    "VPA":  (7.0, 8.5),     "INP":  (9.5, 10.3),    "INN":   (11.3, 12.1),
+    "INP2": (13.1, 13.9),   "INN2": (14.9, 15.7),   "VB":    (16.7, 17.5),
+    "BP":   (32.2, 32.8),   "BN":   (33.8, 34.4),   "BR":    (35.4, 36.0),
+    "dr":   (37.0, 37.6),   "BP2":  (38.6, 39.2),   "BN2":   (40.2, 40.8),
+    "dp":   (52.9, 53.5),   "dn":   (55.5, 56.1),   "dp2":   (58.1, 58.7),
+    "dn2":  (60.7, 61.3),   "VCAS": (63.9, 64.7),   "VCAS2": (65.7, 66.5),
+    "OUTP": (82.2, 88.2),   "OUTN": (90.2, 96.2),   "X":     (97.2, 98.0),
 }
 NECK     = 8.0            # metal 3 between the rows and up to the outputs
-VSS_BUS  = (0.0, 5.0)     # metal 3
-CS_Y     = 20.75          # bottom of the common-source diffusion
-CG_Y     = 61.0           # bottom of the common-gate diffusion
-ZONE_Y   = 40.1           # bottom of the body resistor row
+CROSS    = 3.0            # the same where it passes under the other output
+VSS_BUS  = (0.0, 6.0)     # metal 3 and 4
+CS_Y     = 23.95          # bottom of the common-source diffusion
+CG_Y     = 70.7           # bottom of the common-gate diffusion
+ZONE_Y   = 43.0           # bottom of the body resistor row
 
 cell = gdstk.Cell("pa_core")
+reached = {}   # net: leftmost and rightmost x of the shapes on its track
+
+
+def placement():
+    """Half (R for the replica), centre and width of every column from the left."""
+    columns, x = [], 0.0
+    for half in ORDER:
+        width = R_PITCH if half == "R" else PITCH
+        columns.append((half, x + width / 2, width))
+        x += width
+    return columns
+
+
+CENTRE = placement()[ORDER.index("R")][1]
 
 
 def snap(value):
@@ -92,6 +120,14 @@ def rect(layer, x0, y0, x1, y1):
 def label(net, layer, x, y):
     number, texttype = TEXT[layer]
     cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+
+def land(net, x0, x1):
+    """Cuts from x0 to x1 onto the net's track, which is stretched to reach them."""
+    bottom, top = TRACKS[net]
+    cuts("via3", x0, bottom, x1, top)
+    left, right = reached.get(net, (x0, x1))
+    reached[net] = (min(left, x0), max(right, x1))
 
 
 def cuts(name, x0, y0, x1, y1, enclosure=None):
@@ -125,9 +161,10 @@ def stack(bottom, top, x0, y0, x1, y1):
 
 def drop(x, y_from, net, width=0.6):
     """A metal 2 riser from a via 1 pad at y_from to the net's track, where it climbs to metal 4."""
-    bottom, top, _ = TRACKS[net]
+    bottom, top = TRACKS[net]
     rect("met2", x - width / 2, min(y_from, bottom), x + width / 2, max(y_from, top))
-    stack("met2", "met4", x - width / 2, bottom, x + width / 2, top)
+    stack("met2", "met3", x - width / 2, bottom, x + width / 2, top)
+    land(net, x - width / 2, x + width / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -306,7 +343,7 @@ def cs_stripe(cx, fingers, gate, body, well, well_up=False):
     return ex0, ex1, nbox[3] + TAP
 
 
-def cg_block(cx, fingers):
+def cg_block(cx, fingers, gate):
     """Common-gate fingers S D S ... S on the substrate, with a source bus below and a drain bus above."""
     roles = ["S"] + ["D", "S"] * (fingers // 2)
     width = len(roles) * STRIP + (len(roles) - 1) * CG_L
@@ -318,7 +355,7 @@ def cg_block(cx, fingers):
     ends = (dx0 - 0.8, dx1 + 0.8)
     gate_bar(bar, y0, ends)
     for x in ends:
-        drop(x, y0 - 0.46, "VCAS")
+        drop(x, y0 - 0.46, gate)
 
     sources = [x for x, role in zip(centres, roles) if role == "S"]
     drains = [x for x, role in zip(centres, roles) if role == "D"]
@@ -345,18 +382,27 @@ def cg_block(cx, fingers):
     tap_strip(left + TAP / 2, y0 + CG_W + 1.4, right - TAP / 2, y0 + CG_W + 1.4 + TAP, "psdm", True)
 
 
-def column(cx, fingers, gate, body, well, drain, output, well_up=False):
+def column(cx, fingers, gate, body, well, drain, output, cascode, well_up=False):
     """One CS stripe, its CG block above, and the metal 3 necks between them and up to the output."""
     cs = cs_stripe(cx, fingers, gate, body, well, well_up)
-    cg_block(cx, fingers)
+    cg_block(cx, fingers, cascode)
     half = min(NECK, cs[1] - cs[0]) / 2
     rect("met3", cs[0], CS_Y + CS_W / 2 + SPLIT3, cs[1], cs[2])
     rect("met3", cx - half, cs[2] - 1.0, cx + half, CG_Y + BUS_LOW[1])
-    bottom, top, _ = TRACKS[drain]
-    cuts("via3", cx - half, bottom, cx + half, top)
-    bottom, top, _ = TRACKS[output]
-    rect("met3", cx - half, CG_Y + CG_W + BUS_HIGH[0], cx + half, top)
-    cuts("via3", cx - half, bottom, cx + half, top)
+    land(drain, cx - half, cx + half)
+
+    # Under another output's track the neck narrows, to keep the coupling
+    # between the outputs down.
+    start = CG_Y + CG_W + BUS_HIGH[0]
+    bottom, top = TRACKS[output]
+    under = [low for low, _ in (TRACKS["OUTP"], TRACKS["OUTN"]) if low < bottom]
+    if under:
+        narrow = min(CROSS, 2 * half) / 2
+        rect("met3", cx - half, start, cx + half, min(under) - 0.5)
+        rect("met3", cx - narrow, min(under) - 0.5, cx + narrow, bottom)
+        start = bottom
+    rect("met3", cx - half, start, cx + half, top)
+    land(output, cx - half, cx + half)
 
 
 # ------------------------------------------------------------------------------
@@ -405,10 +451,10 @@ def resistor(x0, y0, width, length, horizontal):
 def to_track(head, net):
     """Metal up from a wide resistor head and along metal 3 to the net's track."""
     x0, y0, x1, y1 = head
-    bottom, top, _ = TRACKS[net]
+    bottom, top = TRACKS[net]
     stack("met1", "met3", x0, y0, x1, y1)
     rect("met3", x0, min(y0, bottom), x1, max(y1, top))
-    cuts("via3", x0, bottom, x1, top)
+    land(net, x0, x1)
 
 
 def narrow_to_track(x, y_end, outward, net):
@@ -418,32 +464,34 @@ def narrow_to_track(x, y_end, outward, net):
     px0, px1 = x - 0.3, x + 0.3
     py0, py1 = (y_end + 0.2, y_end + 0.9) if outward > 0 else (y_end - 0.9, y_end - 0.2)
     stack("met1", "met3", px0, py0, px1, py1)
-    bottom, top, _ = TRACKS[net]
+    bottom, top = TRACKS[net]
     rect("met3", px0, min(py0, bottom), px1, max(py1, top))
-    cuts("via3", px0, bottom, px1, top)
+    land(net, px0, px1)
 
 
 def resistors():
     # gate feeds, 400 Ohm, VB to INP and INN
-    rgp = resistor(RIGHT, 6.0, 5.73, 6.3, True)
-    rgn = resistor(RIGHT + 2.6, 12.73, 5.73, 6.3, True)
+    low = TRACKS["VPA"][0]
+    rgp = resistor(RIGHT, low, 5.73, 6.3, True)
+    rgn = resistor(RIGHT + 2.6, low + 6.73, 5.73, 6.3, True)
     to_track(rgp[0], "VB")
     to_track(rgn[0], "VB")
     to_track(rgp[1], "INP")
     to_track(rgn[1], "INN")
-    rect("rpm", RIGHT - 0.2, 5.8, RIGHT + 2.6 + 10.46 + 0.2, 12.73 + 5.73 + 0.2)
+    rect("rpm", RIGHT - 0.2, low - 0.2, RIGHT + 2.6 + 10.46 + 0.2, low + 6.73 + 5.73 + 0.2)
 
     # drain damping, 4 kOhm, OUTP and OUTN to VPA
-    rdp = resistor(RIGHT, 72.5, 1.41, 16.8, True)
-    rdn = resistor(RIGHT, 77.5, 1.41, 16.8, True)
+    out_p, out_n = TRACKS["OUTP"][0], TRACKS["OUTN"][0]
+    rdp = resistor(RIGHT, out_p, 1.41, 16.8, True)
+    rdn = resistor(RIGHT, out_n, 1.41, 16.8, True)
     to_track(rdp[0], "OUTP")
     to_track(rdn[0], "OUTN")
-    rect("rpm", RIGHT - 0.2, 72.3, RIGHT + 20.96 + 0.2, 77.5 + 2.85 + 0.2)
+    rect("rpm", RIGHT - 0.2, out_p - 0.2, RIGHT + 20.96 + 0.2, out_n + 2.85 + 0.2)
     vx0, vx1 = rdp[1][0], rdp[1][2]
     for head in (rdp[1], rdn[1]):
         stack("met1", "met3", *head)
     rect("met3", vx0, TRACKS["VPA"][0], vx1, rdn[1][3])
-    cuts("via3", vx0, TRACKS["VPA"][0], vx1, TRACKS["VPA"][1])
+    land("VPA", vx0, vx1)
 
     # body resistors and the replica's 50 in series, vertical, ends out below and above
     length = 3.05 + 2 * HEAD
@@ -455,44 +503,50 @@ def resistors():
             rect("li", x, y, chain[k + 1] + 0.35, y + 0.9)
     narrow_to_track(chain[0] + 0.175, ZONE_Y, -1, "BR")
     narrow_to_track(chain[-1] + 0.175, ZONE_Y, -1, "dr")
-    body = {"BP": "dp", "BN": "dn"}
+    body = {"BP": "dp", "BN": "dn", "BP2": "dp2", "BN2": "dn2"}
     for k, (low, high) in enumerate(body.items()):
         x = RIGHT + 51.0 + k * 1.0
         resistor(x, ZONE_Y, 0.35, 3.05, False)
         narrow_to_track(x + 0.175, ZONE_Y, -1, low)
         narrow_to_track(x + 0.175, ZONE_Y + length, 1, high)
-    rect("rpm", RIGHT - 0.46, ZONE_Y - 0.2, RIGHT + 52.0 + 0.35 + 0.46, ZONE_Y + length + 0.2)
+    rect("rpm", RIGHT - 0.46, ZONE_Y - 0.2, x + 0.35 + 0.46, ZONE_Y + length + 0.2)
 
 
 # ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
-def guard():
+def guard(edges):
     """Substrate ring round the cell, strips between the columns, and the ground bus."""
     tap_ring(-1.0, 0.45, WIDTH, TOP, "psdm", full_metal=True)
     stack("met1", "met3", -1.0 - TAP, 0.0, WIDTH + TAP, 0.45)
-    rect("met3", -1.0 - TAP, VSS_BUS[0], RIGHT - 1.0, VSS_BUS[1])
-    label("VSS", "met3", 1.0, 2.5)
-    for x in (PITCH, 2 * PITCH, 2 * PITCH + R_PITCH, 3 * PITCH + R_PITCH, RIGHT - 1.0):
+    stack("met3", "met4", -1.0 - TAP, VSS_BUS[0], RIGHT - 1.0, VSS_BUS[1])
+    label("VSS", "met3", CENTRE, sum(VSS_BUS) / 2)
+    for x in edges + [RIGHT - 1.0]:
         tap_strip(x - TAP / 2, 0.45, x + TAP / 2, TOP, "psdm", True)
 
 
 def tracks():
-    for net, (bottom, top, end) in TRACKS.items():
-        rect("met4", -1.0, bottom, end, top)
-        label(net, "met4", 0.0, (bottom + top) / 2)
+    """Every track between its first and last landing. The outputs are
+    labelled at the replica, so that the halves on either side share the
+    track's current and its resistance equally."""
+    for net, (bottom, top) in TRACKS.items():
+        left, right = reached[net]
+        rect("met4", left, bottom, right, top)
+        x = CENTRE if net in ("OUTP", "OUTN") else left + 0.3
+        label(net, "met4", x, (bottom + top) / 2)
 
 
 def build(path):
-    # A B R B A
-    replica = 2 * PITCH + R_PITCH / 2
-    column(PITCH / 2, FINGERS, "INP", "BP", "VPA", "dp", "OUTP")
-    column(3 * PITCH / 2, FINGERS, "INN", "BN", "VPA", "dn", "OUTN")
-    column(replica, 2, "VB", "BR", "X", "dr", "X", well_up=True)
-    column(replica + R_PITCH / 2 + PITCH / 2, FINGERS, "INN", "BN", "VPA", "dn", "OUTN")
-    column(replica + R_PITCH / 2 + 3 * PITCH / 2, FINGERS, "INP", "BP", "VPA", "dp", "OUTP")
+    edges = []
+    for half, cx, width in placement():
+        if half == "R":
+            column(cx, 2, "VB", "BR", "X", "dr", "X", "VCAS", well_up=True)
+        else:
+            gate, body, drain, output, cascode = HALVES[half]
+            column(cx, FINGERS, gate, body, "VPA", drain, output, cascode)
+        edges.append(cx + width / 2)
     resistors()
-    guard()
+    guard(edges[:-1])
     tracks()
     library = gdstk.Library("pa_core", unit=1e-6, precision=1e-9)
     library.add(cell)
