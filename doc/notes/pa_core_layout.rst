@@ -11,51 +11,115 @@ doc/plots/pa_core_layout.png (``make layout-png``).
 1 Floorplan
 -----------
 
-The common-source p-wells are stripes in the order A B R B A from left to
-right, so that the two halves share a centroid and the replica R sits at it.
-A is the INP half and B the INN half. Each A or B stripe holds 50 fingers of
-3 um at L = 0.18 um, D S D ... D, with one dummy finger at each end. The two
-stripes of a half are joined in metal, and LVS merges them into the
-schematic's w = 300, nf = 100 device. The replica stripe holds one repeating
-unit of the cell (D S D) and a dummy at each end.
+The cell holds two segments on the same drains. The common-source p-wells
+are stripes in the order C D A B R B A D C from left to right, so that every
+half has its centroid at the replica R. A stripe's column is 46 um wide, set
+by the pitch of the common-gate row, and the replica's is 14 um. The halves
+and their nets are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Half
+     - Segment
+     - Gate
+     - Body
+     - Drain
+     - Output
+     - Cascode gate
+     - Column centres (um)
+   * - A
+     - first
+     - INP
+     - BP
+     - dp
+     - OUTP
+     - VCAS
+     - 115, 267
+   * - B
+     - first
+     - INN
+     - BN
+     - dn
+     - OUTN
+     - VCAS
+     - 161, 221
+   * - C
+     - second
+     - INP2
+     - BP2
+     - dp2
+     - OUTP
+     - VCAS2
+     - 23, 359
+   * - D
+     - second
+     - INN2
+     - BN2
+     - dn2
+     - OUTN
+     - VCAS2
+     - 69, 313
+   * - R
+     - replica
+     - VB
+     - BR
+     - dr
+     - X
+     - VCAS
+     - 191
+
+Each stripe of a half holds 50 fingers of 3 um at L = 0.18 um, D S D ... D,
+with one dummy finger at each end. The two stripes of a half are joined in
+metal, and LVS merges them into the schematic's w = 300, nf = 100 device.
+The replica stripe holds one repeating unit of one segment (D S D) and a
+dummy at each end, so it biases both segments.
 
 The common-gate devices lie in a row above the wells, one block of 50
-fingers of 8 um over each A or B stripe and two fingers over the replica,
-with sources S D S ... S. Each common-source drain is carried straight up to
+fingers of 8 um over each stripe and two fingers over the replica, with
+sources S D S ... S. Each common-source drain is carried straight up to
 the source bus below its common-gate block on a metal 3 neck 8 um wide, so
 the drain nets are short. In the common-gate blocks each strip's metal 2
 covers only its own strip and half (drains the upper half, sources the lower)
 and meets a bus outside the row, the source bus below and the drain bus
-above. The rows are placed as listed below, from the bottom of the cell.
+above. A second neck takes each drain bus up to its output track. Where the
+neck of an OUTN column passes under the OUTP track it is 3 um wide, to keep
+the coupling between the outputs down (section 9). The rows are placed as
+listed below, from the bottom of the cell.
 
 .. list-table::
    :header-rows: 1
 
    * - Band (um from the bottom)
      - Contents
-   * - 0 to 5
-     - VSS bus on metal 3 over the substrate ring
-   * - 6 to 14.3
-     - tracks VPA, INP, INN and VB on metal 4
-   * - 16.5 to 28
+   * - 0 to 6
+     - VSS bus on metal 3 and metal 4 over the substrate ring
+   * - 7 to 17.5
+     - tracks VPA, INP, INN, INP2, INN2 and VB on metal 4
+   * - 19.7 to 30.8
      - common-source stripes in their wells
-   * - 29 to 56.8
-     - tracks BP, BN, BR, dr, dp, dn and VCAS, with the body resistors at
-       the right end
-   * - 58 to 71.8
+   * - 32.2 to 66.5
+     - tracks BP, BN, BR, dr, BP2, BN2, dp, dn, dp2, dn2, VCAS and VCAS2, with
+       the body resistors at the right end
+   * - 67.7 to 81.5
      - common-gate row in HVI, with its source bus below and drain bus above
-   * - 72.5 to 82.3
-     - tracks OUTP, OUTN and X
+   * - 82.2 to 98
+     - tracks OUTP and OUTN, each 6 um wide, and X
 
-The gate feed resistors (5.73 um by 6.3 um) sit at the right end of the gate
-tracks, the damping resistors (1.41 um by 16.8 um, 4 kOhm) at the right end of the
-output tracks, and a metal 3 riser takes VPA from the bottom track to the
-damping resistors. The body resistors of the halves and the replica's 50 in
-series lie in one row at the right of the middle band. Only the output
-tracks carry drain current and are 3 um wide. The others are 0.6 um to
-1.5 um wide to keep the drain nets' capacitance down. Every port and the
-inner nets dp, dn and dr are labelled on their metal 4 track (VSS on the
-metal 3 bus). The cell measures 258.3 um by 84.4 um (21,790 um2).
+Each metal 4 track runs from the first to the last shape that lands on it,
+so no track is longer than its nets need. The gate feed resistors
+(5.73 um by 6.3 um) sit at the right end of the INP and INN tracks, the
+damping resistors (1.41 um by 16.8 um, 4 kOhm) at the right end of the output
+tracks, and a metal 3 riser takes VPA from the bottom track to the damping
+resistors. The body resistors of the four halves and the replica's 50 in
+series lie in one row at the right of the middle band. The output tracks and
+the VSS bus carry the drain current of both segments and are sized for it
+(section 5). The other tracks are 0.6 um to 1.5 um wide to keep the drain
+nets' capacitance down. The outputs and VSS are labelled at the replica's
+column, so the halves on either side share the current of these straps
+equally. Every other port and the inner net dr are labelled at the left end
+of their own metal 4 track. The cell measures 444.3 um by 100.1 um
+(44,452 um2).
 
 2 Wells and guard rings
 -----------------------
@@ -63,11 +127,11 @@ metal 3 bus). The cell measures 258.3 um by 84.4 um (21,790 um2).
 Every common-source stripe has its own deep n-well. From the devices
 outwards each stripe has:
 
-* a p+ tap ring on the stripe's own body (BP, BN or BR), 0.4 um from the
-  diffusion at the sides, 1.3 um below it (room for the gate bar) and 0.9 um
-  above it (room for the dummy gate contacts),
-* an n-well ring 2 um wide with an n+ tap ring, on VPA for A and B and on X
-  for the replica,
+* a p+ tap ring on the stripe's own body (BP, BN, BP2, BN2 or BR), 0.4 um
+  from the diffusion at the sides, 1.3 um below it (room for the gate bar) and
+  0.9 um above it (room for the dummy gate contacts),
+* an n-well ring 2 um wide with an n+ tap ring, on VPA for the halves and on
+  X for the replica,
 * the deep n-well, 1.5 um beyond the n-well hole and 0.5 um inside the ring's
   outer edge.
 
@@ -104,14 +168,17 @@ entries that changed are listed below.
 
 The replica's devices and the emitter areas in spice/pa_wells.spice (43.5 um2
 of source strips a half, 0.87 um2 in the replica) already matched the
-drawing.
+drawing. The second segment is drawn exactly as the first, and the extracted
+junctions of xm3p, xm3n, xd3p, xd3n, xm4p and xm4n equal the entries that
+they copy from the first segment, which were therefore kept.
 
 4 Extracted wiring capacitance
 ------------------------------
 
 Magic extracts capacitance only. The pex check of ``signoff run
-signoff/pa_core.toml`` reports 1,532 fF of wiring capacitance in all. The
-signal nets carry the amounts listed below (extracted netlist).
+signoff/pa_core.toml`` reports 3,052 fF of wiring capacitance in all
+(commit 164d9d7). The signal nets carry the amounts listed below (extracted
+netlist).
 
 .. list-table::
    :header-rows: 1
@@ -120,36 +187,369 @@ signal nets carry the amounts listed below (extracted netlist).
      - Total (fF)
      - Largest parts (fF)
    * - dp, dn
-     - 301, 302
-     - 109 to VSS, 90 to OUTP or OUTN, 57 to VCAS
+     - 319, 320
+     - 117 and 107 to VSS, 90 to OUTP or OUTN, 52 to VCAS, 15 between them
+   * - dp2, dn2
+     - 325, 321
+     - 113 and 112 to VSS, 90 to OUTP or OUTN, 54 and 56 to VCAS2, 19 between
+       them
    * - OUTP, OUTN
-     - 185, 193
-     - 90 to dp or dn, 40 to VCAS, 38 to VSS, 18 between them
-   * - VCAS
-     - 259
-     - 64 to VSS, 57 to each drain net, 40 to each output
+     - 376, 380
+     - 90 to each of their two drain nets, 84 and 90 to VSS, 40 and 39 to each
+       cascode gate, 30 between them
+   * - VCAS, VCAS2
+     - 267, 281
+     - 62 and 69 to VSS, 52 to 56 to each of their own drain nets, 14 between
+       them
    * - INP, INN
-     - 92, 86
-     - 40 to VSS, 15 to the body
+     - 110, 99
+     - 48 and 43 to VSS, 15 to the body
+   * - INP2, INN2
+     - 115, 97
+     - 55 and 47 to VSS, 15 to the body
 
 The coupling between a common-gate drain and its source lies between the
 alternating metal 1 and local interconnect strips of the fingers. It comes
-with any multi-finger drawing and sets the core's stability (section 7).
+with any multi-finger drawing and sets the core's stability (section 8). It
+is 89.9 fF from dp and from dp2 to OUTP and 89.7 fF from dn and from dn2 to
+OUTN, the same in both segments and the same as in the one-segment drawing,
+so each segment's neutralisation pair is sized for it.
 
-5 Sign-off
+5 Strap resistance and current density
+--------------------------------------
+
+The extracted cell carries no wire resistance, so the resistance of its
+high-current paths is estimated by tools/straps.py from the drawn GDS and the
+layout script's floorplan (``python3 tools/straps.py`` after ``make
+layout``). The tool counts the contacts and vias of every strip and bus in the
+GDS and measures the metal that carries the current. A contact or via array
+counts as its cuts in parallel. A strap that carries the whole current counts
+its squares, and a strap that is fed or tapped evenly along its length counts
+the mean resistance to its taps. The shared VSS bus and output tracks are
+taken with the current of every column that conducts in the mode. The kit's
+figures that the tool uses are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Sheet or cut resistance
+     - Electromigration limit at 90 C, average and RMS
+     - The same at 105 C
+   * - licon on n+ diffusion
+     - 185 Ohm a cut
+     - none given
+     - not judged
+   * - li
+     - 12.8 Ohm/sq
+     - none given
+     - not judged
+   * - mcon
+     - 9.3 Ohm a cut
+     - 0.36 mA a cut
+     - 0.204 mA a cut
+   * - via
+     - 4.5 Ohm a cut
+     - 0.29 mA a cut
+     - 0.164 mA a cut
+   * - via2, via3
+     - 3.41 Ohm a cut
+     - 0.48 mA a cut
+     - 0.271 mA a cut
+   * - met1, met2
+     - 0.125 Ohm/sq
+     - 2.8 and 6.1 mA/um
+     - 1.58 and 3.45 mA/um
+   * - met3, met4
+     - 0.047 Ohm/sq
+     - 6.8 and 14.9 mA/um
+     - 3.84 and 8.42 mA/um
+
+The resistances are the typical values of the extract section of the kit's
+Magic technology file for sky130A. The limits are the DCCURRENTDENSITY and
+ACCURRENTDENSITY entries of the LAYER sections of the kit's technology LEF for
+sky130_fd_sc_hd (nominal corner), which the kit states at a junction
+temperature of 90 C only. They are scaled to 105 C by Black's law with an
+activation energy of 0.9 eV and a current exponent of 2, which gives 0.565 of
+the 90 C figures, and the RMS limits are scaled by the same factor. Both
+constants are inputs of the tool.
+
+The currents are estimates for saturation at 105 C, taken for each drain
+(OUTP or OUTN). With one segment on (standard mode) a drain carries 20 mA DC,
+35 mA RMS and 65 mA peak, and with both on (high-power mode) 40 mA DC, 70 mA
+RMS and 130 mA peak. They are not measured figures, and the tool takes them
+as inputs (``--standard`` and ``--high``) so that bench results can replace
+them. Every half carries the same current in both modes, so only the VSS bus
+and the output tracks see more in the high-power mode.
+
+5.1 Path resistance
+~~~~~~~~~~~~~~~~~~~
+
+The resistance of every path of a half, its two columns in parallel, is
+listed below (tools/straps.py on the GDS of commit 164d9d7). B and D differ
+from A and C only in their output necks and in where they meet the shared
+straps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path (Ohm)
+     - A
+     - B
+     - C
+     - D
+   * - CS source strips (licon, li, mcon, metal 1, via)
+     - 0.542
+     - 0.542
+     - 0.542
+     - 0.542
+   * - CS source plate and strap down to the VSS bus (via2, metal 3)
+     - 0.024
+     - 0.024
+     - 0.024
+     - 0.024
+   * - CS drain strips
+     - 0.521
+     - 0.521
+     - 0.521
+     - 0.521
+   * - CS drain plate and metal 3 neck up to the CG source bus
+     - 0.116
+     - 0.116
+     - 0.116
+     - 0.116
+   * - CG source bus and strips
+     - 0.219
+     - 0.219
+     - 0.219
+     - 0.219
+   * - CG drain strips and bus
+     - 0.217
+     - 0.217
+     - 0.217
+     - 0.217
+   * - Output neck, from the drain bus to the output track
+     - 0.014
+     - 0.079
+     - 0.014
+     - 0.079
+   * - VSS bus to its label, standard mode
+     - 0.208
+     - 0.118
+     -
+     -
+   * - VSS bus to its label, high-power mode
+     - 0.505
+     - 0.235
+     - 0.776
+     - 0.685
+   * - Output track to the OUTP or OUTN label, standard mode
+     - 0.298
+     - 0.118
+     -
+     -
+   * - Output track to the OUTP or OUTN label, high-power mode
+     - 0.595
+     - 0.235
+     - 0.956
+     - 0.595
+
+The contacts set most of it. A common-source strip of 3 um has eight licon
+cuts of 185 Ohm, which give 23.1 of its 27.1 Ohm, and a common-gate strip of
+8 um has 23 cuts, which give 8.0 of its 10.5 Ohm. The shared straps take the
+current of the other halves too, so a half's share is its drop at the label
+divided by its own current, and it grows in the high-power mode.
+
+The sum that lies in series with each half's drain current is listed below,
+with the halves of a drain in parallel at its pin. The level above places
+these sums in series with OUTP and OUTN as the cell's estimated wire
+resistance. This gives the loss and the DC drop of the straps, but not the
+degeneration that their source-side part (about 0.77 Ohm in A in the standard
+mode) gives the common-source halves. The VSS bus carries the currents of both
+halves of a segment, whose fundamentals cancel there, so its share is an upper
+bound for the signal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - A
+     - B
+     - C
+     - D
+     - At OUTP
+     - At OUTN
+     - Drop at the peak current
+   * - Standard
+     - 2.16 Ohm
+     - 1.95 Ohm
+     -
+     -
+     - 2.16 Ohm
+     - 1.95 Ohm
+     - 140 mV at 65 mA
+   * - High-power
+     - 2.75 Ohm
+     - 2.19 Ohm
+     - 3.38 Ohm
+     - 3.00 Ohm
+     - 1.52 Ohm
+     - 1.26 Ohm
+     - 197 mV at 130 mA
+
+5.2 Current density
+~~~~~~~~~~~~~~~~~~~
+
+The DC and RMS current density of every strap at saturation at 105 C is
+listed below against the rule at 105 C (tools/straps.py on the GDS of commit
+164d9d7). A strip carries the current of its two fingers, and each side of a
+bus half of its column's current, shared between metal 2 and metal 3 by their
+conductance. The VSS bus carries the sum of the halves' RMS currents, an upper
+bound, shared equally between its two layers. Cuts are judged on their
+average current alone, which is the only limit the kit gives for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Layer
+     - Width or cuts
+     - DC, RMS (mA)
+     - DC, RMS density
+     - Use of the rule
+   * - CS and CG strips
+     - met1, met2
+     - 0.32 um
+     - 0.40, 0.70
+     - 1.25, 2.19 mA/um
+     - 79 %
+   * - CS strips
+     - via, mcon
+     - 4 and 8 a strip
+     - 0.40, 0.70
+     - 0.100 and 0.050 mA a cut
+     - 61 %, 25 %
+   * - CG strips
+     - via, mcon
+     - 12 and 22 a strip
+     - 0.40, 0.70
+     - 0.033 and 0.018 mA a cut
+     - 20 %, 9 %
+   * - CS source strap
+     - met3
+     - 22.96 um
+     - 10, 17.5
+     - 0.44, 0.76 mA/um
+     - 11 %
+   * - CS drain neck, output neck
+     - met3
+     - 8 um
+     - 10, 17.5
+     - 1.25, 2.19 mA/um
+     - 33 %
+   * - Output neck of an OUTN column under OUTP
+     - met3
+     - 3 um
+     - 10, 17.5
+     - 3.33, 5.83 mA/um
+     - 87 %
+   * - CG source bus
+     - met3, met2
+     - 2 um
+     - 3.63 and 1.37, 6.36 and 2.39
+     - 1.82 and 0.68, 3.18 and 1.20 mA/um
+     - 47 %, 43 %
+   * - CG drain bus
+     - met3, met2
+     - 2.5 um
+     - 3.63 and 1.37, 6.36 and 2.39
+     - 1.45 and 0.55, 2.54 and 0.96 mA/um
+     - 38 %, 35 %
+   * - Plates and buses
+     - via2, via3
+     - 285 to 649 cuts
+     - 10, 17.5
+     - 0.015 to 0.035 mA a cut
+     - 6 % to 13 %
+   * - VSS bus, standard mode
+     - met3, met4
+     - 6 um
+     - 10, 17.5 each
+     - 1.67, 2.92 mA/um
+     - 43 %
+   * - VSS bus, high-power mode
+     - met3, met4
+     - 6 um
+     - 20, 35 each
+     - 3.33, 5.83 mA/um
+     - 87 %
+   * - Output tracks, standard mode
+     - met4
+     - 6 um
+     - 10, 17.5
+     - 1.67, 2.92 mA/um
+     - 43 %
+   * - Output tracks, high-power mode
+     - met4
+     - 6 um
+     - 20, 35
+     - 3.33, 5.83 mA/um
+     - 87 %
+
+Every strap meets the rule in both modes. The worst are the output tracks,
+the VSS bus in the high-power mode and the narrowed necks, at 87 % of the
+DC limit. The tool exits non-zero when a strap exceeds the rule.
+
+6 Sign-off
 ----------
 
-``signoff run signoff/pa_core.toml`` passes DRC (the kit's KLayout deck on one
-thread, and Magic's full rules), LVS (65 devices and 12 ports), and the
-iq_core row at every corner with ten samples. The planted fault
-tests/faults/dummy_diffusion_on_vss.patch straps the outer dummy diffusions
-of the left A well to the source metal, and LVS catches it.
+``signoff run signoff/pa_core.toml --only drc,lvs`` passes DRC (the kit's
+KLayout deck on one thread, and Magic's full rules) and LVS (73 devices and
+21 ports) at commit 164d9d7. The configuration judges the first segment's
+current in iq_core (locked) and the second segment's in iq_core2 (a row of
+the project's own with the same limits, corners and samples). The core bench
+powers the cell up twice at the same replica current, first with the second
+segment held off (INP2 and INN2 on VSS, VCAS2 on cas_div's VOFF) and then with
+both on (INP2 joined to INP, INN2 to INN, VCAS2 to VCAS). It prints the first
+current as iq_ma and the rise as iq2_ma. The figures so far are listed below
+(signoff sim, core bench, commit 164d9d7). The whole configuration has not
+been run on the two-segment cell.
 
-6 DRC and LVS failures met
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, samples
+     - Netlist
+     - iq_ma
+     - iq2_ma
+   * - tt, nominal
+     - schematic
+     - 18.60 mA
+     - 18.55 mA
+   * - tt, nominal
+     - extracted
+     - 18.58 mA
+     - 18.53 mA
+   * - tt, samples 1 and 2
+     - extracted
+     - 18.83, 17.82 mA
+     - 18.75, 17.78 mA
+   * - ss_hot, samples 1 and 2
+     - extracted
+     - 19.03, 18.01 mA
+     - 18.94, 17.94 mA
+
+The planted fault tests/faults/dummy_diffusion_on_vss.patch straps the outer
+dummy diffusions of the left A well to the source metal. Applied to a copy of
+the project, it makes LVS fail with 11 nfet_01v8 in the layout against 10 in
+the schematic.
+
+7 DRC and LVS failures met
 --------------------------
 
-The failures found while drawing are listed below, each with its cause and
-fix.
+The failures found while drawing the one-segment cell are listed below,
+each with its cause and fix. The two-segment drawing passed DRC and LVS at
+its first run.
 
 .. list-table::
    :header-rows: 1
@@ -184,12 +584,14 @@ fix.
        ended 0.375 um from the next
      - the strips above the blocks end at the edges of the column strips
 
-7 Amplifier on the extracted cell
+8 Amplifier on the extracted cell
 ---------------------------------
 
 signoff/wigeon_pa.toml gives pa_core its layout, so the amplifier's benches
 simulate the extracted cell. The figures below compare it with the
 schematic, with the trim code found by each run (signoff sim, samples 0).
+They come from the one-segment drawing, and the amplifier's benches have not
+yet been run on the two-segment cell.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +627,7 @@ quiescent current moves by less than 0.2 % and the saturated power by less
 than 0.1 dB. The core's Rollett factor does not hold, as described
 below.
 
-8 Design failures met
+9 Design failures met
 ---------------------
 
 **Saturated power short at ss_hot.** With the first drawing, which carried
@@ -260,3 +662,25 @@ The added capacitance alone gave K = -0.25 at 8.7 GHz. A 50 Ohm resistor in
 series with the gates of each common-gate half made it worse (-0.34 at
 2.3 GHz, and 0.10 for the amplifier with its baluns), and damping resistors
 of 1 kOhm in place of 2 kOhm left it at -0.05.
+
+**Outputs coupled through the necks.** On the first drawing of the
+two-segment floorplan, whose output necks were 8 um wide all the way to their
+tracks, signoff extract gave 41.2 fF between OUTP and OUTN, against 18 fF in
+the one-segment cell. Cause: the necks of the four OUTN columns ran under the
+6 um OUTP track, and the tracks are longer. Fix: each neck narrows to 3 um
+under the other output's track, which gave 30.1 fF (signoff extract, commit
+df29834). A gap of 4 um between the tracks instead of 2 um gave 24.8 fF but
+added 2 to 3 fF from each output to VSS and 2 um to the cell's height, and was not
+kept.
+
+**Ground bus and output tracks over the electromigration rule.** In the
+one-segment drawing (commit 699284d) the outputs and VSS were labelled at the
+left end of the cell, the output tracks were 3 um of metal 4 and the VSS bus
+5 um of metal 3. At saturation in the standard mode the VSS bus carried both
+halves' 40 mA DC next to its label, 8 mA/um against 6.8 mA/um at 90 C and
+3.84 mA/um at 105 C, and each output track 20 mA DC, or 6.7 mA/um (by hand
+from the drawing's dimensions, with the currents of section 5). The
+high-power mode doubles both. Fix: output tracks 6 um wide, the VSS bus 6 um
+wide on metal 3 and metal 4, and the outputs and VSS labelled at the
+replica's column, so that each side of a shared strap carries half of its
+current (section 5.2).
