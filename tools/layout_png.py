@@ -27,7 +27,7 @@ LAYERS = [
     ((70, 20), "met3",   0x31a354, 0),
     ((71, 20), "met4",   0x756bb1, 0),
 ]
-WIDTH, HEIGHT = 1600, 640
+WIDTH, HEIGHT = 1600, 480
 
 
 def render(gds, png):
