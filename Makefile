@@ -6,10 +6,10 @@ CONFIG  ?= signoff/wigeon_pa.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl gmid layout layout-png test system sim sweep-tight signoff plots pending mismatch
+.PHONY: all setup rtl gmid layout extract layout-png test system sim sweep-tight signoff plots pending mismatch
 .PHONY: crossings trim-part body-compare imd3-scan datasheet clean
 
-all: rtl layout
+all: rtl layout extract
 
 # ------------------------------------------------------------------------------
 # Set-up and build
@@ -31,27 +31,33 @@ layout:
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/pa_core.py $(BUILD)/gds/pa_core.gds
 
+# Magic's extraction of the drawn cell, then the same netlist with the
+# parallel fingers of each device merged, which the benches simulate
+extract: layout
+	signoff extract signoff/extract/pa_core.toml pa_core
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/pa_core.spice $(BUILD)/extracted/pa_core_merged.spice
+
 layout-png: layout
 	$${PYTHON_EXE:-python3} tools/layout_png.py $(BUILD)/gds/pa_core.gds doc/plots/pa_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests and benches
 # ------------------------------------------------------------------------------
-test: rtl layout
+test: all
 	$(PYTHON) -m pytest -q tests
 	bash benches/logic.sh
 
-system: rtl layout
+system: all
 	signoff sim $(CONFIG) system --corner $(CORNER)
 
-sim: rtl layout
+sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # placed sweep again at a tenth of the step, with the change in each figure
-sweep-tight: rtl layout
+sweep-tight: all
 	SWEEP_TIGHT=1 signoff sim $(CONFIG) sweep --corner $(CORNER) --samples 0
 
-signoff: rtl layout
+signoff: all
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -64,24 +70,24 @@ SEED      ?= 1
 BODY_TIED    := $(BUILD)/body_tied
 BODY_DESIGNS := self_biased=spice body_tied=$(BODY_TIED)
 
-mismatch: rtl layout
+mismatch: all
 	TRIM_DRIFT=0 signoff sim $(CONFIG) trim --corner tt --samples $(SAMPLES) | tee $(BUILD)/mismatch.log
 	$(PYTHON) tools/mismatch.py $(BUILD)/signoff/wigeon_pa.sim.trim/spec/values.csv | tee -a $(BUILD)/mismatch.log
 
 # one part of the draw SEED, trimmed as the tester does and retested at CORNER
-trim-part: rtl layout
+trim-part: all
 	signoff sim signoff/tester/tester.toml trim_part --corner $(CORNER) --samples 2 --seed $(SEED) -j 2
 	$(PYTHON) tools/trim_report.py $(CORNER) $(SEED) $(BUILD)/tester
 
 # Every bench runs at every crossing, and a missed row does not stop the runs.
-crossings: rtl layout
+crossings: all
 	rm -f $(BUILD)/crossings.log
 	for corner in $(CROSSINGS); do for bench in $(SHORTEST); do \
 	    signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
 	        | tee -a $(BUILD)/crossings.log; done; done
 
 # two tones on the transistors at six output levels against the model
-imd3-scan: rtl layout
+imd3-scan: all
 	signoff sim signoff/studies/studies.toml imd3_scan --corner $(CORNER) --samples 0
 
 datasheet:
