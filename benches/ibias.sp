@@ -45,7 +45,7 @@ vcell  vpa vpa_cell 0
 xbout  outp outn vpa_cell rfout ret 0                     balun_out
 xosw   hp_en ret vpa vdd 0                                out_sw
 
-.option klu method=gear num_threads=1
+.option method=gear num_threads=1
 .save i(vvpa) i(vvdd) i(vcell) i(v.xanalog.vbias) i(v.xanalog.vdnw)
 .tran 20n {t_end}
 

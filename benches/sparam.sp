@@ -8,6 +8,7 @@ small-signal S-parameters of the core and of the amplifier
 
 .param vdd=1.8 vpa=3.3 hp=0 code=14
 .param t_ramp=2u
+.csparam vdd_value={vdd} t_ramp_value={t_ramp}
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
 
 * ------------------------------------------------------------------------------
@@ -94,90 +95,110 @@ vamp2  a2 0 dc 0 ac 0
 ramp1  a1 rfin  50
 ramp2  a2 rfout 50
 
-* The power-up only runs with KLU and gear integration, see the design notes.
-.option num_threads=1 klu method=gear
+* The power-up runs with gear integration and the default solver, see the
+* design notes.
+.option num_threads=1 method=gear
 
 .save i(vcore) i(vcell) v(inp) v(inn) v(outp) v(outn) v(gnd_c) v(rfin) v(rfout)
 + i(vport1) i(vport2) i(vport3) i(vport4) i(vamp1) i(vamp2)
 
 .control
-* power-up of both copies
-tran 20n 12u
-meas tran iq_core_a avg i(vcore) from=9u to=12u
-meas tran iq_amp_a avg i(vcell) from=9u to=12u
-set powerup_core = "$&iq_core_a"
-set powerup_amp = "$&iq_amp_a"
-
-* ideal chokes and blocks
-alter lchp = 1
-alter lchn = 1
-alter cblk1 = 1
-alter cblk2 = 1
-alter cblk3 = 1
-alter cblk4 = 1
-
-* operating point used by every ac run
-op
-let iq_core_powerup_ma = 1000 * $powerup_core
-let iq_powerup_ma = 1000 * $powerup_amp
-let iq_core_ma = 1000 * i(vcore)
-let iq_ma = 1000 * i(vcell)
-print iq_powerup_ma iq_ma iq_core_powerup_ma iq_core_ma
-
-* Small time steps make the cell's body nodes wander by several percent in a
-* power-up, so the check only catches a different branch of the bias loop.
-let off_amp = abs(iq_ma - iq_powerup_ma) / iq_powerup_ma
-let off_core = abs(iq_core_ma - iq_core_powerup_ma) / iq_core_powerup_ma
-if off_amp < 0.15
-  echo Amplifier operating point matches its power-up state
-else
-  echo Error: the operating point of the amplifier is not its power-up state
-end
-if off_core < 0.15
-  echo Core operating point matches its power-up state
-else
-  echo Error: the operating point of the core is not its power-up state
-end
-
-* core, one port driven at a time
+* Both modes, each from a power-up of its own, so that the operating point
+* starts from the bias that the power-up found.
 set wr_singlescale
-foreach port 1 2 3 4
-  alter @vport{$port}[acmag] = 1
-  ac dec 100 0.1g 10g
-  alter @vport{$port}[acmag] = 0
-  let v1r = real(v(inp) - v(gnd_c))
-  let v1i = imag(v(inp) - v(gnd_c))
-  let v2r = real(v(inn) - v(gnd_c))
-  let v2i = imag(v(inn) - v(gnd_c))
-  let v3r = real(v(outp) - v(gnd_c))
-  let v3i = imag(v(outp) - v(gnd_c))
-  let v4r = real(v(outn) - v(gnd_c))
-  let v4i = imag(v(outn) - v(gnd_c))
-  let i1r = -real(i(vport1))
-  let i1i = -imag(i(vport1))
-  let i2r = -real(i(vport2))
-  let i2i = -imag(i(vport2))
-  let i3r = -real(i(vport3))
-  let i3i = -imag(i(vport3))
-  let i4r = -real(i(vport4))
-  let i4i = -imag(i(vport4))
-  wrdata sparam_core{$port}.dat v1r v1i v2r v2i v3r v3i v4r v4i i1r i1i i2r i2i i3r i3i i4r i4i
-end
+set suffix = ""
+foreach hp_mode 0 1
+  if $hp_mode = 1
+    alter vchp dc = $&vdd_value
+    alter vahp dc = $&vdd_value
+    alter @vchp[pwl] = [ 0 0 $&t_ramp_value $&vdd_value ]
+    alter @vahp[pwl] = [ 0 0 $&t_ramp_value $&vdd_value ]
+    alter lchp = 1n
+    alter lchn = 1n
+    alter cblk1 = 1f
+    alter cblk2 = 1f
+    alter cblk3 = 1f
+    alter cblk4 = 1f
+    set suffix = "_hp"
+  end
 
-* amplifier, RFIN then RFOUT
-foreach port 1 2
-  alter @vamp{$port}[acmag] = 1
-  ac dec 100 0.1g 10g
-  alter @vamp{$port}[acmag] = 0
-  let v1r = real(v(rfin))
-  let v1i = imag(v(rfin))
-  let v2r = real(v(rfout))
-  let v2i = imag(v(rfout))
-  let i1r = -real(i(vamp1))
-  let i1i = -imag(i(vamp1))
-  let i2r = -real(i(vamp2))
-  let i2i = -imag(i(vamp2))
-  wrdata sparam_amp{$port}.dat v1r v1i v2r v2i i1r i1i i2r i2i
+  * power-up of both copies
+  tran 20n 12u
+  meas tran iq_core_a avg i(vcore) from=9u to=12u
+  meas tran iq_amp_a avg i(vcell) from=9u to=12u
+  set powerup_core = "$&iq_core_a"
+  set powerup_amp = "$&iq_amp_a"
+
+  * ideal chokes and blocks
+  alter lchp = 1
+  alter lchn = 1
+  alter cblk1 = 1
+  alter cblk2 = 1
+  alter cblk3 = 1
+  alter cblk4 = 1
+
+  * operating point used by every ac run
+  op
+  let iq_core_powerup_ma$suffix = 1000 * $powerup_core
+  let iq_powerup_ma$suffix = 1000 * $powerup_amp
+  let iq_core_ma$suffix = 1000 * i(vcore)
+  let iq_ma$suffix = 1000 * i(vcell)
+  print iq_powerup_ma$suffix iq_ma$suffix iq_core_powerup_ma$suffix iq_core_ma$suffix
+
+  * Small time steps make the cell's body nodes wander by several percent in a
+  * power-up, so the check only catches a different branch of the bias loop.
+  let off_amp = abs(1000 * i(vcell) / $powerup_amp / 1000 - 1)
+  let off_core = abs(1000 * i(vcore) / $powerup_core / 1000 - 1)
+  if off_amp < 0.15
+    echo Amplifier operating point matches its power-up state
+  else
+    echo Error: the operating point of the amplifier is not its power-up state
+  end
+  if off_core < 0.15
+    echo Core operating point matches its power-up state
+  else
+    echo Error: the operating point of the core is not its power-up state
+  end
+
+  * core, one port driven at a time
+  foreach port 1 2 3 4
+    alter @vport{$port}[acmag] = 1
+    ac dec 100 0.1g 10g
+    alter @vport{$port}[acmag] = 0
+    let v1r = real(v(inp) - v(gnd_c))
+    let v1i = imag(v(inp) - v(gnd_c))
+    let v2r = real(v(inn) - v(gnd_c))
+    let v2i = imag(v(inn) - v(gnd_c))
+    let v3r = real(v(outp) - v(gnd_c))
+    let v3i = imag(v(outp) - v(gnd_c))
+    let v4r = real(v(outn) - v(gnd_c))
+    let v4i = imag(v(outn) - v(gnd_c))
+    let i1r = -real(i(vport1))
+    let i1i = -imag(i(vport1))
+    let i2r = -real(i(vport2))
+    let i2i = -imag(i(vport2))
+    let i3r = -real(i(vport3))
+    let i3i = -imag(i(vport3))
+    let i4r = -real(i(vport4))
+    let i4i = -imag(i(vport4))
+    wrdata sparam_core{$port}{$suffix}.dat v1r v1i v2r v2i v3r v3i v4r v4i i1r i1i i2r i2i i3r i3i i4r i4i
+  end
+
+  * amplifier, RFIN then RFOUT
+  foreach port 1 2
+    alter @vamp{$port}[acmag] = 1
+    ac dec 100 0.1g 10g
+    alter @vamp{$port}[acmag] = 0
+    let v1r = real(v(rfin))
+    let v1i = imag(v(rfin))
+    let v2r = real(v(rfout))
+    let v2i = imag(v(rfout))
+    let i1r = -real(i(vamp1))
+    let i1i = -imag(i(vamp1))
+    let i2r = -real(i(vamp2))
+    let i2i = -imag(i(vamp2))
+    wrdata sparam_amp{$port}{$suffix}.dat v1r v1i v2r v2i i1r i1i i2r i2i
+  end
 end
 .endc
 .end

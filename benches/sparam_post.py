@@ -17,21 +17,24 @@ BAND = (0.1e9, 10e9)
 PORT_OHMS = 50.0
 CURVES = "sparam_curves.csv"
 
+# standard mode, then high-power mode, by the suffix of their records
+MODES = ("", "_hp")
+
 
 # ------------------------------------------------------------------------------
 # Port records
 # ------------------------------------------------------------------------------
-def network(folder, stem, ports):
+def network(folder, stem, ports, suffix=""):
     """Network from one record per driven port, each holding the voltages and
     the currents into every port, real and imaginary parts in turn."""
     frequency = None
     voltages, currents = [], []
     for port in range(ports):
-        record = read_wrdata(folder / f"{stem}{port + 1}.dat", 1 + 4 * ports)
+        record = read_wrdata(folder / f"{stem}{port + 1}{suffix}.dat", 1 + 4 * ports)
         if frequency is None:
             frequency = record[:, 0]
         elif record.shape[0] != frequency.size or not np.allclose(record[:, 0], frequency):
-            raise MeasureError(f"{stem}{port + 1}.dat: frequencies differ from the first record")
+            raise MeasureError(f"{stem}{port + 1}{suffix}.dat: frequencies differ from the first record")
         values = record[:, 1::2] + 1j * record[:, 2::2]
         voltages.append(values[:, :ports])
         currents.append(values[:, ports:])
@@ -109,45 +112,46 @@ def write_curves(columns, path):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError:
-        raise MeasureError("SIGNOFF_DIR is not set; run this bench through signoff") from None
-
+def mode_figures(folder, suffix):
+    """Figures of one mode, from its records, with its curve table written."""
     # core INP INN OUTP OUTN, paired into input and output modes
-    core = network(folder, "sparam_core", 4)
+    core = network(folder, "sparam_core", 4, suffix)
     mixed = core.copy()
     mixed.se2gmm(p=2)
     differential = mixed.subnetwork([0, 1])
     differential.name = "differential core"
     common = mixed.subnetwork([2, 3])
     common.name = "common-mode core"
-
-    amplifier = network(folder, "sparam_amp", 2)
+    amplifier = network(folder, "sparam_amp", 2, suffix)
     amplifier.name = "amplifier"
-
     two_ports = {"dd": differential, "cc": common, "amp": amplifier}
-    write_curves(curves(two_ports), folder / CURVES)
+    write_curves(curves(two_ports), folder / CURVES.replace(".csv", f"{suffix}.csv"))
+
     results = {name: least(two_port, two_port.stability, "Rollett factor") for name, two_port in two_ports.items()}
     edges = {name: least(two_port, edge_stability(two_port.s), "edge-stability factor")
              for name, two_port in two_ports.items()}
     worst = min(results, key=lambda name: results[name][0])
     worst_edge = min(edges, key=lambda name: edges[name][0])
-
-    gain = at_frequency(amplifier, FREQUENCY).s_db[0, 1, 0]
-    sdd21 = at_frequency(differential, FREQUENCY).s_db[0, 1, 0]
-
-    print(f"k_min = {results[worst][0]:.4f}")
-    print(f"k_min_ghz = {results[worst][1] / 1e9:.4f}")
-    print(f"mu_min = {edges[worst_edge][0]:.4f}")
+    found = {"k_min": results[worst][0], "k_min_ghz": results[worst][1] / 1e9,
+             "mu_min": edges[worst_edge][0], "mu_min_ghz": edges[worst_edge][1] / 1e9}
     for name in two_ports:
-        print(f"k_{name}_min = {results[name][0]:.4f}")
-        print(f"k_{name}_min_ghz = {results[name][1] / 1e9:.4f}")
-        print(f"mu_{name}_min = {edges[name][0]:.4f}")
-        print(f"mu_{name}_min_ghz = {edges[name][1] / 1e9:.4f}")
-    print(f"gain_db = {gain:.3f}")
-    print(f"sdd21_db = {sdd21:.3f}")
+        found[f"k_{name}_min"] = results[name][0]
+        found[f"k_{name}_min_ghz"] = results[name][1] / 1e9
+        found[f"mu_{name}_min"] = edges[name][0]
+        found[f"mu_{name}_min_ghz"] = edges[name][1] / 1e9
+    found["gain_db"] = at_frequency(amplifier, FREQUENCY).s_db[0, 1, 0]
+    found["sdd21_db"] = at_frequency(differential, FREQUENCY).s_db[0, 1, 0]
+    return found
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise MeasureError("SIGNOFF_DIR is not set; run this bench through signoff") from None
+    for suffix in MODES:
+        for name, value in mode_figures(folder, suffix).items():
+            print(f"{name}{suffix} = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -8,8 +8,9 @@
 
 .subckt balun_out OUTP OUTN VPA RFOUT RET VSS
 .param freq=2.45g q=12 kcouple=0.8 khalf=0.9
-.param lpri=3.53n                                 $ tunes out 850 fF across the drains, with lsec and cs
-.param lsec=1.98n                                 $ 240 Ohm across the drains with cret in the return, 120 Ohm without
+.param lpri=3.536n                                 $ tunes out 850 fF across the drains, with lsec and cs
+.param lsec=2.036n                                 $ 240 Ohm across the drains with cret in the return, 120 Ohm without
+.param ctune=0.716p cblk=10p
 .param lhalf={lpri / (2 * (1 + khalf))} khs={kcouple * sqrt(lpri / lhalf) / 2}
 
 * ------------------------------------------------------------------------------
@@ -29,6 +30,6 @@ kbs    lpb ls   {khs}
 * ------------------------------------------------------------------------------
 * Tuning
 * ------------------------------------------------------------------------------
-cblk   top   RFOUT 10p                            $ DC block, the secondary sits at VDD in standard mode
-cs     RFOUT VSS   0.99p
+cblk   top   RFOUT {cblk}                           $ DC block, the secondary sits at VDD in standard mode
+cs     RFOUT VSS   {ctune}
 .ends balun_out

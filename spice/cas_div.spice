@@ -1,21 +1,36 @@
 * ------------------------------------------------------------------------------
 * cas_div.spice    cascode gate divider from VPA
 * ------------------------------------------------------------------------------
-* VCAS is 0.6 of VPA, so the common-source drains follow the rail and the
-* common-gate devices share the swing with them. Five equal units keep the
-* ratio over the resistor corners. VOFF, 0.4 of VPA, holds the common-gate
-* gates of the segment that is off.
+* VCAS is 0.65 of VPA, so the common-source drains follow the rail and keep
+* enough drain voltage at the slow corner for the swing that saturation
+* asks of them. Twenty equal units keep the ratio over the resistor corners.
+* VOFF, 0.4 of VPA, holds the common-gate gates of the segment that is off.
 
 .subckt cas_div VPA VSS VCAS VOFF
 
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
-xrt1   VPA   top1  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.8   $ 20 kOhm units, 33 uA at 3.3 V
-xrt2   top1  VCAS  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.8
-xrb1   VCAS  VOFF  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.8
-xrb2   VOFF  bot2  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.8
-xrb3   bot2  VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=20.8
+xrt1   VPA   top1  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6    $ 5 kOhm units, 33 uA at 3.3 V
+xrt2   top1  top2  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrt3   top2  top3  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrt4   top3  top4  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrt5   top4  top5  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrt6   top5  top6  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrt7   top6  VCAS  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrm1   VCAS  mid1  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrm2   mid1  mid2  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrm3   mid2  mid3  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrm4   mid3  mid4  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrm5   mid4  VOFF  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrb1   VOFF  bot1  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrb2   bot1  bot2  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrb3   bot2  bot3  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrb4   bot3  bot4  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrb5   bot4  bot5  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrb6   bot5  bot6  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrb7   bot6  bot7  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrb8   bot7  VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
 
 * ------------------------------------------------------------------------------
 * Decoupling

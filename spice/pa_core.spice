@@ -13,8 +13,8 @@
 * ------------------------------------------------------------------------------
 * Gate feeds
 * ------------------------------------------------------------------------------
-xrgp    VB INP VSS   sky130_fd_pr__res_high_po w=5.73 l=6.3          $ 400 Ohm, damps the gates for a Rollett factor above 1
-xrgn    VB INN VSS   sky130_fd_pr__res_high_po w=5.73 l=6.3
+xrgp    VB INP VSS   sky130_fd_pr__res_high_po w=5.73 l=3.63         $ 250 Ohm, damps the gates, and with them the common mode of both segments
+xrgn    VB INN VSS   sky130_fd_pr__res_high_po w=5.73 l=3.63
 
 * ------------------------------------------------------------------------------
 * Common-source halves, one isolated well each

@@ -10,9 +10,15 @@
 * ------------------------------------------------------------------------------
 * Power cell
 * ------------------------------------------------------------------------------
-xcore  INP INN inp2 inn2 OUTP OUTN vb vcas vcas2 x VPA VSS bp bn br dp dn bp2 bn2 dp2 dn2 pa_core
+xcore  INP INN inp2 inn2 outp_cell outn_cell vb vcas vcas2 x VPA VSS bp bn br dp dn bp2 bn2 dp2 dn2 pa_core
 xdamp  OUTP OUTN dp dn dp2 dn2 VSS                       out_damp
 xwells bp bn br bp2 bn2 dnw x VSS                        pa_wells
+
+* Estimated strap resistance of the drawn cell, the sum in series with a
+* drain's current in standard mode (note on the power cell's layout). The
+* high-power mode, with both segments' straps in parallel, sees less.
+rwoutp outp_cell OUTP 2.16
+rwoutn outn_cell OUTN 1.95
 
 * ------------------------------------------------------------------------------
 * Mode switches

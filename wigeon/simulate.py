@@ -12,9 +12,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# A gmin or source stepping that fails is followed by the next method, and an
+# operating point that none of them finds ends in "simulation(s) aborted".
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|"
                      r"can not be reused|mismatched XSPICE|Unable to open|no such vector|"
-                     r"Too (few|many) parameters|Undefined parameter|failed!?\s*$", re.M)
+                     r"Too (few|many) parameters|Undefined parameter|(?<!stepping )failed!?\s*$", re.M)
 TESTER = {"vdd": 1.8, "vpa": 3.3, "temp": 25.0}
 
 
