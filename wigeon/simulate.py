@@ -7,6 +7,7 @@ d_cosim can serve one analysis a process. Each process gets signoff's header
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -97,18 +98,27 @@ def run_text(conditions, text, name, minutes=15):
     """Run a composed deck held as text."""
     path = conditions.folder / f"{name}.sp"
     path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=conditions.folder, capture_output=True,
                               text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     log = done.stdout + done.stderr
-    (conditions.folder / f"{name}.log").write_text(log)
+    (conditions.folder / f"{name}.log").write_text(log + cpu_line(before))
     failures = [line.strip() for line in log.split("\n") if FAILURE.search(line)]
     if done.returncode or failures:
         raise SimulationError(f"{name}: ngspice failed ({'; '.join(failures[:3]) or f'exit {done.returncode}'}), "
                               f"see {conditions.folder / (name + '.log')}")
     return figures(log)
+
+
+def cpu_line(before):
+    """The CPU time of the ngspice process that ended last, as a log line that no
+    figure parser reads."""
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    user, system = after.ru_utime - before.ru_utime, after.ru_stime - before.ru_stime
+    return f"\nngspice CPU time: {user + system:.2f} s (user {user:.2f} s, system {system:.2f} s)\n"
 
 
 def figures(text):
