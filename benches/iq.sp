@@ -5,7 +5,9 @@ quiescent current with a code on CODE_IN
 .include ../spice/wigeon_pa.spice
 
 .param vdd=1.8 vpa=3.3 code=14 code_pre=14
-.param t_ramp=2u t_reset=4u t_load=30u t_end=56u
+.param t_ramp=2u t_reset=4u t_load=24u t_end=34u t_avg=4u t_guard=0.5u
+.csparam t_load={t_load} t_end={t_end} t_avg={t_avg}
+.csparam t_quiet={t_reset + t_guard} t_busy={t_load - t_guard} t_settled={t_load + t_guard}
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
 
 * supplies
@@ -47,22 +49,47 @@ xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en
 
 .save i(v.xpa.vcell) i(vvpa) i(vvdd) i(v.xpa.xmacro.xanalog.vdnw)
 .save v(xpa.xmacro.xanalog.br) v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn)
-* The step is held to 10 ns. A sample still met an Icarus time reversal with
-* this limit alone, and releasing the logic pins after the ramp ended it.
-.tran 50n {t_end} 0 10n
+* ------------------------------------------------------------------------------
+* Step limit
+* ------------------------------------------------------------------------------
+* The step is held to 10 ns while a logic pin moves: through the ramp and the
+* reset, and around the load. A sample still met an Icarus time reversal with
+* this limit alone, and releasing the logic pins after the ramp ended it. In
+* between no logic input moves, so the step is let grow to (tstop - tstart) /
+* 50 there. The stops fall exactly on their times.
+.tran 10n {t_end}
 
 .control
+stop when time = $&t_quiet
+if t_load < t_end
+  stop when time = $&t_busy
+  stop when time = $&t_settled
+end
 run
-meas tran iq_pre_a avg i(v.xpa.vcell) from=24u to=28u
-meas tran iq_a avg i(v.xpa.vcell) from=50u to=54u
+set nostepsizelimit
+if t_load < t_end
+  resume
+  unset nostepsizelimit
+  resume
+  set nostepsizelimit
+end
+resume
+
+* cell current before and after the load
+let pre_from = t_load - 1u - t_avg
+let pre_to = t_load - 1u
+let from = t_end - 1u - t_avg
+let to = t_end - 1u
+meas tran iq_pre_a avg i(v.xpa.vcell) from=$&pre_from to=$&pre_to
+meas tran iq_a avg i(v.xpa.vcell) from=$&from to=$&to
 let iq_pre_ma = 1000 * iq_pre_a
 let iq_ma = 1000 * iq_a
 
 * replica body against the cell's, and the deep n-well current
-meas tran vbr find v(xpa.xmacro.xanalog.br) at=54u
-meas tran vbp find v(xpa.xmacro.xanalog.bp) at=54u
-meas tran vbn find v(xpa.xmacro.xanalog.bn) at=54u
-meas tran idnw_a avg i(v.xpa.xmacro.xanalog.vdnw) from=50u to=54u
+meas tran vbr find v(xpa.xmacro.xanalog.br) at=$&to
+meas tran vbp find v(xpa.xmacro.xanalog.bp) at=$&to
+meas tran vbn find v(xpa.xmacro.xanalog.bn) at=$&to
+meas tran idnw_a avg i(v.xpa.xmacro.xanalog.vdnw) from=$&from to=$&to
 let body_offset_mv = 1000 * (vbr - (vbp + vbn) / 2)
 let idnw_ua = 1e6 * idnw_a
 print iq_pre_ma iq_ma body_offset_mv idnw_ua

@@ -12,6 +12,10 @@ from wigeon.simulate import Conditions, SimulationError, run, trim  # noqa: E402
 NOMINAL_CODE = 14
 TEMPERATURES = (-40.0, 105.0)
 
+# The drift runs keep one code from power-up, so they end where the 25 C run
+# would load the trimmed code.
+DRIFT_TIMING = {"t_load": "20u", "t_end": "20u"}
+
 # TRIM_DRIFT=0 leaves out the drift runs, for the long mismatch run, which
 # reads only the currents at 25 C.
 DRIFT = os.environ.get("TRIM_DRIFT", "1") != "0"
@@ -28,7 +32,8 @@ def main():
     at_25 = run(conditions, "benches/iq.sp", "iq_25c", params={"code": code, "code_pre": NOMINAL_CODE}, temp=25.0)
     drift = {}
     for temp in TEMPERATURES if DRIFT else ():
-        found = run(conditions, "benches/iq.sp", f"iq_{temp:+.0f}c", params={"code": code, "code_pre": code}, temp=temp)
+        found = run(conditions, "benches/iq.sp", f"iq_{temp:+.0f}c",
+                    params={"code": code, "code_pre": code} | DRIFT_TIMING, temp=temp)
         drift[temp] = 100.0 * (found["iq_ma"] - at_25["iq_ma"]) / at_25["iq_ma"]
 
     print(f"trim_code = {code}")
