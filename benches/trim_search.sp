@@ -5,7 +5,11 @@ trim search at the tester's conditions
 .include ../spice/wigeon_pa.spice
 
 .param vdd=1.8 vpa=3.3 itrim=90u
-.param t_ramp=2u t_reset=4u t_trim=24u period=1u t_read=32.5u
+
+* TRIM_EN rises once the bias has settled, which takes about 9 us from the
+* start of the ramp at ss and ff.
+.param t_ramp=2u t_reset=4u t_trim=12u period=1u t_read={t_trim + 8.5 * period}
+.csparam t_sample={t_trim + 8 * period}
 
 * tester supplies
 vvpa  vpa_src 0 pwl(0 0 {t_ramp} {vpa})
@@ -54,14 +58,14 @@ cst sat   0 5p
 
 .control
 run
-meas tran b4 find v(code4) at=32u
-meas tran b3 find v(code3) at=32u
-meas tran b2 find v(code2) at=32u
-meas tran b1 find v(code1) at=32u
-meas tran b0 find v(code0) at=32u
-meas tran vdone find v(done) at=32u
-meas tran vsat find v(sat) at=32u
-meas tran vdd_end find v(vdd) at=32u
+meas tran b4 find v(code4) at=$&t_sample
+meas tran b3 find v(code3) at=$&t_sample
+meas tran b2 find v(code2) at=$&t_sample
+meas tran b1 find v(code1) at=$&t_sample
+meas tran b0 find v(code0) at=$&t_sample
+meas tran vdone find v(done) at=$&t_sample
+meas tran vsat find v(sat) at=$&t_sample
+meas tran vdd_end find v(vdd) at=$&t_sample
 let half = vdd_end / 2
 let code = 16 * (b4 gt half) + 8 * (b3 gt half) + 4 * (b2 gt half) + 2 * (b1 gt half) + (b0 gt half)
 let done = vdone gt half
