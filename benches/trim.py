@@ -11,6 +11,7 @@ from wigeon.simulate import Conditions, SimulationError, run, trim  # noqa: E402
 
 NOMINAL_CODE = 14
 TEMPERATURES = (-40.0, 105.0)
+FULL_SCALE = 31
 
 # The drift runs keep one code from power-up, so they end where the 25 C run
 # would load the trimmed code.
@@ -38,8 +39,7 @@ def main():
 
     print(f"trim_code = {code}")
     print(f"trim_sat = {search['sat']:.0f}")
-    print(f"codes_below = {code}")
-    print(f"codes_above = {31 - code}")
+    print(f"codes_left = {min(code, FULL_SCALE - code)}")
     print(f"iq_ma = {at_25['iq_ma']:.4f}")
     print(f"iq_pretrim_ma = {at_25['iq_pre_ma']:.4f}")
     print(f"body_offset_mv = {at_25['body_offset_mv']:.3f}")
