@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.sweep_post import COARSE_DRIVES, analyse, place_levels  # noqa: E402
+from benches.sweep_post import COARSE_DRIVES, COARSE_PERIODS, LEVEL_PERIODS, analyse, place_levels  # noqa: E402
 from wigeon.measure import MeasureError  # noqa: E402
 from wigeon.simulate import Conditions, SimulationError, compose, run_text, trim  # noqa: E402
 
@@ -29,9 +29,9 @@ def drives(levels):
     return {f"drive{k}": level for k, level in enumerate(levels, start=1)}
 
 
-def sweep(conditions, name, code, levels, tighten=1):
+def sweep(conditions, name, code, levels, tighten=1, periods=LEVEL_PERIODS):
     """One run of the deck, which writes its record under the run's own name."""
-    text = compose(conditions, DECK, params={"code": code, "tighten": tighten} | drives(levels))
+    text = compose(conditions, DECK, params={"code": code, "tighten": tighten, "periods": periods} | drives(levels))
     if text.count(RECORD) != 1:
         raise SimulationError(f"{DECK} must write its record once, as {RECORD}")
     begun = time.monotonic()
@@ -45,7 +45,8 @@ def main():
     print(f"trim_code = {code}")
 
     # coarse run
-    coarse, seconds = sweep(conditions, "sweep_coarse", code, COARSE_DRIVES, tighten=COARSE_TIGHTEN)
+    coarse, seconds = sweep(conditions, "sweep_coarse", code, COARSE_DRIVES, tighten=COARSE_TIGHTEN,
+                            periods=COARSE_PERIODS)
     estimate = analyse(coarse, placed=False)
     for name, value in estimate.items():
         print(f"coarse_{name} = {value:.4f}")

@@ -17,7 +17,8 @@ from wigeon.measure import (LEVEL_TOLERANCE_DB, MeasureError, ampm_deg, at_drive
 FREQUENCY = 2.45e9
 OHMS = 50.0
 T_RF = 20e-6
-T_LEVEL = 36 / FREQUENCY
+LEVEL_PERIODS = 36
+T_LEVEL = LEVEL_PERIODS / FREQUENCY
 LEVELS = 8
 PERIODS = 24
 GUARD = 0.5e-9
@@ -34,6 +35,11 @@ COLUMNS = ["src", "rfin", "rfout", "vpa", "i_vpa", "i_dnw", "inp", "inn", "dp", 
 # may be interpolated across its own 3 dB steps.
 COARSE_DRIVES = (-26.0, -12.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0)
 COARSE_WIDEST_DB = 3.0
+
+# Coarse levels of 24 periods, the last 12 read, move the estimates by about
+# 0.02 dB and cut the coarse run by a third.
+COARSE_PERIODS = 24
+COARSE_MEASURED = 12
 
 TOP_SPACING_DB = 1.5
 BOTTOM_BELOW_DB = 1.5
@@ -92,14 +98,14 @@ def peaks(part):
     return max(cs), max(cg_gd), max(cg_gs)
 
 
-def level(record, index):
-    stop = T_RF + (index + 1) * T_LEVEL - GUARD
-    start = stop - PERIODS / FREQUENCY
+def level(record, index, length=T_LEVEL, periods=PERIODS):
+    stop = T_RF + (index + 1) * length - GUARD
+    start = stop - periods / FREQUENCY
     part = window(record, start - 0.5e-9, stop)
     time = part["time"]
 
     def tone(values):
-        return phasor(time, values, FREQUENCY, PERIODS)
+        return phasor(time, values, FREQUENCY, periods)
 
     source = tone(part["src"])
     v_in = tone(part["rfin"])
@@ -124,17 +130,17 @@ def level(record, index):
     }
 
 
-def read_record(path):
+def read_record(path, length=T_LEVEL):
     samples = read_wrdata(path, len(COLUMNS) + 1)
     record = {"time": samples[:, 0]} | {name: samples[:, k + 1] for k, name in enumerate(COLUMNS)}
-    end = T_RF + LEVELS * T_LEVEL
+    end = T_RF + LEVELS * length
     if record["time"][-1] < end * (1 - 1e-9):
         raise MeasureError(f"the record stops at {record['time'][-1] * 1e6:.5f} us, before the sweep ends")
     return record
 
 
-def level_table(record):
-    rows = [level(record, index) for index in range(LEVELS)]
+def level_table(record, length=T_LEVEL, periods=PERIODS):
+    rows = [level(record, index, length, periods) for index in range(LEVELS)]
     return {name: np.array([row[name] for row in rows]) for name in rows[0]}
 
 
@@ -210,10 +216,12 @@ def write_csv(table, path):
 def analyse(path, placed=True):
     """Estimates of a coarse record (placed False), or the figures of a placed
     one, which also leaves its level table beside the record."""
+    if not placed:
+        length = COARSE_PERIODS / FREQUENCY
+        return estimates(level_table(read_record(path, length), length, COARSE_MEASURED))
+
     record = read_record(path)
     table = level_table(record)
-    if not placed:
-        return estimates(table)
 
     quiet = window(record, T_RF - QUIET, T_RF - 1e-9)
     found = figures(table)
