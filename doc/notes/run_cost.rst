@@ -107,6 +107,10 @@ of iq.sp at 25, -40 and 105 C.
      - 24.1
      - 9.7, 4.9, 4.1, 3.9
 
+The same two samples at ss_cold, ff_cold and ff_hot also gave the same codes
+and figures before and after (codes 6 to 21), and their ngspice runs took
+19 to 24 s a sample after the change.
+
 The trim_open bench uses the same search with ITRIM open. Its highest
 1.8 V terminal pair moved from 1.9472 to 1.9475 V (trim_open bench, tt,
 extracted, commits a2053a0 and 8429d65).
