@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.sweep_post import COARSE_DRIVES, analyse, place_levels  # noqa: E402
+from benches.sweep_post import COARSE_DRIVES, COARSE_PERIODS, LEVEL_PERIODS, analyse, place_levels  # noqa: E402
 from wigeon.measure import MeasureError  # noqa: E402
 from wigeon.simulate import Conditions, SimulationError, compose, run_text, trim  # noqa: E402
 
@@ -35,9 +35,9 @@ HIGH_POWER = sys.argv[1:] == ["high"]
 HIGH_POWER_OFFSET_DB = 6.0
 
 
-def sweep(conditions, name, code, levels, tighten=1):
+def sweep(conditions, name, code, levels, tighten=1, periods=LEVEL_PERIODS):
     """One run of the deck, which writes its record under the run's own name."""
-    params = {"code": code, "tighten": tighten, "hp": int(HIGH_POWER)} | drives(levels)
+    params = {"code": code, "tighten": tighten, "periods": periods, "hp": int(HIGH_POWER)} | drives(levels)
     text = compose(conditions, DECK, params=params)
     if text.count(RECORD) != 1:
         raise SimulationError(f"{DECK} must write its record once, as {RECORD}")
@@ -53,7 +53,8 @@ def main():
 
     # coarse run
     plan = [drive + HIGH_POWER_OFFSET_DB * HIGH_POWER for drive in COARSE_DRIVES]
-    coarse, seconds = sweep(conditions, "sweep_coarse", code, plan, tighten=COARSE_TIGHTEN)
+    coarse, seconds = sweep(conditions, "sweep_coarse", code, plan, tighten=COARSE_TIGHTEN,
+                            periods=COARSE_PERIODS)
     estimate = analyse(coarse, placed=False)
     for name, value in estimate.items():
         print(f"coarse_{name} = {value:.4f}")
