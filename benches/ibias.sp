@@ -50,32 +50,42 @@ xosw   hp_en ret vpa vdd 0                                out_sw
 .tran 20n {t_end}
 
 .control
-run
+* Both modes, HP_EN held high from the ramp in the second.
+set suffix = ""
+foreach hp_mode 0 1
+  if $hp_mode = 1
+    alterparam hp = 1
+    reset
+    set suffix = "_hp"
+  end
 
-* averages, normal mode then trim mode
-let t_normal = t_trim - t_avg
-let t_trimmed = t_end - t_avg
-let bias_vpa = i(v.xanalog.vbias)
-let bias_vdd = -i(vvdd)
-let bias_all = bias_vpa + bias_vdd
-let trim_vdd_a = -1
-let trim_vpa_a = -1
-let trim_all_a = -1
-let normal_all_a = -1
-meas tran trim_vdd_a avg bias_vdd from=$&t_trimmed to=$&t_end
-meas tran trim_vpa_a avg bias_vpa from=$&t_trimmed to=$&t_end
-meas tran trim_all_a avg bias_all from=$&t_trimmed to=$&t_end
-meas tran normal_all_a avg bias_all from=$&t_normal to=$&t_trim
+  run
 
-if trim_vdd_a > 0 and trim_vpa_a > 0 and trim_all_a > 0 and normal_all_a > 0
-  let i_ma = 1000 * trim_all_a
-  let i_vdd_ma = 1000 * trim_vdd_a
-  let i_vpa_bias_ma = 1000 * trim_vpa_a
-  let i_normal_ma = 1000 * normal_all_a
-  print i_ma i_vdd_ma i_vpa_bias_ma i_normal_ma
-else
-  echo "ibias: a current average failed"
-  quit 1
+  * averages, normal mode then trim mode
+  let t_normal = t_trim - t_avg
+  let t_trimmed = t_end - t_avg
+  let bias_vpa = i(v.xanalog.vbias)
+  let bias_vdd = -i(vvdd)
+  let bias_all = bias_vpa + bias_vdd
+  let trim_vdd_a = -1
+  let trim_vpa_a = -1
+  let trim_all_a = -1
+  let normal_all_a = -1
+  meas tran trim_vdd_a avg bias_vdd from=$&t_trimmed to=$&t_end
+  meas tran trim_vpa_a avg bias_vpa from=$&t_trimmed to=$&t_end
+  meas tran trim_all_a avg bias_all from=$&t_trimmed to=$&t_end
+  meas tran normal_all_a avg bias_all from=$&t_normal to=$&t_trim
+
+  if trim_vdd_a > 0 and trim_vpa_a > 0 and trim_all_a > 0 and normal_all_a > 0
+    let i_ma$suffix = 1000 * trim_all_a
+    let i_vdd_ma$suffix = 1000 * trim_vdd_a
+    let i_vpa_bias_ma$suffix = 1000 * trim_vpa_a
+    let i_normal_ma$suffix = 1000 * normal_all_a
+    print i_ma$suffix i_vdd_ma$suffix i_vpa_bias_ma$suffix i_normal_ma$suffix
+  else
+    echo "ibias: a current average failed"
+    quit 1
+  end
 end
 .endc
 .end

@@ -4,9 +4,9 @@ quiescent current with a code on CODE_IN
 * ------------------------------------------------------------------------------
 .include ../spice/wigeon_pa.spice
 
-.param vdd=1.8 vpa=3.3 hp=0 code=14 code_pre=14
-.param t_ramp=2u t_reset=4u t_load=24u t_end=34u t_avg=4u t_guard=0.5u
-.csparam t_load={t_load} t_end={t_end} t_avg={t_avg}
+.param vdd=1.8 vpa=3.3 code=14 code_pre=14
+.param t_ramp=2u t_reset=4u t_load=24u t_end=34u t_avg=4u t_guard=0.5u t_high=6u
+.csparam t_load={t_load} t_end={t_end} t_avg={t_avg} t_stop={t_end + t_high}
 .csparam t_quiet={t_reset + t_guard} t_busy={t_load - t_guard} t_settled={t_load + t_guard}
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
 
@@ -23,7 +23,9 @@ rvdd  vdd_src vdd 0.5
 vrst  rst_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd} {t_reset-1u} {vdd} {t_reset-1u+1n} 0 {t_reset} 0 {t_reset+1n} {vdd})
 rrst  rst_src rst_n 50
 vten  trim_en 0 0
-vhp   hp_src 0 pwl(0 0 {t_ramp} {vdd*hp})
+* HP_EN rises once the standard mode is measured, for the high-power current
+* that the same trimmed code gives.
+vhp   hp_src 0 pwl(0 0 {t_end} 0 {t_end+1n} {vdd})
 rhp   hp_src hp_en 50
 vclk  clk 0 0
 vci4  ci4_src 0 pwl(0 0 {t_ramp} 0 {t_ramp+1n} {vdd*bit(code_pre,16)} {t_load} {vdd*bit(code_pre,16)} {t_load+1n} {vdd*bit(code,16)})
@@ -59,7 +61,7 @@ xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en hp_en
 * this limit alone, and releasing the logic pins after the ramp ended it. In
 * between no logic input moves, so the step is let grow to (tstop - tstart) /
 * 50 there. The stops fall exactly on their times.
-.tran 10n {t_end}
+.tran 10n {t_end + t_high}
 
 .control
 stop when time = $&t_quiet
@@ -95,5 +97,14 @@ meas tran idnw_a avg i(v.xpa.xmacro.xanalog.vdnw) from=$&from to=$&to
 let body_offset_mv = 1000 * (vbr - (vbp + vbn) / 2)
 let idnw_ua = 1e6 * idnw_a
 print iq_pre_ma iq_ma body_offset_mv idnw_ua
+
+* high-power mode
+if t_stop > t_end
+  let hp_from = t_stop - 1u - t_avg / 2
+  let hp_to = t_stop - 1u
+  meas tran iq_hp_a avg i(v.xpa.vcell) from=$&hp_from to=$&hp_to
+  let iq_hp_ma = 1000 * iq_hp_a
+  print iq_hp_ma
+end
 .endc
 .end

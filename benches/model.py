@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.sweep import sweep  # noqa: E402
+from benches.sweep import HIGH_POWER, sweep  # noqa: E402
 from benches.sweep_post import level_table, read_record  # noqa: E402
 from wigeon.measure import MeasureError, phasor, read_wrdata, two_tone, worse_imd3_dbc  # noqa: E402
 from wigeon.model import AmPm, ModelError, dbm  # noqa: E402
@@ -30,6 +30,12 @@ TOTALS_DBM = {"imd3_8dbm": 8.0, "imd3_11dbm": 11.0}
 # every corner (about -5 dBm at tt and 0 dBm at ss_hot).
 DRIVES = (-24.0, -14.0, -10.0, -7.0, -4.5, -2.5, -0.5, 1.5)
 
+# The high-power mode ("high" as the bench's argument) has about 6 dB less
+# gain, so its plan lies 6 dB higher. Its transistors are not run with two
+# tones, because the agreement is judged in standard mode at typical.
+HIGH_POWER_SHIFT_DB = 6.0
+PLAN = tuple(drive + HIGH_POWER_SHIFT_DB * HIGH_POWER for drive in DRIVES)
+
 # ------------------------------------------------------------------------------
 # Two tones on the transistors
 # ------------------------------------------------------------------------------
@@ -46,7 +52,7 @@ SLOW_NODES = ("bp", "bn", "vb", "vpa")
 
 
 def fit(conditions, code):
-    path, seconds = sweep(conditions, "model_sweep", code, DRIVES)
+    path, seconds = sweep(conditions, "model_sweep", code, PLAN)
     table = level_table(read_record(path))
     model = AmPm(table["pavail_dbm"], table["pout_dbm"], np.degrees(table["phase_rad"]))
     print(f"sweep_seconds = {seconds:.1f}")
@@ -110,7 +116,7 @@ def write_tables(folder, table, model):
     with open(folder / "model_curve.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["pavail_dbm", "pout_dbm", "phase_deg"])
-        drive = np.arange(DRIVES[0], DRIVES[-1] + 0.01, 0.25)
+        drive = np.arange(PLAN[0], PLAN[-1] + 0.01, 0.25)
         for row in zip(drive, *model.single_tone(drive)):
             writer.writerow([f"{value:.5g}" for value in row])
 
@@ -145,7 +151,7 @@ def main():
         print(f"{name}_dbc = {imd3:.4f}")
 
     # transistors against the model at 8 dBm total
-    if conditions.corner in TWO_TONE_CORNERS:
+    if conditions.corner in TWO_TONE_CORNERS and not HIGH_POWER:
         tone_input, _ = model.at_total_output(TOTALS_DBM["imd3_8dbm"])
         imd3, total, settled, slow = transistors(conditions, code, tone_input)
         predicted = model.at_total_output(total)[1]

@@ -32,7 +32,7 @@ def drives(levels):
 # The mode is the bench's argument, standard unless "high" is given. The
 # high-power mode saturates at a higher drive, so its coarse plan starts higher.
 HIGH_POWER = sys.argv[1:] == ["high"]
-HIGH_POWER_OFFSET_DB = 6.0
+HIGH_POWER_OFFSET_DB = 9.0
 
 
 def sweep(conditions, name, code, levels, tighten=1, periods=LEVEL_PERIODS):
@@ -63,14 +63,14 @@ def main():
     # placed run
     levels = place_levels(**estimate)
     placed, seconds = sweep(conditions, "sweep_levels", code, levels)
-    found = analyse(placed)
+    found = analyse(placed, high_power=HIGH_POWER)
     for name, value in found.items():
         print(f"{name} = {value:.5g}")
     print(f"placed_seconds = {seconds:.1f}")
 
     if os.environ.get("SWEEP_TIGHT") == "1":
         tight, seconds = sweep(conditions, "sweep_tight", code, levels, tighten=TIGHTEN)
-        closer = analyse(tight)
+        closer = analyse(tight, high_power=HIGH_POWER)
         for name, change in COMPARED.items():
             print(f"tight_{name} = {closer[name]:.5g}")
             print(f"{change} = {closer[name] - found[name]:.4f}")

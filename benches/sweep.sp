@@ -79,8 +79,10 @@ xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en hp_en
 .option method=gear num_threads=1
 .save v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) i(v.xpa.xmacro.xanalog.vdnw)
 + v(xpa.inp) v(xpa.inn) v(xpa.xmacro.xanalog.dp) v(xpa.xmacro.xanalog.dn)
-+ v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn) v(xpa.outp) v(xpa.outn)
++ v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn) v(xpa.xmacro.xanalog.outp_cell) v(xpa.xmacro.xanalog.outn_cell)
 + v(xpa.xmacro.xanalog.vcas) i(v.xpa.vcell)
++ v(xpa.xmacro.xanalog.inp2) v(xpa.xmacro.xanalog.inn2) v(xpa.xmacro.xanalog.dp2) v(xpa.xmacro.xanalog.dn2)
++ v(xpa.xmacro.xanalog.bp2) v(xpa.xmacro.xanalog.bn2) v(xpa.xmacro.xanalog.vcas2)
 .tran {rf_step} {t_rf+8*t_level} {t_rf-2u}
 
 * ngspice takes tstep as the step limit only while nostepsizelimit is unset,
@@ -97,7 +99,9 @@ option reltol=$&rf_reltol
 resume
 wrdata sweep_levels.dat v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) i(v.xpa.xmacro.xanalog.vdnw)
 + v(xpa.inp) v(xpa.inn) v(xpa.xmacro.xanalog.dp) v(xpa.xmacro.xanalog.dn)
-+ v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn) v(xpa.outp) v(xpa.outn)
++ v(xpa.xmacro.xanalog.bp) v(xpa.xmacro.xanalog.bn) v(xpa.xmacro.xanalog.outp_cell) v(xpa.xmacro.xanalog.outn_cell)
 + v(xpa.xmacro.xanalog.vcas) i(v.xpa.vcell)
++ v(xpa.xmacro.xanalog.inp2) v(xpa.xmacro.xanalog.inn2) v(xpa.xmacro.xanalog.dp2) v(xpa.xmacro.xanalog.dn2)
++ v(xpa.xmacro.xanalog.bp2) v(xpa.xmacro.xanalog.bn2) v(xpa.xmacro.xanalog.vcas2)
 .endc
 .end

@@ -26,7 +26,14 @@ QUIET = 1e-6
 
 # wrdata columns after the time scale, in the deck's order
 COLUMNS = ["src", "rfin", "rfout", "vpa", "i_vpa", "i_dnw", "inp", "inn", "dp", "dn", "bp", "bn",
-           "outp", "outn", "vcas", "i_cell"]
+           "outp", "outn", "vcas", "i_cell", "inp2", "inn2", "dp2", "dn2", "bp2", "bn2", "vcas2"]
+
+# terminals of each segment's halves: CS gate, CS drain, body, CG drain, CG gate
+SEGMENTS = {
+    "": (("inp", "dp", "bp", "outp", "vcas"), ("inn", "dn", "bn", "outn", "vcas")),
+    "2": (("inp2", "dp2", "bp2", "outp", "vcas2"), ("inn2", "dn2", "bn2", "outn", "vcas2")),
+}
+STRESS = ("vpk_cs_v", "vpk_cg_gd_v", "vpk_cg_gs_v")
 
 # ------------------------------------------------------------------------------
 # Level plans
@@ -85,17 +92,19 @@ def mean(part, values):
 
 
 def peaks(part):
-    """Largest swing across each terminal pair, both halves."""
-    cs = []
-    cg_gd = []
-    cg_gs = []
-    for gate, drain, body, output in (("inp", "dp", "bp", "outp"), ("inn", "dn", "bn", "outn")):
-        g, d, b = part[gate], part[drain], part[body]
-        for across in (d, g, g - d, d - b, g - b, b):
-            cs.append(np.max(np.abs(across)))
-        cg_gd.append(np.max(np.abs(part["vcas"] - part[output])))
-        cg_gs.append(np.max(np.abs(part["vcas"] - part[drain])))
-    return max(cs), max(cg_gd), max(cg_gs)
+    """Largest swing across each terminal pair of each segment, both halves."""
+    found = {}
+    for segment, halves in SEGMENTS.items():
+        cs, cg_gd, cg_gs = [], [], []
+        for gate, drain, body, output, cascode in halves:
+            g, d, b = part[gate], part[drain], part[body]
+            for across in (d, g, g - d, d - b, g - b, b):
+                cs.append(np.max(np.abs(across)))
+            cg_gd.append(np.max(np.abs(part[cascode] - part[output])))
+            cg_gs.append(np.max(np.abs(part[cascode] - part[drain])))
+        for name, values in zip(STRESS, (cs, cg_gd, cg_gs)):
+            found[name.replace("_v", f"{segment}_v")] = max(values)
+    return found
 
 
 def level(record, index, length=T_LEVEL, periods=PERIODS):
@@ -116,17 +125,13 @@ def level(record, index, length=T_LEVEL, periods=PERIODS):
     p_dc = mean(steady, steady["vpa"] * -steady["i_vpa"])
     pout_w = abs(v_out) ** 2 / (2 * OHMS)
     pin_w = 0.5 * (v_in * np.conj(i_in)).real
-    cs, cg_gd, cg_gs = peaks(steady)
-    return {
+    return peaks(steady) | {
         "pavail_dbm": available_power_dbm(abs(source), OHMS),
         "pout_dbm": power_dbm(abs(v_out), OHMS),
         "pin_dbm": 10 * math.log10(pin_w / 1e-3) if pin_w > 0 else -math.inf,
         "phase_rad": float(np.angle(v_out / v_in)),
         "pae_pct": 100 * (pout_w - pin_w) / p_dc,
         "idnw_ma": 1e3 * mean(steady, steady["i_dnw"]),
-        "vpk_cs_v": cs,
-        "vpk_cg_gd_v": cg_gd,
-        "vpk_cg_gs_v": cg_gs,
     }
 
 
@@ -162,9 +167,11 @@ def estimates(table):
     }
 
 
-def figures(table):
+def figures(table, high_power=False):
     """Figures of a placed run. Its lowest level is the small-signal one and lies
-    below 0 dBm output, and saturation lies among its top four levels."""
+    below 0 dBm output, and saturation lies among its top four levels. In the
+    high-power mode the peak voltages are the worse of both segments, and in
+    the standard mode the second segment's are its off figures."""
     drive = table["pavail_dbm"]
     pout = table["pout_dbm"]
     gain = pout - drive
@@ -196,8 +203,14 @@ def figures(table):
         "ampm_deg": ampm_deg(drive, table["phase_rad"], start, stop),
         "idnw_sat_ma": at_drive(drive, table["idnw_ma"], pin_sat),
     }
-    for name in ("vpk_cs_v", "vpk_cg_gd_v", "vpk_cg_gs_v"):
-        found[name] = at_drive(drive, table[name], pin_sat)
+    for name in STRESS:
+        first = at_drive(drive, table[name], pin_sat)
+        second = at_drive(drive, table[name.replace("_v", "2_v")], pin_sat)
+        if high_power:
+            found[name] = max(first, second)
+        else:
+            found[name] = first
+            found[name.replace("vpk_", "vpk_off_")] = second
     return found
 
 
@@ -213,7 +226,7 @@ def write_csv(table, path):
                 table["vpk_cs_v"][k], table["vpk_cg_gd_v"][k], table["vpk_cg_gs_v"][k])) + "\n")
 
 
-def analyse(path, placed=True):
+def analyse(path, placed=True, high_power=False):
     """Estimates of a coarse record (placed False), or the figures of a placed
     one, which also leaves its level table beside the record."""
     if not placed:
@@ -224,7 +237,7 @@ def analyse(path, placed=True):
     table = level_table(record)
 
     quiet = window(record, T_RF - QUIET, T_RF - 1e-9)
-    found = figures(table)
+    found = figures(table, high_power)
     found["iq_ma"] = 1e3 * mean(quiet, quiet["i_cell"])
     found["idnw_q_ma"] = 1e3 * mean(quiet, quiet["i_dnw"])
     write_csv(table, Path(path).with_suffix(".csv"))

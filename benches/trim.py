@@ -15,7 +15,7 @@ FULL_SCALE = 31
 
 # The drift runs keep one code from power-up, so they end where the 25 C run
 # would load the trimmed code.
-DRIFT_TIMING = {"t_load": "20u", "t_end": "20u"}
+DRIFT_TIMING = {"t_load": "20u", "t_end": "20u", "t_high": "0"}
 
 # TRIM_DRIFT=0 leaves out the drift runs, for the long mismatch run, which
 # reads only the currents at 25 C.
@@ -42,6 +42,7 @@ def main():
     print(f"codes_left = {min(code, FULL_SCALE - code)}")
     print(f"iq_ma = {at_25['iq_ma']:.4f}")
     print(f"iq_pretrim_ma = {at_25['iq_pre_ma']:.4f}")
+    print(f"iq_hp_ma = {at_25['iq_hp_ma']:.4f}")
     print(f"body_offset_mv = {at_25['body_offset_mv']:.3f}")
     print(f"idnw_ua = {at_25['idnw_ua']:.4f}")
     for temp, percent in drift.items():

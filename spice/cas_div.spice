@@ -4,7 +4,7 @@
 * VCAS is 0.65 of VPA, so the common-source drains follow the rail and keep
 * enough drain voltage at the slow corner for the swing that saturation
 * asks of them. Twenty equal units keep the ratio over the resistor corners.
-* VOFF, 0.4 of VPA, holds the common-gate gates of the segment that is off.
+* VOFF, 0.45 of VPA, holds the common-gate gates of the segment that is off.
 
 .subckt cas_div VPA VSS VCAS VOFF
 
@@ -21,9 +21,9 @@ xrt7   top6  VCAS  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
 xrm1   VCAS  mid1  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
 xrm2   mid1  mid2  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
 xrm3   mid2  mid3  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrm4   mid3  mid4  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrm5   mid4  VOFF  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrb1   VOFF  bot1  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrm4   mid3  VOFF  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrb0   VOFF  bot0  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrb1   bot0  bot1  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
 xrb2   bot1  bot2  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
 xrb3   bot2  bot3  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
 xrb4   bot3  bot4  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6

@@ -59,10 +59,12 @@ xdhp   gshunt hp  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=4
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                                 $ weak, gshunt rises in about 0.2 us
 xdhn   gshunt hp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshp   INP2 gshunt VSS VSS  sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
-+ ad=4.35 as=4.35 pd=34.6 ps=34.6                                   $ 50 Ohm holds the gates near VSS
-xshn   INN2 gshunt VSS VSS  sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
-+ ad=4.35 as=4.35 pd=34.6 ps=34.6
+* Thick oxide, because the gate sits at VDD while the drain rides a little
+* of the input swing below VSS.
+xshp   INP2 gshunt VSS VSS  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20
++ ad=29 as=29 pd=212 ps=212                                         $ 30 Ohm holds the gates near VSS
+xshn   INN2 gshunt VSS VSS  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20
++ ad=29 as=29 pd=212 ps=212
 
 * ------------------------------------------------------------------------------
 * Common-gate gates, VCAS or VOFF

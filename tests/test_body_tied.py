@@ -23,7 +23,7 @@ def library(tmp_path, text):
 def test_every_common_source_body_is_on_vss(tmp_path):
     ports, cards = library(tmp_path, tie_bodies(PRODUCT.read_text()))
     bodies = {words[0]: words[4] for words in cards if words[5] == "sky130_fd_pr__nfet_01v8"}
-    assert set(bodies) == {"xm1p", "xm1n", "xd1p", "xd1n", "xm1r", "xd1r"}
+    assert set(bodies) == {"xm1p", "xm1n", "xd1p", "xd1n", "xm3p", "xm3n", "xd3p", "xd3n", "xm1r", "xd1r"}
     assert set(bodies.values()) == {"VSS"}
     assert ports == library(tmp_path, PRODUCT.read_text())[0]
 
@@ -31,17 +31,18 @@ def test_every_common_source_body_is_on_vss(tmp_path):
 def test_wells_reach_vss_through_their_resistors_alone(tmp_path):
     _, cards = library(tmp_path, tie_bodies(PRODUCT.read_text()))
     resistors = [words[1:3] for words in cards if words[4] == "sky130_fd_pr__res_high_po"]
-    for well in ("BP", "BN", "BR"):
+    for well in ("BP", "BN", "BP2", "BN2", "BR"):
         assert any(well in nets for nets in resistors)
-    drains = {"dp", "dn", "dr"}
+    drains = {"dp", "dn", "dp2", "dn2", "dr"}
     assert not any(drains & set(nets) for nets in resistors)
-    assert sum("VSS" in nets for nets in resistors) == 3
+    assert sum("VSS" in nets for nets in resistors) == 5
 
 
 def test_other_devices_are_untouched():
     product, copy = PRODUCT.read_text().split("\n"), tie_bodies(PRODUCT.read_text()).split("\n")
     changed = [line.split()[0] for line, other in zip(product, copy) if line != other]
-    assert sorted(changed) == sorted(["xm1p", "xm1n", "xd1p", "xd1n", "xrbp", "xrbn", "xm1r", "xd1r", "xrb50"])
+    assert sorted(changed) == sorted(["xm1p", "xm1n", "xd1p", "xd1n", "xrbp", "xrbn", "xm3p", "xm3n", "xd3p", "xd3n",
+                                     "xrb3p", "xrb3n", "xm1r", "xd1r", "xrb50"])
 
 
 def test_branching_body_path_fails():

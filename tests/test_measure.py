@@ -298,19 +298,21 @@ def bench_pae_pct(pin_dbm, smoothness=SMOOTHNESS):
     return 100 * (pout_w - pin_w) / PDC_W
 
 
-def bench_table(levels, smoothness=SMOOTHNESS):
+def bench_table(levels, smoothness=SMOOTHNESS, second=0.5):
+    """The second segment's peaks are the first's times second."""
     drive = np.array(levels, dtype=float)
     peak = 1.2 + 0.05 * drive
     return {"pavail_dbm": drive, "pout_dbm": drive + bench_gain_db(drive, smoothness),
             "phase_rad": np.radians(bench_phase_deg(drive)), "pae_pct": bench_pae_pct(drive, smoothness),
             "idnw_ma": np.full(drive.size, 0.01), "vpk_cs_v": peak, "vpk_cg_gd_v": 2 * peak,
-            "vpk_cg_gs_v": 1.5 * peak}
+            "vpk_cg_gs_v": 1.5 * peak, "vpk_cs2_v": second * peak, "vpk_cg_gd2_v": 2 * second * peak,
+            "vpk_cg_gs2_v": 1.5 * second * peak}
 
 
-def bench_run(smoothness=SMOOTHNESS):
+def bench_run(smoothness=SMOOTHNESS, second=0.5, high_power=False):
     """Coarse run, placed levels and the figures of the placed run."""
     levels = place_levels(**estimates(bench_table(COARSE_DRIVES, smoothness)))
-    return levels, figures(bench_table(levels, smoothness))
+    return levels, figures(bench_table(levels, smoothness, second), high_power)
 
 
 def bracket_of(levels, drive):
@@ -343,6 +345,16 @@ def test_bench_figures_on_placed_levels():
     ampm = float(bench_phase_deg(drive_0dbm) - bench_phase_deg(drive_1db))
     assert found["ampm_deg"] == pytest.approx(ampm, rel=0.02)
     assert found["vpk_cg_gd_v"] == pytest.approx(2 * (1.2 + 0.05 * found["pin_sat_dbm"]), abs=1e-9)
+    assert found["vpk_off_cg_gd_v"] == pytest.approx(1.2 + 0.05 * found["pin_sat_dbm"], abs=1e-9)
+
+
+@pytest.mark.parametrize("second", [0.5, 1.5])
+def test_high_power_peaks_take_the_worse_segment(second):
+    _, found = bench_run(second=second, high_power=True)
+    first = 1.2 + 0.05 * found["pin_sat_dbm"]
+    assert found["vpk_cs_v"] == pytest.approx(max(1.0, second) * first, abs=1e-9)
+    assert found["vpk_cg_gs_v"] == pytest.approx(1.5 * max(1.0, second) * first, abs=1e-9)
+    assert "vpk_off_cs_v" not in found
 
 
 @pytest.mark.parametrize("smoothness", [1.0, 2.0, 6.0], ids=["soft", "bench", "sharp"])

@@ -7,7 +7,7 @@
 Copies every schematic of spice/ into OUT_FOLDER, which must lie under build.
 In the copy of pa_core the bodies of the common-source halves, of their end
 dummies and of the replica sit on VSS, and the body resistors run from the
-wells to VSS, so the well nodes BP, BN and BR stay defined and carry no
+wells to VSS, so the well nodes BP, BN, BP2, BN2 and BR stay defined and carry no
 current. The ports of every block are unchanged."""
 
 import re
@@ -20,14 +20,14 @@ BUILD = ROOT / "build"
 GENERATOR = "tools/body_tied.py"
 
 CELL = "pa_core"
-WELLS = ("BP", "BN", "BR")
+WELLS = ("BP", "BN", "BP2", "BN2", "BR")
 GROUND = "VSS"
 CS_MODEL = "sky130_fd_pr__nfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po"
 
 # devices tied, and body resistors in each well's path
-TIED_DEVICES = 6
-PATH_LENGTHS = {"BP": 1, "BN": 1, "BR": 50}
+TIED_DEVICES = 10
+PATH_LENGTHS = {"BP": 1, "BN": 1, "BP2": 1, "BN2": 1, "BR": 50}
 
 
 class TieError(Exception):
