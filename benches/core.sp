@@ -45,9 +45,11 @@ rinn2_off  inn2  0     1m
 rcas2_on   vcas2 vcas  1t
 rcas2_off  vcas2 voff  1m
 
-* The cell draws its current through the centre tap, read by this probe.
+* The cell draws its current through the centre tap, read by this probe. The
+* balun's secondary returns to VSS, as through the closed load switch; the
+* secondary carries no DC, so the idle current does not depend on it.
 vcell  vpa vpa_cell 0
-xbout  outp outn vpa_cell rfout 0                         balun_out
+xbout  outp outn vpa_cell rfout 0 0                       balun_out
 rload  rfout 0 50
 
 * The power-up runs with gear integration, as in the amplifier's benches.

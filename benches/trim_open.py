@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KINDS = ("nfet_01v8", "pfet_01v8")
 
 # top instance of the trim deck
-TOP = ("wigeon_pa", ["rfin", "rfout", "vpa", "vdd", "0", "itrim_pin", "clk", "rst_n", "trim_en",
+TOP = ("wigeon_pa", ["rfin", "rfout", "vpa", "vdd", "0", "itrim_pin", "clk", "rst_n", "trim_en", "hp_en",
                      "code_in4", "code_in3", "code_in2", "code_in1", "code_in0",
                      "code4", "code3", "code2", "code1", "code0", "done", "sat"])
 

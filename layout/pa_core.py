@@ -472,13 +472,13 @@ def narrow_to_track(x, y_end, outward, net):
 def resistors():
     # gate feeds, 400 Ohm, VB to INP and INN
     low = TRACKS["VPA"][0]
-    rgp = resistor(RIGHT, low, 5.73, 3.63, True)
-    rgn = resistor(RIGHT + 2.6, low + 6.73, 5.73, 3.63, True)
+    rgp = resistor(RIGHT, low, 5.73, 6.3, True)
+    rgn = resistor(RIGHT + 2.6, low + 6.73, 5.73, 6.3, True)
     to_track(rgp[0], "VB")
     to_track(rgn[0], "VB")
     to_track(rgp[1], "INP")
     to_track(rgn[1], "INN")
-    rect("rpm", RIGHT - 0.2, low - 0.2, RIGHT + 2.6 + 7.79 + 0.2, low + 6.73 + 5.73 + 0.2)
+    rect("rpm", RIGHT - 0.2, low - 0.2, RIGHT + 2.6 + 10.46 + 0.2, low + 6.73 + 5.73 + 0.2)
 
     # drain damping, 4 kOhm, OUTP and OUTN to VPA
     out_p, out_n = TRACKS["OUTP"][0], TRACKS["OUTN"][0]

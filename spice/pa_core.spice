@@ -13,8 +13,8 @@
 * ------------------------------------------------------------------------------
 * Gate feeds
 * ------------------------------------------------------------------------------
-xrgp    VB INP VSS   sky130_fd_pr__res_high_po w=5.73 l=3.63         $ 250 Ohm, damps the gates, and with them the common mode of both segments
-xrgn    VB INN VSS   sky130_fd_pr__res_high_po w=5.73 l=3.63
+xrgp    VB INP VSS   sky130_fd_pr__res_high_po w=5.73 l=6.3          $ 400 Ohm, damps the gates for a Rollett factor above 1; in_damp damps their common mode
+xrgn    VB INN VSS   sky130_fd_pr__res_high_po w=5.73 l=6.3
 
 * ------------------------------------------------------------------------------
 * Common-source halves, one isolated well each

@@ -6,8 +6,9 @@
 * holds them at VSS, with the common-gate gates on VOFF, because behind an
 * open switch alone the gates still pick up part of the input swing.
 * Each switch turns on slowly and off fast, so the series and shunt
-* switches never conduct together, and joining the segment's gates to the
-* inputs draws their charge from VB over a few hundred ns, not at once.
+* switches never conduct together. The series switches' gate edge couples
+* into the inputs and VB through their gate capacitance, so it is spread over
+* about a microsecond, which the replica loop follows.
 
 .subckt seg_sw HP_EN INP INN INP2 INN2 VCAS VOFF VCAS2 VPA VDD VSS
 
@@ -43,8 +44,8 @@ xlspr  hph  hphb VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1
 * Thick oxide, because in high-power mode the gate sits at VPA while the
 * inputs swing below VSS. 9 Ohm at tt keeps the second segment's drive in
 * phase with the first within a few degrees.
-xdsp   gser hphb VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                                 $ weak, gser rises in about 0.4 us
+xdsp   gser hphb VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=18
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                                 $ weak, gser at 90 % of VPA after about 1.8 us at tt
 xdsn   gser hphb VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                                   $ off within a few ns
 xssp   INP  gser INP2 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30

@@ -12,6 +12,7 @@
 * ------------------------------------------------------------------------------
 xcore  INP INN inp2 inn2 outp_cell outn_cell vb vcas vcas2 x VPA VSS bp bn br dp dn bp2 bn2 dp2 dn2 pa_core
 xdamp  OUTP OUTN dp dn dp2 dn2 VSS                       out_damp
+xgdmp  INP INN VSS                                       in_damp
 xwells bp bn br bp2 bn2 dnw x VSS                        pa_wells
 
 * Estimated strap resistance of the drawn cell, the sum in series with a

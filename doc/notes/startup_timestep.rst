@@ -18,3 +18,21 @@ Fix: the wells keep the npn only, and its base-collector junction stands for
 the well junction. Benches of the whole circuit run with gear integration and
 the default sparse solver, because KLU stopped the trim search at its first
 clock edge while plain gear completed it.
+
+2 Power-up of the two-segment cell with KLU
+-------------------------------------------
+
+The loop, start-up, ibias and sparam decks ran with KLU and gear until the
+second segment was added. On the extracted cell with two segments their
+power-up stopped advancing near 8 us, with the step shrinking towards the
+minimum, while the same decks with the default sparse solver and gear ran to
+the end (scratch runs of those decks through ``signoff sim``, tt,
+extracted, before commit 2390650).
+
+Cause: not found. The stall came with KLU alone, at a point where the
+cell's current had settled, and the default solver ran through it with the
+same options.
+
+Fix: every deck of the whole circuit now runs with gear and the default
+sparse solver, as section 1 already held for the trim search. The figures of
+those benches moved by no more than their own changes of circuit.
