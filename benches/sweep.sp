@@ -83,6 +83,7 @@ xpa rfin rfout vpa vdd 0 itrim_pin clk rst_n trim_en hp_en
 + v(xpa.xmacro.xanalog.vcas) i(v.xpa.vcell)
 + v(xpa.xmacro.xanalog.inp2) v(xpa.xmacro.xanalog.inn2) v(xpa.xmacro.xanalog.dp2) v(xpa.xmacro.xanalog.dn2)
 + v(xpa.xmacro.xanalog.bp2) v(xpa.xmacro.xanalog.bn2) v(xpa.xmacro.xanalog.vcas2)
++ v(xpa.ret) v(xpa.xosw.gate)
 .tran {rf_step} {t_rf+8*t_level} {t_rf-2u}
 
 * ngspice takes tstep as the step limit only while nostepsizelimit is unset,
@@ -103,5 +104,6 @@ wrdata sweep_levels.dat v(rf_src) v(rfin) v(rfout) v(vpa) i(vvpa) i(v.xpa.xmacro
 + v(xpa.xmacro.xanalog.vcas) i(v.xpa.vcell)
 + v(xpa.xmacro.xanalog.inp2) v(xpa.xmacro.xanalog.inn2) v(xpa.xmacro.xanalog.dp2) v(xpa.xmacro.xanalog.dn2)
 + v(xpa.xmacro.xanalog.bp2) v(xpa.xmacro.xanalog.bn2) v(xpa.xmacro.xanalog.vcas2)
++ v(xpa.ret) v(xpa.xosw.gate)
 .endc
 .end

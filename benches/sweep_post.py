@@ -26,7 +26,8 @@ QUIET = 1e-6
 
 # wrdata columns after the time scale, in the deck's order
 COLUMNS = ["src", "rfin", "rfout", "vpa", "i_vpa", "i_dnw", "inp", "inn", "dp", "dn", "bp", "bn",
-           "outp", "outn", "vcas", "i_cell", "inp2", "inn2", "dp2", "dn2", "bp2", "bn2", "vcas2"]
+           "outp", "outn", "vcas", "i_cell", "inp2", "inn2", "dp2", "dn2", "bp2", "bn2", "vcas2",
+           "ret", "sw_gate"]
 
 # terminals of each segment's halves: CS gate, CS drain, body, CG drain, CG gate
 SEGMENTS = {
@@ -104,6 +105,10 @@ def peaks(part):
             cg_gs.append(np.max(np.abs(part[cascode] - part[drain])))
         for name, values in zip(STRESS, (cs, cg_gd, cg_gs)):
             found[name.replace("_v", f"{segment}_v")] = max(values)
+
+    # the load switch of out_sw: drain RET, gate, source and body on VSS
+    ret, gate = part["ret"], part["sw_gate"]
+    found["vpk_sw_v"] = max(np.max(np.abs(across)) for across in (ret, gate, gate - ret))
     return found
 
 
@@ -202,6 +207,7 @@ def figures(table, high_power=False):
         "pae_sat_pct": at_drive(drive, table["pae_pct"], pin_sat),
         "ampm_deg": ampm_deg(drive, table["phase_rad"], start, stop),
         "idnw_sat_ma": at_drive(drive, table["idnw_ma"], pin_sat),
+        "vpk_sw_v": at_drive(drive, table["vpk_sw_v"], pin_sat),
     }
     for name in STRESS:
         first = at_drive(drive, table[name], pin_sat)

@@ -297,3 +297,105 @@ extracted pa_core unless the row says schematic.
      - The crossing was run again at the part's trimmed code.
      - Startup bench at ss_hot_fast_passives, code 7 (19.87 mA), note on
        the crossings.
+
+5 Review of the drawn cell and of the second segment's plan
+------------------------------------------------------------
+
+The netlists, the layout script and the benches of the drawn one-segment
+cell were read and run on a copy (H1 to H5), and the plan of the second
+segment was reviewed before it was designed (S1 to S5). Runs are on the
+extracted two-segment pa_core, and "the sign-off run" is the whole run of
+signoff/wigeon_pa.toml whose figures the datasheet gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The drawn cell was simulated with capacitance only, while its
+       straps carry tens of mA, with Psat at ss_hot 0.31 dB above its limit.
+     - High
+     - tools/straps.py estimates every high-current path from the drawn
+       GDS; the sums (2.16 and 1.95 Ohm in standard mode) stand in series
+       with OUTP and OUTN in wigeon_analog. Every strap meets the kit's
+       electromigration rule at 105 C, 87 % at worst, so none was widened.
+     - Note on the power cell's layout, sections 5.1 to 5.3 (the straps'
+       cost at ss_hot from the sweep bench with and without them); every
+       row of the amplifier runs with them in.
+   * - H2
+     - Only K gated, while the core's mu was 1.007 to 1.013 at its least,
+       at 10 GHz.
+     - Medium
+     - Rows edge_stability and edge_stability_hp on mu with the package,
+       for every two-port that K is judged on, at five corners. The strap
+       resistance at the outputs raised the core's least mu.
+     - Rows edge_stability (least 1.005) and edge_stability_hp at five
+       corners in the sign-off run.
+   * - H3
+     - loop.sp, startup.sp and ibias.sp repeated the wiring of
+       wigeon_analog.
+     - Medium
+     - The three decks instantiate wigeon_analog, which holds the wiring,
+       the probes and the mode switches.
+     - Rows loop, startup and ibias and their high-power rows, which run
+       through the same level as every other bench.
+   * - H4
+     - ``make crossings`` was not rerun after the output balun retune and
+       the 22 pF loop capacitor.
+     - Medium
+     - Run once, whole, at the end of the second segment's design.
+     - Note on the crossings, its last section.
+   * - H5
+     - The trim bench printed codes_below, which always equalled
+       trim_code.
+     - Low
+     - It prints codes_left, the codes between the found one and the
+       nearer end of the range.
+     - Trim bench output in every sign-off run.
+   * - S1
+     - The standard mode had no room for the off segment: its 0.2 to
+       0.3 pF across the drains, the load switch's off state and the strap
+       resistance against 0.31 dB of margin at ss_hot.
+     - High
+     - Budgeted line by line at ss_hot, with VCAS raised from 0.6 to
+       0.7 VPA as the recovery (note on the standard mode's Psat budget).
+     - Row psat at five corners on the extracted cell with the off
+       segment, the load switch and the strap resistance in.
+   * - S2
+     - The off segment was held from one side only: behind coupling
+       capacitors its gates still carried the input swing.
+     - High
+     - The off gates are cut from the inputs by series switches and held
+       at VSS by shunt switches (thick oxide), and the off common-gate
+       gates sit on VOFF, 0.45 VPA, decoupled.
+     - Rows vpk_off_cs, vpk_off_cg_gd and vpk_off_cg_gs at standard-mode
+       saturation at five corners.
+   * - S3
+     - Neutralisation covered one segment.
+     - Medium
+     - out_damp carries a pair for each segment, present in both modes;
+       the gates' common mode is damped by in_damp (note on the second
+       segment, section 6).
+     - Rows rollett, rollett_hp, edge_stability and edge_stability_hp at
+       five corners.
+   * - S4
+     - The run cost did not close on a two-segment extracted cell.
+     - Medium
+     - Each device's parallel fingers are merged in the extracted netlist
+       (tools/merge_fingers.py), the trim bench runs at 0.4 CPU-minutes a
+       sample, and the coarse sweep at 24 periods a level (note on CI's
+       run cost).
+     - The CPU time that .ci/run prints, recorded in the note on CI's run
+       cost.
+   * - S5
+     - Switching the segment on moved VB and the cell current overshot.
+     - Medium
+     - The series switches' gate rises over about 1.8 us through a weak,
+       long pull-up, and the follower sinks 120 uA.
+     - Row mode_peak at 25 C and mode_settle at five corners (mode bench,
+       2 ns step limit), and the planted fault segment_pullup_fast.

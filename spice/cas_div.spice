@@ -35,7 +35,7 @@ xrb8   bot7  VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
-xcd1   VCAS  VSS  sky130_fd_pr__cap_mim_m3_1 w=70 l=70              $ 10 pF, common-mode return of the CG gates
+xcd1   VCAS  VSS  sky130_fd_pr__cap_mim_m3_1 w=122 l=122            $ 30 pF, common-mode return of the CG gates; 10 pF left K at 0.90 in high-power mode at ss, 3.6 V, -40 C
 xcd2   VOFF  VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50              $ 5 pF, the off segment's CG gates
 
 * ------------------------------------------------------------------------------

@@ -74,7 +74,7 @@ xcgp   VCAS2 hphb VCAS VPA  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
 + ad=1.45 as=2.9 pd=11.16 ps=22.32
 xcgn   VCAS2 hphb VOFF VSS  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcd2   VCAS2 VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50                $ 5 pF, the common-gate gates' RF ground in either mode
+xcd2   VCAS2 VSS  sky130_fd_pr__cap_mim_m3_1 w=86 l=86                $ 15 pF, the common-gate gates' RF ground in either mode, see xcd1 of cas_div
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

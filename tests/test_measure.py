@@ -306,7 +306,7 @@ def bench_table(levels, smoothness=SMOOTHNESS, second=0.5):
             "phase_rad": np.radians(bench_phase_deg(drive)), "pae_pct": bench_pae_pct(drive, smoothness),
             "idnw_ma": np.full(drive.size, 0.01), "vpk_cs_v": peak, "vpk_cg_gd_v": 2 * peak,
             "vpk_cg_gs_v": 1.5 * peak, "vpk_cs2_v": second * peak, "vpk_cg_gd2_v": 2 * second * peak,
-            "vpk_cg_gs2_v": 1.5 * second * peak}
+            "vpk_cg_gs2_v": 1.5 * second * peak, "vpk_sw_v": 3 * peak}
 
 
 def bench_run(smoothness=SMOOTHNESS, second=0.5, high_power=False):
@@ -346,6 +346,7 @@ def test_bench_figures_on_placed_levels():
     assert found["ampm_deg"] == pytest.approx(ampm, rel=0.02)
     assert found["vpk_cg_gd_v"] == pytest.approx(2 * (1.2 + 0.05 * found["pin_sat_dbm"]), abs=1e-9)
     assert found["vpk_off_cg_gd_v"] == pytest.approx(1.2 + 0.05 * found["pin_sat_dbm"], abs=1e-9)
+    assert found["vpk_sw_v"] == pytest.approx(3 * (1.2 + 0.05 * found["pin_sat_dbm"]), abs=1e-9)
 
 
 @pytest.mark.parametrize("second", [0.5, 1.5])

@@ -28,6 +28,7 @@ from benches.trim import NOMINAL_CODE  # noqa: E402
 from wigeon.simulate import figures  # noqa: E402
 
 LIMITS = ROOT / "signoff/wigeon_pa.limits.toml"
+OWN_ROWS = ROOT / "signoff/wigeon_pa.toml"
 SYSTEM_DECK = ROOT / "benches/system.sp"
 CONFIG = "wigeon_pa"
 GENERATOR = "tools/plots.py"
@@ -120,12 +121,15 @@ def read_limits():
         return tomllib.load(source)
 
 
-def limit(figure):
-    """The first row that judges a figure, from the project's copy of the lock."""
-    for row in read_limits()["spec"]:
+def limit(figure, path=LIMITS):
+    """The first row that judges a figure, from the project's copy of the lock
+    or, for the high-power mode, from the project's own rows."""
+    with open(path, "rb") as source:
+        rows = tomllib.load(source)["spec"]
+    for row in rows:
         if row["figure"] == figure:
             return row
-    raise PlotError(f"{LIMITS.name} has no row on {figure}")
+    raise PlotError(f"{path.name} has no row on {figure}")
 
 
 def rated_drive_dbm():
@@ -264,9 +268,10 @@ class Sweep:
         return conditions(self.run, self.printed["trim_code"])
 
 
-def power_plot(sweep):
-    """Output power, gain and PAE against drive, with the quoted points.
-    Returns the figure and its power and PAE axes."""
+def power_plot(sweep, high=False):
+    """Output power, gain and PAE against drive, with the quoted points, in
+    standard mode or with high, in high-power mode. Returns the figure and
+    its power and PAE axes."""
     printed = sweep.printed
     figure, (power,) = new_figure()
     efficiency = power.twinx()
@@ -276,8 +281,12 @@ def power_plot(sweep):
     simulated(power, sweep.drive, sweep.table["gain_db"], "gain (dB)", "s", "tab:orange")
     simulated(efficiency, sweep.drive, sweep.table["pae_pct"], "PAE (%)", "^", "tab:green")
 
-    psat = limit("sweep.psat_dbm")
-    pae = limit("sweep.pae_sat_pct")
+    if high:
+        psat = limit("sweep_hp.psat_dbm", OWN_ROWS)
+        pae = limit("sweep_hp.pae_sat_pct", OWN_ROWS)
+    else:
+        psat = limit("sweep.psat_dbm")
+        pae = limit("sweep.pae_sat_pct")
     limit_line(power, psat["min"], f"Psat limit {psat['min']:g} {psat['unit']}")
     limit_line(efficiency, pae["min"], f"PAE limit {pae['min']:g} {pae['unit']}", color="tab:green")
 
@@ -289,18 +298,23 @@ def power_plot(sweep):
            offset=(-8, 10), marker="D")
 
     # the lower of saturation and rated drive is labelled on its left
-    rated = rated_drive_dbm()
+    # The rated drive is the standard mode's, and is not drawn in high-power mode.
     drive_line(power, printed["pin_1db_dbm"], f"P1dB in {printed['pin_1db_dbm']:.1f} dBm")
-    upper = "rated" if rated >= printed["pin_sat_dbm"] else "sat"
-    drive_line(power, printed["pin_sat_dbm"], f"sat. {printed['pin_sat_dbm']:.1f} dBm",
-               side="right" if upper == "sat" else "left")
-    drive_line(power, rated, f"rated {rated:g} dBm", side="right" if upper == "rated" else "left")
+    if high:
+        drive_line(power, printed["pin_sat_dbm"], f"sat. {printed['pin_sat_dbm']:.1f} dBm", side="right")
+    else:
+        rated = rated_drive_dbm()
+        upper = "rated" if rated >= printed["pin_sat_dbm"] else "sat"
+        drive_line(power, printed["pin_sat_dbm"], f"sat. {printed['pin_sat_dbm']:.1f} dBm",
+                   side="right" if upper == "sat" else "left")
+        drive_line(power, rated, f"rated {rated:g} dBm", side="right" if upper == "rated" else "left")
 
     power.set_xlabel("available input power (dBm)", fontsize=TEXT + 1)
     power.set_ylabel("Pout (dBm), gain (dB)", fontsize=TEXT + 1)
     efficiency.set_ylabel("PAE (%)", fontsize=TEXT + 1)
     efficiency.set_ylim(bottom=0)
-    heading(power, "Output power, gain and PAE", sweep.conditions())
+    title = "Output power, gain and PAE, high-power mode" if high else "Output power, gain and PAE"
+    heading(power, title, sweep.conditions())
     return figure, {"power": power, "pae": efficiency}
 
 
@@ -534,6 +548,7 @@ def iq_plot(path, command):
 # ------------------------------------------------------------------------------
 NEEDS = {
     "sweep": "make sim BENCH=sweep CORNER=tt, or make signoff",
+    "sweep_hp": "make sim BENCH=sweep_hp CORNER=tt, or make signoff",
     "sparam": "make sim BENCH=sparam CORNER=tt, or make signoff",
     "trim": "make sim BENCH=trim CORNER=tt, make mismatch or make signoff",
     "model": "make sim BENCH=model CORNER=tt, or make signoff",
@@ -560,6 +575,14 @@ def main():
         save(figure, out / f"ampm_{run.corner}.png", source + model, run.command, "lower center")
     if not sweeps:
         missing.append("sweep")
+
+    high = [run for run in bench_runs(build, "sweep_hp", "sweep_levels.csv") if run.corner in PLOT_CORNERS]
+    for run in high:
+        figure, axes = power_plot(Sweep.read(run), high=True)
+        save(figure, out / f"sweep_hp_{run.corner}.png", [run.folder / "sweep_levels.csv",
+             run.folder / "command.log"], run.command, "center left", (0.0, 0.54))
+    if not high:
+        missing.append("sweep_hp")
 
     models = bench_runs(build, "model", "model_imd3.csv")
     if models:
