@@ -16,11 +16,13 @@ forward body bias lowers the threshold and keeps the nfet_g5v0d10v5
 common-gate device saturated over more of the cycle. The gate bias comes from
 a 1:100 replica of the cell's repeating unit, fed from a weak-inversion
 reference through a 5-bit DAC, and a production trim sets the quiescent
-current to 18 mA.
+current to 18 mA. A second segment of the same unit, switched in by HP_EN,
+gives a high-power mode of at least 17 dBm (section 6).
 
-The power cell pa_core is drawn and every transistor figure below is
-simulated with its extracted netlist. The other blocks are schematics with
-estimated wire loads. The baluns are lumped models with a Q of 12 and lie
+The power cell pa_core, with both segments, is drawn and every transistor
+figure below is simulated with its extracted netlist and an estimate of its
+strap resistance. The other blocks are schematics with estimated wire
+loads. The baluns are lumped models with a Q of 12 and lie
 outside the macro.
 
 The features are listed below, with figures from the sign-off run of
@@ -35,7 +37,9 @@ section 5.
   sample, by a 5-bit successive-approximation search at 25 C
 - A memoryless AM-AM and AM-PM model fitted at every corner, which predicts
   IMD3 within 0.5 dB of the transistors at typical
-- 0.4 mA of bias and trim current
+- 0.44 mA of bias and trim current
+- A high-power mode on HP_EN: 17.7 dBm or more saturated, PAE of 29 % or
+  more, from the same trim
 
 2 Block diagram
 ---------------
@@ -47,11 +51,13 @@ The blocks and their signals are shown below.
               balun_in                 pa_core (drawn)                     balun_out
    RFIN 50R --||||-- INP/INN --RG-- CS halves (own wells) -- CG halves -- OUTP/OUTN --||||-- RFOUT 50R
                                |    body 4k to drain        | VCAS   |          centre tap VPA
-                               VB   replica 1:100 --------- X        out_damp (neutralisation,
-                               |    pa_wells: npn of every well         common-mode RC)
-                               |                            |
+                 in_damp (gates' CM)   second segment (INP2/INN2, VCAS2)        out_sw (load switch
+                               VB   replica 1:100 --------- X        out_damp   in the balun's return)
+                               |    pa_wells: npn of every well      (neutralisation of both
+                               |                            |          segments, common-mode RC)
+   HP_EN --> seg_sw (series and shunt switches, VCAS2 on VCAS or VOFF) --> INP2/INN2, VCAS2
    bias_ref --IREF--> bias_dac (5 bit, VPA mirror) --IX--> X --> rep_buf (follower, clamp) --> VB
-                         |                          cas_div (0.6 VPA) --> VCAS
+                         |                          cas_div (0.65 and 0.45 VPA) --> VCAS, VOFF
                          +--ICOPY--> trim_cmp <-- ITRIM (tester, 90 uA)
                                         | CMP
    CLK RST_N TRIM_EN CODE_IN[4:0] --> trim_sar --> D[4:0] EN, CODE[4:0] DONE SAT
@@ -92,6 +98,10 @@ The macro's pins are listed below.
    * - CODE[4:0], DONE, SAT
      - output
      - search result, end of search, search ended at code 0 or 31
+   * - HP_EN
+     - input
+     - high-power mode (high, both segments) or standard mode (low), VDD
+       CMOS level
 
 4 Operating conditions
 ----------------------

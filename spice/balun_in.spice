@@ -6,7 +6,7 @@
 * the gate feed resistors, with in_damp's series capacitors and the off
 * segment's switches; in high-power mode about 1.25 pF and 340 Ohm. The
 * windings are set for the standard mode and leave the high-power mode about
-* 3 dB short of its own match (note on the second segment, section 6). Each
+* 3 dB short of its own match (note on the second segment, section 5). Each
 * winding has a series resistance for a Q of 12. The secondary floats, and
 * the gates take their bias from VB.
 

@@ -11,26 +11,26 @@
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
-xrt1   VPA   top1  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6    $ 5 kOhm units, 33 uA at 3.3 V
-xrt2   top1  top2  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrt3   top2  top3  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrt4   top3  top4  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrt5   top4  top5  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrt6   top5  top6  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrt7   top6  VCAS  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrm1   VCAS  mid1  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrm2   mid1  mid2  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrm3   mid2  mid3  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrm4   mid3  VOFF  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrb0   VOFF  bot0  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrb1   bot0  bot1  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrb2   bot1  bot2  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrb3   bot2  bot3  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrb4   bot3  bot4  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrb5   bot4  bot5  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrb6   bot5  bot6  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrb7   bot6  bot7  VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
-xrb8   bot7  VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=4.6
+xrt1   VPA   top1  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6    $ 2.7 kOhm units, 61 uA at 3.3 V, for a VCAS that follows VPA at power-up
+xrt2   top1  top2  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrt3   top2  top3  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrt4   top3  top4  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrt5   top4  top5  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrt6   top5  top6  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrt7   top6  VCAS  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrm1   VCAS  mid1  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrm2   mid1  mid2  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrm3   mid2  mid3  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrm4   mid3  VOFF  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrb0   VOFF  bot0  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrb1   bot0  bot1  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrb2   bot1  bot2  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrb3   bot2  bot3  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrb4   bot3  bot4  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrb5   bot4  bot5  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrb6   bot5  bot6  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrb7   bot6  bot7  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrb8   bot7  VSS   VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 
 * ------------------------------------------------------------------------------
 * Decoupling

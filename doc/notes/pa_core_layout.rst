@@ -500,6 +500,36 @@ Every strap meets the rule in both modes. The worst are the output tracks,
 the VSS bus in the high-power mode and the narrowed necks, at 87 % of the
 DC limit. The tool exits non-zero when a strap exceeds the rule.
 
+5.3 What the straps cost
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sweep bench at ss_hot was run on the final circuit with the estimated
+strap resistance in and with it set to 1 mOhm (scratch copy of
+wigeon_analog, extracted, commit ea7f9b0 with the circuit of the sign-off
+run). The straps cost 0.40 dB of Psat, 2.8 points of PAE and 0.49 dB of
+small-signal gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_hot
+     - Straps out
+     - Straps in
+   * - Psat
+     - 14.59 dBm
+     - 14.19 dBm
+   * - PAE at saturation
+     - 28.7 %
+     - 25.9 %
+   * - Small-signal gain
+     - 17.83 dB
+     - 17.34 dB
+
+No strap exceeds the electromigration rule (section 5.2), so none was
+widened; most of the resistance lies in the contacts of the strips
+(section 5.1). The note on the standard mode's Psat budget
+weighs the straps against the off segment and the load switch.
+
 6 Sign-off
 ----------
 

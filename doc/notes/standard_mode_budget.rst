@@ -62,7 +62,7 @@ peak at ff_cold, the limit on the other side, stays well inside 5.5 V
 
 The figures at ss_hot are listed below (sweep bench, extracted, --samples
 0). The last two lines are the final circuit, with the gate feed of 400 Ohm,
-in_damp and the retuned input balun (note on the second segment, section 6).
+in_damp and the retuned input balun (note on the second segment, section 5).
 
 .. list-table::
    :header-rows: 1
