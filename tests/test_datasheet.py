@@ -66,3 +66,10 @@ def test_markers_out_of_order_fail():
         replace(["a", ".. END x", ".. BEGIN x"], ".. BEGIN x", ".. END x", [], "sheet")
     with pytest.raises(DatasheetError):
         replace(["a"], ".. BEGIN x", ".. END x", [], "sheet")
+
+
+def test_spread_of_a_mode_row():
+    from tools.datasheet import spread
+    points = [("tt", 19.9), ("ss_hot", 17.7), ("ff_cold", 21.3)]
+    assert spread(points) == "17.7, 19.9, 21.3"
+    assert spread([]) == "not run"

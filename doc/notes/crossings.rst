@@ -116,3 +116,96 @@ The table above and the run at code 7 predate the retuned output balun and
 the 22 pF capacitor on X (note on the power-up surge, attempt 4). Only the
 sweep and S-parameter benches at ss_hot_fast_passives were run again after
 the balun change. ``make crossings`` was not run again as a whole.
+
+Run on the two-segment cell
+---------------------------
+
+``make crossings`` was run once, whole, on commit c48cf7d, after the output
+balun retune, the 22 pF capacitor on X and the second segment (build/crossings.log,
+eight benches at each of the four crossings, the mode bench added to the
+shortest benches, pa_core extracted with the estimated strap resistance).
+Of its 132 rows, 128 were met, and the four misses lie at
+ss_hot_fast_passives (psat, the stretch row psat_target and the two
+start-up peaks at code 14). The figures that bind are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_hot_fast_passives
+     - ff_cold_slow_passives
+   * - psat (dBm)
+     - 17.46
+     - 14.72
+     - 13.97, missed
+     - 17.49
+   * - pae_sat (%)
+     - 33.2
+     - 27.5
+     - 25.1
+     - 32.6
+   * - vpk_cs (V)
+     - 1.30
+     - 1.16
+     - 1.21
+     - 1.39
+   * - vpk_cg_gd, vpk_off_cg_gd (V)
+     - 4.43, 5.14
+     - 3.24, 3.84
+     - 3.17, 3.76
+     - 4.27, 4.98
+   * - vpk_sw (V)
+     - 4.11
+     - 3.07
+     - 3.08
+     - 3.96
+   * - rollett, rollett_hp
+     - 3.72, 1.28
+     - 2.45, 1.38
+     - 3.41, 1.58
+     - 2.39, 1.12
+   * - edge_stability, edge_stability_hp
+     - 1.0075, 1.0115
+     - 1.0054, 1.0128
+     - 1.0064, 1.0131
+     - 1.0062, 1.0055
+   * - loop, loop_hp (deg)
+     - 63.6, 61.0
+     - 57.4, 55.4
+     - 62.9, 60.2
+     - 58.7, 56.6
+   * - startup_surge, startup_surge_hp at code 14 (mA)
+     - 19.29, 35.69
+     - 19.10, 35.46
+     - 22.81, 44.26, missed
+     - 16.62, 30.18
+   * - mode_settle (us), mode_peak at 25 C (mA)
+     - 0.46, 34.7
+     - 0.61, 35.4
+     - 0.80, 32.0
+     - 0.37, 38.5
+   * - trim_open_stress (V)
+     - 1.957
+     - 1.935
+     - 1.957
+     - 1.935
+
+The first whole run, on commit ea7f9b0, stopped at ss_cold_high_supply,
+where the high-power mode's Rollett factor was 0.897 at 0.60 GHz; the
+cascode gates' decoupling was raised for it (note on the second segment,
+section 6), and this run gives 1.28 there.
+
+Psat at ss_hot_fast_passives is 13.97 dBm against 14 dBm, 0.27 dB below
+ss_hot, which gives 14.24 dBm. It is listed in signoff/pending with the
+attempts of the note on the standard mode's Psat budget, whose margin the
+second segment's off state, the load switch and the straps took.
+
+The two start-up rows at ss_hot_fast_passives are missed at code 14 only,
+where the untrimmed part's final current is already 22.2 mA. The part is
+trimmed to code 7 here, and the startup bench at that code gives 19.44 mA
+in standard mode and 37.31 mA in high-power mode, against final currents of
+18.75 and 37.31 mA (``signoff sim signoff/crossings/crossings.toml startup
+--corner ss_hot_fast_passives --samples 0 --at code=7``, commit c48cf7d), so
+they are not listed as open.

@@ -542,8 +542,11 @@ powers the cell up twice at the same replica current, first with the second
 segment held off (INP2 and INN2 on VSS, VCAS2 on cas_div's VOFF) and then with
 both on (INP2 joined to INP, INN2 to INN, VCAS2 to VCAS). It prints the first
 current as iq_ma and the rise as iq2_ma. The figures so far are listed below
-(signoff sim, core bench, commit 164d9d7). The whole configuration has not
-been run on the two-segment cell.
+(signoff sim, core bench, commit 164d9d7). The whole configuration was then
+run on the two-segment cell at commit c48cf7d, with the gate feed resistors
+back at 400 Ohm (note on the second segment, section 5): DRC clean, LVS with
+73 devices and 21 ports, iq_core 17.80 to 20.41 mA and iq_core2 17.83 to
+20.11 mA over fifty samples, and the planted fault caught (SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -620,8 +623,9 @@ its first run.
 signoff/wigeon_pa.toml gives pa_core its layout, so the amplifier's benches
 simulate the extracted cell. The figures below compare it with the
 schematic, with the trim code found by each run (signoff sim, samples 0).
-They come from the one-segment drawing, and the amplifier's benches have not
-yet been run on the two-segment cell.
+They come from the one-segment drawing. The amplifier's figures on the
+two-segment cell are in the datasheet and in the notes on the second
+segment and on the standard mode's Psat budget.
 
 .. list-table::
    :header-rows: 1

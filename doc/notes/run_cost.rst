@@ -205,6 +205,10 @@ placed runs at ss_hot took 9.7, 39.9 and 215.5 s.
 4 Price of every bench
 ----------------------
 
+This section priced the benches before the extracted cell's fingers were
+merged (section 6), which made every bench that holds the cell several
+times cheaper, so its estimate for two segments no longer holds.
+
 Each bench was run once at tt with ``signoff sim`` (commit 752a38d, the
 trim bench at 8429d65, extracted, core and trim with two samples). A run in
 CI is one corner of one sample, and each planted fault reruns its row at
@@ -354,3 +358,55 @@ system benches hold two thirds of it.
 user and system time, and the second that of its children, which holds every
 ``signoff run`` and make. The second line's user time is the figure that the
 budget of section 1 counts.
+
+6 Merged fingers and the two-segment cell
+-----------------------------------------
+
+Magic's extraction gives each finger of the cell a device of its own. The
+cell's 822 fingers are now merged, by tools/merge_fingers.py after ``make
+extract``, into one kit instance for each device with the same per-finger
+size and junctions and mult and m set to the finger count, so that the
+mismatch of a device of N fingers keeps its spread of 1/sqrt(N). On the
+one-segment cell the figures of the sweep bench at ss_hot were the same to
+their last printed digit with Magic's netlist and with the merged one, and
+tests/test_merge_fingers.py checks the merge on a small case.
+
+The whole sign-off run of signoff/wigeon_pa.toml on the two-segment cell
+(commit c48cf7d, eight cores, every row at five corners, the trim rows with
+ten samples, and five planted faults) took 6.2 minutes and 38.4
+CPU-minutes of user time; that of signoff/pa_core.toml took 0.4 minutes and
+1.2 CPU-minutes. The ngspice CPU time that the run's logs record is listed
+below by bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ngspice CPU (min)
+   * - trim (search and three iq.sp a sample)
+     - 50 samples
+     - 5.9
+   * - sweep, sweep_hp
+     - 5 and 5
+     - 5.4, 5.9
+   * - model, model_hp
+     - 5 and 5
+     - 6.6, 4.4
+   * - mode (corner temperature and 25 C)
+     - 10
+     - 2.4
+   * - system
+     - 5
+     - 1.5
+   * - sparam, loop, trim_open, ibias
+     - 5, 5, 5, 1
+     - 0.8, 0.4, 0.2, 0.1
+   * - Sum of the logs that record it
+     -
+     - 33.7
+
+The high-power sweep and model therefore run at all five corners in CI, and
+no row stands at fewer corners for cost. The CPU time of the whole of CI on
+a clean clone is the figure that .ci/run prints (section 5), recorded in
+section 7.

@@ -2,8 +2,8 @@ Second segment and the high-power mode
 ======================================
 
 The figures below come from the whole sign-off run of signoff/wigeon_pa.toml
-on the extracted two-segment cell (pa_core extracted, the other blocks as
-schematics) unless a line names another run. Scratch runs are copies of the
+at commit c48cf7d on the extracted two-segment cell (pa_core extracted, the
+other blocks as schematics) unless a line names another run. Scratch runs are copies of the
 blocks or decks under build, run through ``signoff sim``.
 
 1 Segment and mode pin
@@ -41,8 +41,9 @@ of 200 um (about 30 Ohm), whose 5.5 V limit the VDD gate drive is far from.
 
 With VOFF at 0.4 VPA the off common-gate gate-drain peak reached 5.355 V at
 ff_cold, 0.15 V below its limit (sweep bench, ff_cold, extracted, before
-commit 45538f9). Fix: VOFF at 0.45 VPA, which gave 5.17 V there. The off
-common-source devices' peaks stay near 1 V.
+commit 45538f9). Fix: VOFF at 0.45 VPA, which gave 5.17 V there, and
+5.11 V with the later changes. The off common-source devices' peaks stay at
+1.01 V or less.
 
 3 Neutralisation (S3)
 ---------------------
@@ -63,7 +64,8 @@ loop is shorted and the drains see 120 Ohm (primary 3.536 nH, secondary
 the standard mode's Psat budget). RET is biased to VDD through 10 kOhm in
 standard mode, so it never swings far below VSS. The switch's peak terminal
 voltage at saturation is the rows vpk_sw and vpk_sw_hp from the two sweeps
-(4.13 V and 3.62 V at ff_cold, ``signoff sim`` of the sweep benches).
+(at most 4.12 V at ff_cold in standard mode and 3.64 V at ff_hot in
+high-power mode).
 
 5 Input match and the gate feed resistors
 -----------------------------------------
@@ -88,7 +90,7 @@ gates' common mode alone; the differential signal sees only the capacitors
 in series. The input balun was set for the standard mode (primary 0.73 nH,
 secondary 4.68 nH, 2.04 pF at its input), which leaves the high-power mode
 about 3 dB short of its own match. The function row then gave 14.54 dBm at
-ss_cold.
+ss_cold (14.64 dBm with the later changes of section 6).
 
 6 High-power mode's common mode
 -------------------------------
@@ -108,6 +110,16 @@ gates' decoupling was the lever: 10 pF on VCAS2 gave 1.01, and 30 pF on VCAS
 with 15 pF on VCAS2 gave 1.28 at the crossing and 1.33 at ff_cold (scratch
 copies of cas_div and seg_sw, sparam bench). Fix: VCAS 30 pF, VCAS2 15 pF.
 
+The larger capacitor slowed VCAS at power-up: with VDD first, the replica's
+common-gate device waited for VCAS while VPA ramped, the loop drove X to
+2.8 V and VB to 1.25 V, and the standard mode's power-up peak reached
+28.2 mA at ff_hot against 21.24 mA (whole sign-off run of commit 6d60f8b).
+Leaving VCAS at 20 pF and VCAS2 at 10 pF still gave 24.2 mA. Fix: cas_div's
+units go from 5.5 to 2.7 kOhm (res_high_po 0.69 by 4.6 um), which halves the
+divider's time constant for about 32 uA more at 3.3 V; the peak is then 21.03 mA
+at ff_hot and 39.08 mA at ff_cold in high-power mode (startup bench,
+extracted, commit c48cf7d).
+
 7 Mode change (S5)
 ------------------
 
@@ -125,7 +137,8 @@ couples into the inputs and VB through the switches' gate capacitance faster
 than the follower can sink it. Fix: a pull-up of 0.42 by 18 um, which brings
 gser to 90 % of VPA in about 1.8 us at tt, and the cell current settles in
 0.55 us there. The planted fault segment_pullup_fast, a strong pull-up,
-gives up to 63.7 mA and is caught by mode_peak.
+gives up to 60.5 mA (ff_cold, 25 C) and is caught by mode_peak at three
+of the five corners.
 
 The row judges the peak at 25 C, where the bound of the trimmed current
 holds. At 105 C the settled high-power current itself lies above it
@@ -145,8 +158,9 @@ factor fell to 0.93), the loop capacitor at 20 pF (21.09 and 42.12 mA, but
 the high-power phase margin fell to 44.4 deg at ff_hot), and the follower's
 sink at 8 and 6 kOhm (20.40 and 42.35 mA, and 20.22 and 42.21 mA, with the
 phase margin rising to 55.7 deg at ff_hot). Fix: the 6 kOhm sink, 120 uA,
-which adds about 40 uA of bias current (ibias 0.437 mA at tt). The high-power
-surge keeps the least margin, about 0.6 % at ff_cold.
+which adds about 40 uA of bias current (ibias 0.437 mA at tt). The faster
+cascode divider of section 6 later lowered the high-power peak to 39.08 mA,
+and the standard mode's at ff_hot keeps the least margin, about 1 %.
 
 9 Trim and the high-power current
 ---------------------------------
@@ -154,4 +168,4 @@ surge keeps the least margin, about 0.6 % at ff_cold.
 The trim bench searches once, in standard mode at 25 C, and reads the cell
 current with HP_EN high from the same run (iq_hp_ma), so the high-power
 quiescent current costs no second search. Over its fifty samples it lies
-between 29.7 and 39.6 mA against 29.52 to 42.48 mA (row iq_trim_hp).
+between 29.95 and 39.26 mA against 29.52 to 42.48 mA (row iq_trim_hp).

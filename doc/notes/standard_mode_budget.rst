@@ -57,8 +57,8 @@ At ss_hot the cell runs out of current before its drains run out of voltage
 (note on the saturated power short at ss_hot), so the recovery was sought on
 the common-source side: VCAS was raised from 0.6 to 0.65 VPA, which gives
 the common-source drains 0.15 V more at 3.0 V. The common-gate gate-drain
-peak at ff_cold, the limit on the other side, stays well inside 5.5 V
-(section 4).
+peak at ff_cold, the limit on the other side, stays at 4.40 V against
+5.5 V (section 4).
 
 The figures at ss_hot are listed below (sweep bench, extracted, --samples
 0). The last two lines are the final circuit, with the gate feed of 400 Ohm,
@@ -88,9 +88,14 @@ in_damp and the retuned input balun (note on the second segment, section 5).
      - 14.19 dBm
      - 25.9 %
      - 17.3 dB
+   * - The same with the cascode gates' 30 and 15 pF and the faster divider
+       (whole sign-off run of commit c48cf7d)
+     - 14.24 dBm
+     - 26.0 %
+     - 17.3 dB
 
-The final circuit meets the specification's 14 dBm with 0.19 dB to spare,
-and misses the target of 14.3 dBm by 0.12 dB. The input's repair raised the
+The circuit meets the specification's 14 dBm with 0.24 dB to spare, and
+misses the target of 14.3 dBm by 0.06 dB. The input's repair raised the
 gain by 1.3 dB, and Psat, read at 3 dB of compression against that gain,
 fell by 0.14 dB.
 
@@ -114,4 +119,57 @@ psat_target, listed in signoff/pending.
    so soft that the sweep bench's coarse plan no longer reached 3 dB of
    compression by its top level, and with the plan raised by 3 dB the 1 dB
    compression fell outside its placed pair. It was not kept: the stability
-   margin of the high-power mode is worth more than the 0.12 dB.
+   margin of the high-power mode is worth more than the 0.12 dB that the
+   target then lacked. These figures predate the cascode gates' larger
+   decoupling, which raised the high-power factor to 1.20 or more.
+
+4 Standard mode at five corners
+-------------------------------
+
+The standard mode's figures with the second segment off are listed below
+(whole sign-off run of commit c48cf7d, extracted, trimmed code of each
+corner). Every locked row holds at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - tt
+     - Greatest
+     - Limit
+   * - Psat
+     - 14.24 dBm (ss_hot)
+     - 16.16 dBm
+     - 17.42 dBm (ff_cold)
+     - at least 14 dBm
+   * - PAE at saturation
+     - 26.0 % (ss_hot)
+     - 31.7 %
+     - 33.1 % (ff_cold)
+     - at least 18 %
+   * - AM-PM
+     - 0.25 deg (ss_cold)
+     - 0.96 deg
+     - 4.28 deg (ff_cold)
+     - at most 12 deg
+   * - Output power at the rated drive
+     - 14.64 dBm (ss_cold)
+     - 16.47 dBm
+     - 17.28 dBm (ff_cold)
+     - at least 14 dBm
+   * - Common-gate gate-drain peak
+     - 2.78 V (ss_cold)
+     - 3.80 V
+     - 4.40 V (ff_cold)
+     - at most 5.5 V
+   * - Common-source peak, any pair
+     - 1.21 V (tt)
+     - 1.21 V
+     - 1.49 V (ff_hot)
+     - at most 1.98 V
+   * - Least Rollett factor with the package
+     - 2.28 (ff_hot)
+     - 2.75
+     - 4.19 (ss_cold)
+     - at least 1

@@ -10,11 +10,34 @@ drop above the source. This self-body-biasing lowers the threshold that
 carries the trimmed current. In this design it lowers AM-PM and IMD3 only
 slightly and places no gm3 null at the output level (datasheet, section 8). The gate bias comes from a 1:100 replica of the
 cell's repeating unit, fed from a weak-inversion reference through a 5-bit
-DAC, and a production trim sets it to 18 mA of quiescent current.
+DAC, and a production trim sets it to 18 mA of quiescent current. A second
+segment of the same cell, switched in by the pin HP_EN, gives a high-power
+mode of at least 17 dBm from the same trim.
 
-The power cell pa_core is drawn (layout/pa_core.py) and every transistor
-figure of the amplifier is simulated with its extracted netlist. The other
-blocks are schematics with estimated wire loads.
+The power cell pa_core, with both segments, is drawn (layout/pa_core.py) and
+every transistor figure of the amplifier is simulated with its extracted
+netlist, its parallel fingers merged, and an estimate of its strap
+resistance. The other blocks (rep_buf, bias_ref, bias_dac, cas_div,
+trim_cmp, out_damp, in_damp, seg_sw, out_sw and pa_wells) are schematics
+with estimated wire loads.
+
+| Figure | Standard mode | High-power mode | Limit, standard and high-power |
+|---|---|---|---|
+| Saturated output power, least | 14.24 dBm (ss_hot) | 17.75 dBm (ss_hot) | 14 dBm, 17 dBm |
+| PAE at saturation, least | 26.0 % (ss_hot) | 30.0 % (ss_hot) | 18 %, 25 % |
+| AM-PM, greatest | 4.28 deg (ff_cold) | 3.04 deg (ff_cold) | 12 deg |
+| Quiescent current after trim, 25 C, fifty samples | 15.07 to 19.80 mA | 29.95 to 39.26 mA | 14.76 to 21.24 mA, 29.52 to 42.48 mA |
+| Least Rollett factor with the package | 2.28 (ff_hot) | 1.20 (ff_hot) | 1 |
+| Least mu with the package | 1.005 (ss_hot) | 1.011 (ff_cold) | 1 |
+| Replica loop phase margin, least | 55.7 deg (ff_hot) | 53.6 deg (ff_hot) | 45 deg |
+| Power-up peak cell current, greatest | 21.03 mA (ff_hot) | 39.08 mA (ff_cold) | 21.24 mA, 42.48 mA |
+| Mode change: settling, peak at 25 C | 0.82 us (ss_hot), 38.5 mA (ff_hot) | | 2 us, 42.48 mA |
+| Bias and trim current, tt | 0.47 mA | 0.47 mA | 0.8 mA |
+
+The figures are those of the whole sign-off run of commit c48cf7d
+(transistors, extracted pa_core, five corners), which the datasheet's
+tables give in full. The high-power rows and the mode change are the
+project's own, in signoff/wigeon_pa.toml.
 
 ## 1 Documents
 
@@ -39,11 +62,12 @@ make setup test
 ```
 
 `make sim BENCH=sweep CORNER=ss_hot` runs one bench at one corner,
-`make signoff` runs every check, and `make layout` draws the power cell into
+`make signoff` runs every check, `make extract` extracts the drawn cell and
+merges its fingers, and `make layout` draws the power cell into
 build/gds. `make setup` stops with a list of every missing tool, and of the
 kit if $PDK_ROOT/sky130A is absent, before it installs the Python packages.
 `make plots` redraws the datasheet's curves in doc/plots (tools/plots.py)
-from the newest sweep, model, sparam and trim runs (and an imd3-scan run if
+from the newest sweep (both modes), model, sparam and trim runs (and an imd3-scan run if
 there is one), whether left by `make signoff`
 or by `make sim`, and fails naming the run that it needs when one is
 missing. `make datasheet` writes the characteristics table and the open
@@ -123,13 +147,16 @@ below.
 | startup_kick_gate_on_vdd | the reference's start-up kick gated from VDD, so it never fires | startup_iref |
 | sat_misses_full_scale | SAT not raised by a search that ends at code 31 | logic_bench |
 | dummy_diffusion_on_vss | the drawn cell's outer dummy diffusions strapped to VSS instead of the well body | LVS of pa_core |
+| segment_pullup_fast | the series switches' pull-up in seg_sw drawn as strong as the pull-down, so their gate edge reaches VB at once at the mode change | mode_peak |
 
-The last whole run of `.ci/run` on a clean clone of commit 6ad181e, with an
-empty HOME, ended SIGNOFF PASS for both configurations in about 27 minutes,
-and its figures are those of the datasheet. `signoff run --release` was then
-tried on the same clone for both configurations, and both ended SIGNOFF PASS.
-The one item left in signoff/pending is the stretch row on IMD3 at 11 dBm,
-which gates nothing and is missed at four corners (datasheet, section 11).
+The datasheet's figures come from the whole sign-off run of commit c48cf7d
+on this machine, which ended SIGNOFF PASS for both configurations. The last
+clean-clone run of `.ci/run` is recorded in the note on CI's run cost,
+section 7, with its CPU time. signoff/pending lists three open items: the
+stretch rows on IMD3 at 11 dBm (missed at four corners) and on the standard
+mode's Psat target of 14.3 dBm (missed at ss_hot), which gate nothing, and
+Psat at one crossing outside CI, 0.03 dB under 14 dBm (datasheet,
+section 12).
 
 ## 4 Layout of the project
 
