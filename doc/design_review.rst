@@ -348,7 +348,12 @@ signoff/wigeon_pa.toml whose figures the datasheet gives.
      - ``make crossings`` was not rerun after the output balun retune and
        the 22 pF loop capacitor.
      - Medium
-     - Run once, whole, at the end of the second segment's design.
+     - Run once, whole, at the end of the second segment's design. Its
+       first attempt found the high-power mode's Rollett factor at 0.90 at
+       ss_cold_high_supply, which the cascode gates' decoupling of 30 and
+       15 pF fixed (1.28), and the whole run on commit c48cf7d leaves Psat
+       at ss_hot_fast_passives 0.03 dB under 14 dBm, listed in
+       signoff/pending.
      - Note on the crossings, its last section.
    * - H5
      - The trim bench printed codes_below, which always equalled
@@ -363,9 +368,13 @@ signoff/wigeon_pa.toml whose figures the datasheet gives.
        resistance against 0.31 dB of margin at ss_hot.
      - High
      - Budgeted line by line at ss_hot, with VCAS raised from 0.6 to
-       0.7 VPA as the recovery (note on the standard mode's Psat budget).
+       0.65 VPA as the recovery (note on the standard mode's Psat budget).
+       14.24 dBm at ss_hot meets the 14 dBm limit but misses the 14.3 dBm
+       target, which stands as the stretch row psat_target with three
+       recorded attempts.
      - Row psat at five corners on the extracted cell with the off
-       segment, the load switch and the strap resistance in.
+       segment, the load switch and the strap resistance in, and the
+       stretch row psat_target.
    * - S2
      - The off segment was held from one side only: behind coupling
        capacitors its gates still carried the input swing.

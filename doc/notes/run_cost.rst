@@ -410,3 +410,14 @@ The high-power sweep and model therefore run at all five corners in CI, and
 no row stands at fewer corners for cost. The CPU time of the whole of CI on
 a clean clone is the figure that .ci/run prints (section 5), recorded in
 section 7.
+
+7 Clean-clone run
+-----------------
+
+``.ci/run`` on a clean clone of commit 5e0caa0 with an empty HOME, on the
+eight-core machine, ended SIGNOFF PASS for signoff/pa_core.toml and
+signoff/wigeon_pa.toml in 7 minutes 41 seconds. The CPU time it printed for
+its children was 43 minutes 27 seconds of user time and 1 minute 45 seconds
+of system time, against the 200 CPU-minutes allowed, so a two-core machine
+would need about 25 minutes. Before the fingers were merged the one-segment
+cell took 184 CPU-minutes.
