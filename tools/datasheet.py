@@ -115,6 +115,14 @@ def stretch_status(row, points):
     return f"{'met' if inside else 'missed'} (stretch)"
 
 
+def summary(points):
+    """Least, typical (median at tt, or empty) and greatest of a row's values."""
+    numbers = [value for _, value in points]
+    typical = [value for where, value in points if where.split()[0] == "tt"]
+    return (f"{min(numbers):.4g}", f"{statistics.median(typical):.4g}" if typical else "",
+            f"{max(numbers):.4g}")
+
+
 def line(row, points, item, extracted):
     status = item.get("status", "not run") if item else "not run"
     if item and item.get("pending"):
@@ -123,11 +131,8 @@ def line(row, points, item, extracted):
         status = stretch_status(row, points)
     if not points:
         return (row["about"], limit(row), "", "", "", "", status, source(row, extracted))
-    numbers = [value for _, value in points]
-    typical = [value for where, value in points if where.split()[0] == "tt"]
-    return (row["about"], limit(row), f"{min(numbers):.4g}",
-            f"{statistics.median(typical):.4g}" if typical else "", f"{max(numbers):.4g}",
-            worst_at(row, points), status, source(row, extracted))
+    return (row["about"], limit(row), *summary(points), worst_at(row, points), status,
+            source(row, extracted))
 
 
 def grid(lines):
@@ -168,10 +173,8 @@ MODE_HEADINGS = ("Characteristic", "Standard: min, tt, max", "High power: min, t
 def spread(points):
     if not points:
         return "not run"
-    numbers = [value for _, value in points]
-    typical = [value for where, value in points if where.split()[0] == "tt"]
-    middle = f"{statistics.median(typical):.4g}" if typical else "-"
-    return f"{min(numbers):.4g}, {middle}, {max(numbers):.4g}"
+    least, typical, greatest = summary(points)
+    return f"{least}, {typical or '-'}, {greatest}"
 
 
 def modes_block(run):

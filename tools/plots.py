@@ -116,17 +116,15 @@ def values_file(build):
 # ------------------------------------------------------------------------------
 # Limits and conditions
 # ------------------------------------------------------------------------------
-def read_limits():
-    with open(LIMITS, "rb") as source:
+def read_limits(path=LIMITS):
+    with open(path, "rb") as source:
         return tomllib.load(source)
 
 
 def limit(figure, path=LIMITS):
     """The first row that judges a figure, from the project's copy of the lock
     or, for the high-power mode, from the project's own rows."""
-    with open(path, "rb") as source:
-        rows = tomllib.load(source)["spec"]
-    for row in rows:
+    for row in read_limits(path)["spec"]:
         if row["figure"] == figure:
             return row
     raise PlotError(f"{path.name} has no row on {figure}")
