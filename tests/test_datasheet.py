@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from tools.datasheet import DatasheetError, limit, line, replace, values, worst_at
+import hashlib
+import subprocess
+
+from tools.datasheet import DatasheetError, changed_inputs, commit, limit, line, replace, values, worst_at
 
 LOWER = {"name": "psat", "about": "Psat", "figure": "sweep.psat_dbm", "min": 14, "unit": "dBm"}
 UPPER = {"name": "ampm", "about": "AM-PM", "figure": "sweep.ampm_deg", "max": 12, "unit": "deg"}
@@ -73,3 +76,57 @@ def test_spread_of_a_mode_row():
     points = [("tt", 19.9), ("ss_hot", 17.7), ("ff_cold", 21.3)]
     assert spread(points) == "17.7, 19.9, 21.3"
     assert spread([]) == "not run"
+
+
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def test_inputs_that_match_the_checkout(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "cas_div.spice").write_text(".subckt cas_div\n")
+    inputs = {"benches/../spice/cas_div.spice": digest(".subckt cas_div\n")}
+    assert changed_inputs(inputs, tmp_path) == []
+
+
+def test_changed_and_missing_inputs_are_named(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "cas_div.spice").write_text(".subckt cas_div\n* edited\n")
+    inputs = {"spice/cas_div.spice": digest(".subckt cas_div\n"), "spice/rep_buf.spice": digest("x"),
+              "build/gds/pa_core.gds": digest("written at another time")}
+    assert changed_inputs(inputs, tmp_path) == ["spice/cas_div.spice", "spice/rep_buf.spice"]
+
+
+def test_a_run_without_inputs_gets_no_stamp(tmp_path):
+    with pytest.raises(DatasheetError, match="no inputs"):
+        commit({"verdict": "PASS"}, tmp_path)
+
+
+def test_a_changed_input_refuses_the_stamp(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "cas_div.spice").write_text("edited\n")
+    with pytest.raises(DatasheetError, match="differs from the run in spice/cas_div.spice"):
+        commit({"inputs": {"spice/cas_div.spice": digest("as run\n")}}, tmp_path)
+
+
+def test_the_stamp_is_the_newest_design_commit(tmp_path):
+    def git(*arguments):
+        return subprocess.run(["git", "-c", "user.name=ci", "-c", "user.email=ci@localhost", *arguments],
+                              cwd=tmp_path, check=True, capture_output=True, text=True).stdout.strip()
+
+    git("init", "-q")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "cas_div.spice").write_text("as run\n")
+    git("add", ".")
+    git("commit", "-q", "-m", "design")
+    design = git("rev-parse", "--short", "HEAD")
+    (tmp_path / "README.md").write_text("words\n")
+    git("add", ".")
+    git("commit", "-q", "-m", "documents")
+    inputs = {"spice/cas_div.spice": digest("as run\n")}
+    assert commit({"inputs": inputs}, tmp_path) == design
+
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "sweep.py").write_text("uncommitted\n")
+    with pytest.raises(DatasheetError, match="uncommitted"):
+        commit({"inputs": inputs}, tmp_path)

@@ -10,10 +10,17 @@ verdicts that `signoff run` left in RUN (build/signoff/wigeon_pa). Each row
 gives the least, typical (tt) and greatest value over the corners and
 samples, and says whether it comes from the model, the transistors with the
 extracted power cell, or the logic. A second table sets each row of the
-standard mode beside its high-power counterpart."""
+standard mode beside its high-power counterpart.
+
+The tables are stamped with the newest commit of the checkout that touched
+the design or its benches, and only when every file that the run read,
+outside build, is the same in the checkout, so that the stamp names the
+design that the run judged."""
 
 import csv
+import hashlib
 import json
+import os
 import statistics
 import subprocess
 import sys
@@ -148,20 +155,65 @@ def grid(lines):
     return out
 
 
-def commit(run):
-    """The commit of the checkout that made the run, which may be a clone."""
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=run, capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+# ------------------------------------------------------------------------------
+# Stamp
+# ------------------------------------------------------------------------------
+# The command benches' scripts are not among a run's listed inputs, so their
+# folders count towards the stamp as well.
+DESIGN = ("spice", "layout", "benches", "wigeon", "rtl", "flow", "tests/faults", "tools/merge_fingers.py",
+          "signoff/wigeon_pa.toml", "signoff/wigeon_pa.limits.toml")
 
 
-def block(run):
+def changed_inputs(inputs, root):
+    """The files that the run read, outside build, whose content in the checkout
+    at root differs from the run's or is missing. Built files are left out,
+    because the GDS carries the time it was written."""
+    changed = []
+    built = (root / "build").resolve()
+    for name, digest in sorted(inputs.items()):
+        path = (root / name).resolve()
+        if path.is_relative_to(built):
+            continue
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    return changed
+
+
+def git(root, *arguments):
+    done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+    if done.returncode:
+        raise DatasheetError(f"git {' '.join(arguments)} failed in {root}: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def commit(found, root=ROOT):
+    """The newest commit that touched the design or its benches, once the run's
+    inputs are shown to be those of the checkout, uncommitted changes included."""
+    inputs = found.get("inputs")
+    if not inputs:
+        raise DatasheetError("the run lists no inputs, so it cannot be tied to a commit")
+    changed = changed_inputs(inputs, root)
+    if changed:
+        raise DatasheetError(f"the checkout differs from the run in {', '.join(changed[:5])}"
+                             f"{' and more' if len(changed) > 5 else ''}; run `make signoff` again")
+    read = {os.path.normpath(name) for name in inputs}
+    names = sorted({*DESIGN, *(name for name in read if not name.startswith("build/"))})
+    if git(root, "status", "--porcelain", "--", *names):
+        raise DatasheetError("the design or its benches have uncommitted changes; commit them first")
+    return git(root, "log", "-1", "--format=%h", "--", *names) or "unknown"
+
+
+# ------------------------------------------------------------------------------
+# Characteristics and modes
+# ------------------------------------------------------------------------------
+def block(run, stamp):
     table = values(run)
     found, items = report(run)
     extracted = any(path.endswith("pa_core.gds") for path in found.get("inputs", {}))
     lines = [HEADINGS] + [line(row, table.get(row["name"], []), items.get(row["name"]), extracted)
                           for row in rows()]
     return [BEGIN,
-            f"   from `signoff run signoff/wigeon_pa.toml` of commit {commit(run)}, verdict {found.get('verdict')}",
+            f"   from `signoff run signoff/wigeon_pa.toml` of commit {stamp}, verdict {found.get('verdict')}",
             "", *grid(lines), "", END]
 
 
@@ -177,7 +229,7 @@ def spread(points):
     return f"{least}, {typical or '-'}, {greatest}"
 
 
-def modes_block(run):
+def modes_block(run, stamp):
     table = values(run)
     by_name = {row["name"]: row for row in rows()}
     lines = [MODE_HEADINGS]
@@ -190,7 +242,7 @@ def modes_block(run):
     if len(lines) == 1:
         raise DatasheetError("no row has a high-power counterpart")
     return [MODES_BEGIN,
-            f"   from `signoff run signoff/wigeon_pa.toml` of commit {commit(run)}",
+            f"   from `signoff run signoff/wigeon_pa.toml` of commit {stamp}",
             "", *grid(lines), "", MODES_END]
 
 
@@ -224,9 +276,10 @@ def main():
         sys.exit(__doc__)
     run = Path(arguments[0] if arguments else ROOT / "build/signoff/wigeon_pa")
     sheet = Path(arguments[1] if len(arguments) == 2 else ROOT / "doc/datasheet.rst")
+    stamp = commit(report(run)[0])
     text = sheet.read_text().split("\n")
-    text = replace(text, BEGIN, END, block(run), sheet)
-    text = replace(text, MODES_BEGIN, MODES_END, modes_block(run), sheet)
+    text = replace(text, BEGIN, END, block(run, stamp), sheet)
+    text = replace(text, MODES_BEGIN, MODES_END, modes_block(run, stamp), sheet)
     text = replace(text, OPEN_BEGIN, OPEN_END, open_items(), sheet)
     sheet.write_text("\n".join(text))
     print(f"datasheet: wrote the table and the open items into {sheet} from {run}")
