@@ -311,6 +311,11 @@ A stretch row is reported and gates nothing.
 
 .. END electrical characteristics
 
+The edge-stability factor mu of the core stays within about 0.01 of 1 across
+the whole band, in both modes, because the core's ports reflect almost
+fully against 50 Ohm (Sdd11 and Sdd22 near 0 dB in the S-parameter curves
+of section 6), which leaves mu's numerator small at every frequency.
+
 6 Typical curves
 ----------------
 

@@ -333,7 +333,11 @@ signoff/wigeon_pa.toml whose figures the datasheet gives.
      - Medium
      - Rows edge_stability and edge_stability_hp on mu with the package,
        for every two-port that K is judged on, at five corners. The strap
-       resistance at the outputs raised the core's least mu.
+       resistance at the outputs lowered the core's least mu from 1.007
+       (sign-off run of a2053a0) to 1.005 (ss_hot, sign-off run of c48cf7d).
+       mu stays near 1 across the whole band because the core's ports
+       reflect almost fully against 50 Ohm (Sdd11 and Sdd22 near 0 dB in
+       the datasheet's S-parameter curves at tt).
      - Rows edge_stability (least 1.005) and edge_stability_hp at five
        corners in the sign-off run.
    * - H3

@@ -6,8 +6,8 @@
 
 Magic extracts every finger of a multi-finger transistor as a device of its
 own. Fingers of one model, length and finger width on the same four nets are
-parallel, so they are written as one device with nf fingers, w the sum of
-their widths and the sum of their junctions. Every capacitor and resistor is
+parallel, so they are written as one device: a finger of their average width
+and junctions, with mult and m set to their number. Every capacitor and resistor is
 kept as extracted. The model bin, chosen per finger, is unchanged, and the
 threshold mismatch of the kit's models falls as one over the square root of
 the total width, so the merged device draws the spread of its fingers'
