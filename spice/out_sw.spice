@@ -22,6 +22,14 @@ xib2p  hp   hpb  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xib2n  hp   hpb  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* RET's bias has an inverter of its own. Fed from hpb, a closed switch
+* pulled hpb below the level shifter's trip through the 10 kOhm and held
+* itself closed (ss, 1.62 V, -40 C).
+xirp   hpr  HP_EN VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xirn   hpr  HP_EN VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * ------------------------------------------------------------------------------
 * Level shifter and switch driver, VPA
 * ------------------------------------------------------------------------------
@@ -44,7 +52,7 @@ xdrn   gate hphb VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 xsw    RET  gate VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3000 l=0.5 nf=300
 + ad=435 as=441 pd=3087 ps=3116                                   $ 0.7 Ohm at tt, with VPA on its gate
 xcret  RET  VSS  sky130_fd_pr__cap_mim_m3_1 w={side} l={side}             $ 0.65 pF, with the open switch's 1.5 pF
-xrbias RET  hpb  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.0      $ 10 kOhm, RET to VDD in standard mode
+xrbias RET  hpr  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.0      $ 10 kOhm, RET to VDD in standard mode
 xcgate gate VSS  sky130_fd_pr__cap_mim_m3_1 w=45 l=45              $ 4 pF, holds the gate still against the drain overlap
 
 * ------------------------------------------------------------------------------
@@ -52,5 +60,6 @@ xcgate gate VSS  sky130_fd_pr__cap_mim_m3_1 w=45 l=45              $ 4 pF, holds
 * ------------------------------------------------------------------------------
 cwgate gate VSS  20f
 cwhph  hph  VSS  3f
+cwhpr  hpr  VSS  3f
 cwhphb hphb VSS  5f
 .ends out_sw
