@@ -100,7 +100,7 @@ ramp2  a2 rfout 50
 .option num_threads=1 method=gear
 
 .save i(vcore) i(vcell) v(inp) v(inn) v(outp) v(outn) v(gnd_c) v(rfin) v(rfout)
-+ i(vport1) i(vport2) i(vport3) i(vport4) i(vamp1) i(vamp2)
++ i(vport1) i(vport2) i(vport3) i(vport4) i(vamp1) i(vamp2) v(aret) v(gnd_a)
 
 .control
 * Both modes, each from a power-up of its own, so that the operating point
@@ -144,6 +144,11 @@ foreach hp_mode 0 1
   let iq_core_ma$suffix = 1000 * i(vcore)
   let iq_ma$suffix = 1000 * i(vcell)
   print iq_powerup_ma$suffix iq_ma$suffix iq_core_powerup_ma$suffix iq_core_ma$suffix
+
+  * The load switch's return sits at VDD when the switch is open and near VSS
+  * when it is closed, so a switch closed in standard mode shows here.
+  let ret_v$suffix = v(aret) - v(gnd_a)
+  print ret_v$suffix
 
   * Small time steps make the cell's body nodes wander by several percent in a
   * power-up, so the check only catches a different branch of the bias loop.
