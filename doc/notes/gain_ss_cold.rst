@@ -303,8 +303,10 @@ the stretch row psat_target, which stays missed at ss_hot with 14.27 dBm
 (14.24 dBm before). The
 high-power mode's Psat and PAE at ss_hot moved from 17.75 dBm and 30.0 % in
 the sign-off run of c48cf7d to 17.74 dBm and 29.9 %. With the code raised
-by 2 the emulated gain at ss_cold was 15.09 dB. The function row at ss_cold
-rose from 14.64 to 14.92 dBm (system bench, after).
+by 2 the emulated gain at ss_cold was 15.09 dB. The output power at the
+rated drive (row function) was 16.50, 15.00, 14.92, 17.38 and 16.77 dBm at
+the five corners, against 14.64 dBm at least before, and the mode bench's
+output power was 14.97 dBm at least (system and mode benches, after).
 
 The emulated sweep at ss_cold stopped with the bench's own message (the
 levels that bracket 1 dB compression lay 3.42 dB apart). With the out_sw
@@ -346,14 +348,16 @@ The best figure is 15.06 dB (attempt 4), 0.94 dB short of the row. Attempt
 high-power mode keeps its gain and its Rollett factor above 1.15 at the five
 corners. With the out_sw study copy, attempt 3 gives 16.86 dB at ss_cold and
 16.87 and 17.00 dB with the emulation of section 5 (code raised by 1 and 2),
-so the row is met once out_sw holds its switch open.
+so the row is met once out_sw holds its switch open. With the out_sw study
+copy the mode and startup benches met every row at five corners (after).
 
 8 Not run
 ---------
 
-No mismatch samples, no whole sign-off run, and no model, mode, startup,
-loop or trim bench were run on this change. The system bench was run at
-ss_cold only. The crossings were run with the sparam bench alone, on
+No mismatch samples, no whole sign-off run, and no model, loop, trim,
+trim_open or ibias bench were run on this change, and the startup bench
+only with the out_sw study copy. The system and mode benches were not run
+with the emulation. The crossings were run with the sparam bench alone, on
 attempt 3 before its values were rounded. With the out_sw study copy and
 the emulation, the sparam bench at ss_hot with the code raised by 1 found an
 operating point of the amplifier away from its power-up state, which the
