@@ -307,6 +307,11 @@ by 2 the emulated gain at ss_cold was 15.09 dB. The output power at the
 rated drive (row function) was 16.50, 15.00, 14.92, 17.38 and 16.77 dBm at
 the five corners, against 14.64 dBm at least before, and the mode bench's
 output power was 14.97 dBm at least (system and mode benches, after).
+in_damp loads VB through the gate feed resistors, so the startup and loop
+benches were run as well. They met every row at five corners, with a
+power-up peak of 21.00 mA at ff_hot (21.03 mA in the sign-off run of
+c48cf7d) and phase margins of 56.2 and 54.1 deg at least in the two modes
+(after).
 
 The emulated sweep at ss_cold stopped with the bench's own message (the
 levels that bracket 1 dB compression lay 3.42 dB apart). With the out_sw
@@ -354,10 +359,9 @@ copy the mode and startup benches met every row at five corners (after).
 8 Not run
 ---------
 
-No mismatch samples, no whole sign-off run, and no model, loop, trim,
-trim_open or ibias bench were run on this change, and the startup bench
-only with the out_sw study copy. The system and mode benches were not run
-with the emulation. The crossings were run with the sparam bench alone, on
+No mismatch samples, no whole sign-off run, and no model, trim, trim_open
+or ibias bench were run on this change. The system, mode, startup and loop
+benches were not run with the emulation. The crossings were run with the sparam bench alone, on
 attempt 3 before its values were rounded. With the out_sw study copy and
 the emulation, the sparam bench at ss_hot with the code raised by 1 found an
 operating point of the amplifier away from its power-up state, which the
