@@ -105,9 +105,9 @@ the lower transconductance 0.75 dB and the lower gate load 0.59 dB
 
 Seen: at ss_cold in standard mode the load switch's gate sat at 3.00 V and
 RET at 0.05 mV instead of VDD, at the end of the power-up and in the
-operating point (scratch copy of the sparam deck, before). The same state
-showed in the sweep bench. At the other four corners and at the four
-crossings RET sat at VDD.
+operating point (scratch copy of the sparam deck, before). At the other
+four corners and at the four crossings RET sat at VDD. The sweep and system
+benches at ss_cold move with the switch as well (table below).
 
 Cause: out_sw biases RET to VDD through 10 kOhm from hpb, which is also the
 input of its level shifter. Once the switch is on, RET is at VSS and the
@@ -125,7 +125,7 @@ With this study copy of out_sw the figures at ss_cold are listed below.
    :header-rows: 1
 
    * - Figure (ss_cold)
-     - out_sw as drawn
+     - out_sw as it is
      - out_sw study copy
      - Run
    * - Gain, before this change
@@ -183,8 +183,8 @@ transconductance is that of the core from gates to drains.
 The input balun passes 61 % of the available power to the gates at ss_cold
 (-2.16 dB by the probes). The balun's lumped model, computed from the
 core's input admittance, gives the probes' transfer within 0.12 dB at every
-corner, and puts the best transfer that Q = 12 windings reach
-into this load at -1.73 dB. With in_damp's differential capacitance removed
+corner, and puts the best transfer that Q = 12 windings reach into this
+load at -1.73 dB. With in_damp's differential capacitance removed
 it would reach -1.23 dB, so in_damp at 0.5 pF cost 0.50 dB. The whole input
 can therefore return at most 0.9 dB at ss_cold, less than the 1.40 dB that
 the row lacked before.
@@ -300,31 +300,30 @@ cas_div as it is. Each cell gives tt, ss_hot, ss_cold, ff_cold and ff_hot.
 
 Every other row that these three benches judge was met as committed, except
 the stretch row psat_target, which stays missed at ss_hot with 14.27 dBm
-(14.24 dBm before). The
-high-power mode's Psat and PAE at ss_hot moved from 17.75 dBm and 30.0 % in
-the sign-off run of c48cf7d to 17.74 dBm and 29.9 %. With the code raised
-by 2 the emulated gain at ss_cold was 15.09 dB. The output power at the
-rated drive (row function) was 16.50, 15.00, 14.92, 17.38 and 16.77 dBm at
-the five corners, against 14.64 dBm at least before, and the mode bench's
-output power was 14.97 dBm at least (system and mode benches, after).
-in_damp loads VB through the gate feed resistors, so the startup and loop
-benches were run as well. They met every row at five corners, with a
-power-up peak of 21.00 mA at ff_hot (21.03 mA in the sign-off run of
-c48cf7d) and phase margins of 56.2 and 54.1 deg at least in the two modes
-(after).
+(14.24 dBm before). The high-power mode's Psat and PAE at ss_hot moved from
+17.75 dBm and 30.0 % in the sign-off run of c48cf7d to 17.74 dBm and 29.9 %.
+With the code raised by 2 the emulated gain at ss_cold was 15.09 dB. The
+output power at the rated drive (row function) was 16.50, 15.00, 14.92,
+17.38 and 16.77 dBm at the five corners, against 14.64 dBm at least before,
+and the mode bench's output power was 14.97 dBm at least (system and mode
+benches, after). Because in_damp loads VB through the gate feed resistors,
+the startup and loop benches were run as well. They met every row at five
+corners, with a power-up peak of 21.00 mA at ff_hot (21.03 mA in the sign-
+off run of c48cf7d) and phase margins of 56.2 and 54.1 deg at least in the
+two modes (after).
 
 The emulated sweep at ss_cold stopped with the bench's own message (the
 levels that bracket 1 dB compression lay 3.42 dB apart). With the out_sw
 study copy as well, the same sweep placed its levels and gave 16.97 dB at
 the lowest level, 15.67 dBm and 33.4 % at saturation, so the soft
-compression at 0.7 VPA and ss_cold comes with the closed load switch. With
+compression at 0.7 VPA and ss_cold came with the closed load switch. With
 the out_sw study copy alone the sweep at ss_cold gave 15.23 dBm and 32.5 %.
 
 7 Attempts within the input
 ---------------------------
 
 Four settings of the input balun and in_damp were run on the extracted cell
-with out_sw as drawn (scratch copies of balun_in and in_damp, sparam bench,
+with out_sw as it is (scratch copies of balun_in and in_damp, sparam bench,
 before). The balun values came from its lumped model. They are listed below.
 
 .. list-table::
@@ -359,10 +358,11 @@ copy the mode and startup benches met every row at five corners (after).
 8 Not run
 ---------
 
-No mismatch samples, no whole sign-off run, and no model, trim, trim_open
-or ibias bench were run on this change. The system, mode, startup and loop
-benches were not run with the emulation. The crossings were run with the sparam bench alone, on
-attempt 3 before its values were rounded. With the out_sw study copy and
-the emulation, the sparam bench at ss_hot with the code raised by 1 found an
-operating point of the amplifier away from its power-up state, which the
-bench reported as an error. The same run with the code raised by 2 did not.
+No mismatch samples, no whole sign-off run, and no model, trim, trim_open or
+ibias bench were run on this change. The system, mode, startup and loop
+benches were not run with the emulation. The crossings were run with the
+sparam bench alone, on attempt 3 before its values were rounded. With the
+out_sw study copy and the emulation, the sparam bench at ss_hot with the
+code raised by 1 found an operating point of the amplifier away from its
+power-up state, which the bench reported as an error. The same run with the
+code raised by 2 did not.
