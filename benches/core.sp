@@ -33,17 +33,19 @@ xcore  inp inn inp2 inn2 outp outn vb vcas vcas2 x vpa 0 bp bn br dp dn bp2 bn2 
 +      pa_core
 xwells bp bn br bp2 bn2 vpa x 0                           pa_wells
 xbuf   x vb vpa vdd 0                                     rep_buf
-xdiv   vpa 0 vcas voff                                    cas_div
+xdiv   vpa 0 vcas voff hp                                 cas_div
 
 * Second segment, held off for the first power-up (gates on VSS, cascode gates
-* on VOFF) and joined to the first for the second. The control block swaps
-* the values.
+* on VOFF) and joined to the first for the second, with the divider on its
+* high-power tap. The control block swaps the values.
 rinp2_on   inp2  inp   1t
 rinp2_off  inp2  0     1m
 rinn2_on   inn2  inn   1t
 rinn2_off  inn2  0     1m
 rcas2_on   vcas2 vcas  1t
 rcas2_off  vcas2 voff  1m
+rhp_on     hp    vdd   1t
+rhp_off    hp    0     1m
 
 * The cell draws its current through the centre tap, read by this probe. The
 * balun's secondary returns to VSS, as through the closed load switch; the
@@ -78,6 +80,8 @@ alter rinn2_on = 1m
 alter rinn2_off = 1t
 alter rcas2_on = 1m
 alter rcas2_off = 1t
+alter rhp_on = 1m
+alter rhp_off = 1t
 run
 meas tran iq_both_a avg i(vcell) from=24u to=28u
 meas tran vx_both find v(x) at=28u

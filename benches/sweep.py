@@ -8,7 +8,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.sweep_post import COARSE_DRIVES, COARSE_PERIODS, LEVEL_PERIODS, analyse, place_levels  # noqa: E402
+from benches.sweep_post import (COARSE_DRIVES, COARSE_PERIODS, COARSE_RAISE_DB, LEVEL_PERIODS,  # noqa: E402
+                                 SATURATION_DB, analyse, coarse_table, compression_db, estimates, place_levels, raised)
 from wigeon.measure import MeasureError  # noqa: E402
 from wigeon.simulate import Conditions, SimulationError, compose, run_text, trim  # noqa: E402
 
@@ -51,13 +52,27 @@ def main():
     code = int(round(trim(conditions)["code"]))
     print(f"trim_code = {code}")
 
-    # coarse run
+    # coarse run, raised once where the compression is soft
     plan = [drive + HIGH_POWER_OFFSET_DB * HIGH_POWER for drive in COARSE_DRIVES]
     coarse, seconds = sweep(conditions, "sweep_coarse", code, plan, tighten=COARSE_TIGHTEN,
                             periods=COARSE_PERIODS)
-    estimate = analyse(coarse, placed=False)
+    table = coarse_table(coarse)
+    raise_db = 0.0
+    if compression_db(table) < SATURATION_DB:
+        print(f"coarse_compression_db = {compression_db(table):.4f}")
+        plan = raised(plan)
+        raise_db = COARSE_RAISE_DB
+        coarse, more = sweep(conditions, "sweep_coarse_raised", code, plan, tighten=COARSE_TIGHTEN,
+                             periods=COARSE_PERIODS)
+        seconds += more
+        table = coarse_table(coarse)
+        if compression_db(table) < SATURATION_DB:
+            raise MeasureError(f"the gain falls only {compression_db(table):.2f} dB by the raised coarse "
+                               f"plan's top level of {plan[-1]:.1f} dBm, and {SATURATION_DB:g} dB is needed")
+    estimate = estimates(table)
     for name, value in estimate.items():
         print(f"coarse_{name} = {value:.4f}")
+    print(f"coarse_raise_db = {raise_db:.1f}")
     print(f"coarse_seconds = {seconds:.1f}")
 
     # placed run
@@ -81,4 +96,4 @@ if __name__ == "__main__":
     try:
         main()
     except (SimulationError, MeasureError) as error:
-        sys.exit(f"sweep: {error}")
+        sys.exit(f"sweep at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}: {error}")

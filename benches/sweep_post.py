@@ -44,6 +44,13 @@ STRESS = ("vpk_cs_v", "vpk_cg_gd_v", "vpk_cg_gs_v")
 COARSE_DRIVES = (-26.0, -12.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0)
 COARSE_WIDEST_DB = 3.0
 
+# Where the compression is soft (standard mode at ss_cold) the gain has not
+# fallen 3 dB by the top coarse level. The coarse run is then repeated once
+# with its upper six levels raised by this much.
+COARSE_RAISE_DB = 6.0
+COARSE_KEPT = 2
+SATURATION_DB = 3.0
+
 # Coarse levels of 24 periods, the last 12 read, move the estimates by about
 # 0.02 dB and cut the coarse run by a third.
 COARSE_PERIODS = 24
@@ -157,6 +164,27 @@ def level_table(record, length=T_LEVEL, periods=PERIODS):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+def raised(drives, raise_db=COARSE_RAISE_DB):
+    return (*drives[:COARSE_KEPT], *(drive + raise_db for drive in drives[COARSE_KEPT:]))
+
+
+def compression_db(table):
+    """Largest fall of the coarse gain below the placed run's reference gain."""
+    gain = table["pout_dbm"] - table["pavail_dbm"]
+    return float(gain[0] - gain.min() - reference_fall_db(table))
+
+
+def reference_fall_db(table):
+    """Fall of the gain from the lowest coarse level to the placed run's lowest
+    level, which lies 1.5 dB below the drive for 0 dBm out. Below compression
+    the gain falls about in proportion to the drive power, so it is
+    interpolated against milliwatts."""
+    drive = table["pavail_dbm"]
+    gain = table["pout_dbm"] - drive
+    reference_mw = 10 ** ((-gain[0] - BOTTOM_BELOW_DB) / 10)
+    return float(gain[0] - np.interp(reference_mw, 10 ** (drive / 10), gain))
+
+
 def estimates(table):
     """Drives for 0 dBm output, 1 dB compression and saturation from the coarse
     run. The first comes from the small-signal gain of the lowest level."""
@@ -165,10 +193,17 @@ def estimates(table):
     if table["pout_dbm"][0] >= 0:
         raise MeasureError(f"the lowest coarse level gives {table['pout_dbm'][0]:.2f} dBm out, "
                            "so it is not small-signal")
+
+    # Compression is read against the placed run's reference gain. Where it
+    # is soft, the gain has already fallen a few tenths of a dB at the placed
+    # run's lowest level, and against the -26 dBm gain the 1 dB estimate
+    # would miss the placed pair around it.
+    drive_0dbm = float(-gain[0])
+    fallen = reference_fall_db(table)
     return {
-        "drive_0dbm_dbm": float(-gain[0]),
-        "drive_1db_dbm": compression_1db(drive, gain, widest_db=COARSE_WIDEST_DB),
-        "drive_sat_dbm": saturation(drive, gain, widest_db=COARSE_WIDEST_DB),
+        "drive_0dbm_dbm": drive_0dbm,
+        "drive_1db_dbm": saturation(drive, gain, drop_db=1.0 + fallen, widest_db=COARSE_WIDEST_DB),
+        "drive_sat_dbm": saturation(drive, gain, drop_db=SATURATION_DB + fallen, widest_db=COARSE_WIDEST_DB),
     }
 
 
@@ -232,13 +267,13 @@ def write_csv(table, path):
                 table["vpk_cs_v"][k], table["vpk_cg_gd_v"][k], table["vpk_cg_gs_v"][k])) + "\n")
 
 
-def analyse(path, placed=True, high_power=False):
-    """Estimates of a coarse record (placed False), or the figures of a placed
-    one, which also leaves its level table beside the record."""
-    if not placed:
-        length = COARSE_PERIODS / FREQUENCY
-        return estimates(level_table(read_record(path, length), length, COARSE_MEASURED))
+def coarse_table(path):
+    length = COARSE_PERIODS / FREQUENCY
+    return level_table(read_record(path, length), length, COARSE_MEASURED)
 
+
+def analyse(path, high_power=False):
+    """Figures of a placed record, which also leaves its level table beside it."""
     record = read_record(path)
     table = level_table(record)
 

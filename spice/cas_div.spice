@@ -1,12 +1,16 @@
 * ------------------------------------------------------------------------------
-* cas_div.spice    cascode gate divider from VPA
+* cas_div.spice    cascode gate divider from VPA, one tap a mode
 * ------------------------------------------------------------------------------
-* VCAS is 0.65 of VPA, so the common-source drains follow the rail and keep
-* enough drain voltage at the slow corner for the swing that saturation
-* asks of them. Twenty equal units keep the ratio over the resistor corners.
-* VOFF, 0.45 of VPA, holds the common-gate gates of the segment that is off.
+* VCAS is 0.7 of VPA in the standard mode, for the common-source drains'
+* room at saturation at the slow corner. In the high-power mode HP shorts
+* the lowest three units, which brings VCAS to 11/17 (0.647) of VPA, where
+* the mode's common mode keeps its Rollett factor. Every tap stays on
+* resistors, because a series switch would make VCAS lag VPA at power-up.
+* VOFF, 0.45 of VPA in the standard mode, holds the common-gate gates of the
+* segment that is off. It falls to 6/17 of VPA in the high-power mode, where
+* no gate uses it.
 
-.subckt cas_div VPA VSS VCAS VOFF
+.subckt cas_div VPA VSS VCAS VOFF HP
 
 * ------------------------------------------------------------------------------
 * Divider
@@ -16,12 +20,12 @@ xrt2   top1  top2  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 xrt3   top2  top3  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 xrt4   top3  top4  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 xrt5   top4  top5  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
-xrt6   top5  top6  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
-xrt7   top6  VCAS  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrt6   top5  VCAS  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 xrm1   VCAS  mid1  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 xrm2   mid1  mid2  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 xrm3   mid2  mid3  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
-xrm4   mid3  VOFF  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrm4   mid3  mid4  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+xrm5   mid4  VOFF  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 xrb0   VOFF  bot0  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 xrb1   bot0  bot1  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 xrb2   bot1  bot2  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
@@ -31,6 +35,14 @@ xrb5   bot4  bot5  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 xrb6   bot5  bot6  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 xrb7   bot6  bot7  VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
 xrb8   bot7  VSS   VSS  sky130_fd_pr__res_high_po w=0.69 l=4.6
+
+* ------------------------------------------------------------------------------
+* High-power tap
+* ------------------------------------------------------------------------------
+* Thin oxide is safe here: bot5 sits at 3/20 of VPA (0.54 V at 3.6 V) and the
+* gate at VDD, so no pair passes 1.98 V with either rail absent.
+xsh    bot5  HP   VSS  VSS  sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
++ ad=4.35 as=5.8 pd=31.74 ps=42.32                              $ about 37 Ohm at ss, 1.62 V, 105 C, under 0.6 % of the three units at low resistors
 
 * ------------------------------------------------------------------------------
 * Decoupling
@@ -43,4 +55,5 @@ xcd2   VOFF  VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50              $ 5 pF, the 
 * ------------------------------------------------------------------------------
 cwcas  VCAS VSS  30f                                           $ 200 um of 2 um route to the CG gates
 cwoff  VOFF VSS  20f                                           $ 200 um to the mode switches
+cwhp   HP   VSS  15f                                           $ 150 um from seg_sw's buffer
 .ends cas_div

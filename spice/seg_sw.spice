@@ -7,10 +7,10 @@
 * open switch alone the gates still pick up part of the input swing.
 * Each switch turns on slowly and off fast, so the series and shunt
 * switches never conduct together. The series switches' gate edge couples
-* into the inputs and VB through their gate capacitance, so it is spread over
-* about a microsecond, which the replica loop follows.
+* into the inputs and VB, so it is spread over about a microsecond, which
+* the replica loop follows. HP, the buffered pin, selects cas_div's tap.
 
-.subckt seg_sw HP_EN INP INN INP2 INN2 VCAS VOFF VCAS2 VPA VDD VSS
+.subckt seg_sw HP_EN INP INN INP2 INN2 VCAS VOFF VCAS2 VPA VDD VSS HP
 
 * ------------------------------------------------------------------------------
 * Input buffer, VDD

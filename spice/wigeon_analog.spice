@@ -24,7 +24,7 @@ rwoutn outn_cell OUTN 1.95
 * ------------------------------------------------------------------------------
 * Mode switches
 * ------------------------------------------------------------------------------
-xmode  HP_EN INP INN inp2 inn2 vcas voff vcas2 vpa_bias VDD VSS seg_sw
+xmode  HP_EN INP INN inp2 inn2 vcas voff vcas2 vpa_bias VDD VSS hp seg_sw
 
 * ------------------------------------------------------------------------------
 * Bias and trim
@@ -32,7 +32,7 @@ xmode  HP_EN INP INN inp2 inn2 vcas voff vcas2 vpa_bias VDD VSS seg_sw
 xbuf   x vb_drive vpa_bias VDD VSS                        rep_buf
 xref   VDD VSS iref_out                                   bias_ref
 xdac   vpa_bias VDD VSS iref D4 D3 D2 D1 D0 EN x icopy    bias_dac
-xdiv   vpa_bias VSS vcas voff                             cas_div
+xdiv   vpa_bias VSS vcas voff hp                          cas_div
 xcmp   VDD VSS EN icopy ITRIM CMP                         trim_cmp
 
 * ------------------------------------------------------------------------------

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.sweep_post import COARSE_DRIVES, estimates, figures, place_levels
+from benches.sweep_post import (COARSE_DRIVES, SATURATION_DB, compression_db, estimates, figures,
+                                place_levels, raised, reference_fall_db)
 from wigeon.measure import (MeasureError, ampm_deg, at_drive, available_power_dbm,
                             compression_1db, drive_at, imd3_dbc, pae_pct, phasor,
                             power_dbm, read_wrdata, saturation, worst)
@@ -426,6 +427,65 @@ def test_estimates_from_coarse_levels():
     assert found["drive_0dbm_dbm"] == pytest.approx(-BENCH_GAIN_DB, abs=0.01)
     assert found["drive_1db_dbm"] == pytest.approx(bench_compression_drive_dbm(1.0), abs=0.1)
     assert found["drive_sat_dbm"] == pytest.approx(bench_compression_drive_dbm(3.0), abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Soft compression
+# ------------------------------------------------------------------------------
+# A gain that droops slowly from small signal before it saturates, as the
+# standard mode's does at ss_cold with VCAS at 0.7 VPA: 0.3 dB down at
+# -12 dBm and 3 dB down only near 6 dBm.
+def soft_gain_db(pin_dbm, droop=1.0):
+    drive = np.asarray(pin_dbm, dtype=float)
+    ratio = 10 ** ((drive + 14.7 - 19.5) / 10)
+    return 14.7 - droop * np.log10(1 + 10 ** ((drive + 12) / 10)) - 10 / 3 * np.log10(1 + ratio ** 3)
+
+
+def soft_table(levels, droop=1.0):
+    table = bench_table(levels)
+    table["pout_dbm"] = table["pavail_dbm"] + soft_gain_db(levels, droop)
+    return table
+
+
+def test_raised_plan_keeps_the_small_signal_levels():
+    assert raised(COARSE_DRIVES) == pytest.approx((-26.0, -12.0, -3.0, 0.0, 3.0, 6.0, 9.0, 12.0))
+
+
+def test_sharp_compression_needs_no_raised_plan():
+    assert compression_db(bench_table(COARSE_DRIVES)) >= SATURATION_DB
+    assert reference_fall_db(bench_table(COARSE_DRIVES)) == pytest.approx(0.0, abs=0.01)
+
+
+def test_soft_compression_short_on_the_first_plan():
+    assert compression_db(soft_table(COARSE_DRIVES, droop=0.5)) < SATURATION_DB
+    with pytest.raises(MeasureError, match="3.* dB is needed"):
+        estimates(soft_table(COARSE_DRIVES, droop=0.5))
+
+
+@pytest.mark.parametrize("droop", [0.5, 1.0, 1.5])
+def test_soft_compression_placed_pair_holds_1db(droop):
+    plan = COARSE_DRIVES
+    if compression_db(soft_table(plan, droop)) < SATURATION_DB:
+        plan = raised(plan)
+    coarse = soft_table(plan, droop)
+    assert reference_fall_db(coarse) > 0.05
+    levels = place_levels(**estimates(coarse))
+    found = figures(soft_table(levels, droop))
+    low, high = bracket_of(levels, found["pin_1db_dbm"])
+    assert high - low <= 2.0
+    assert levels[-4] <= found["pin_sat_dbm"] <= levels[-1]
+
+
+def test_soft_compression_missed_against_the_lowest_coarse_gain():
+    # 1 dB estimated against the -26 dBm gain: the placed run, which takes its
+    # reference 10 dB higher, finds 1 dB compression outside the placed pair
+    coarse = soft_table(COARSE_DRIVES, droop=1.0)
+    drive = coarse["pavail_dbm"]
+    gain = coarse["pout_dbm"] - drive
+    levels = place_levels(float(-gain[0]), compression_1db(drive, gain, widest_db=3.0),
+                          saturation(drive, gain, widest_db=3.0))
+    with pytest.raises(MeasureError, match="1 dB compression: the bracketing levels"):
+        figures(soft_table(levels, droop=1.0))
 
 
 # ------------------------------------------------------------------------------
