@@ -53,7 +53,7 @@ xosw   hp_en ret vpa vdd 0                                out_sw
 * the second segment's gates join VB. The drive runs at the tighter reltol
 * of the sweep, and the truncation error sets its step.
 .option method=gear num_threads=1
-.save i(vcell) v(rfout)
+.save i(vcell) v(rfout) v(xanalog.vcas)
 .tran 2n {t_end}
 
 .control
@@ -79,6 +79,19 @@ let t_down_exit = -1
 meas tran t_up_exit when up_error=0.02 cross=last from=$&t_up to=$&t_down
 meas tran t_down_exit when down_error=0.02 cross=last from=$&t_down to=$&t_rf
 
+* VCAS steps between its two taps, settled to 2 % of the step
+let std_from = t_up - 1u
+meas tran vcas_std avg v(xanalog.vcas) from=$&std_from to=$&t_up
+meas tran vcas_hp avg v(xanalog.vcas) from=$&high_from to=$&t_down
+meas tran vcas_back avg v(xanalog.vcas) from=$&low_from to=$&t_rf
+let vcas_step = vcas_std - vcas_hp
+let vcas_up_error = abs((v(xanalog.vcas) - vcas_hp) / vcas_step)
+let vcas_down_error = abs((v(xanalog.vcas) - vcas_back) / vcas_step)
+let t_vcas_up = -1
+let t_vcas_down = -1
+meas tran t_vcas_up when vcas_up_error=0.02 cross=last from=$&t_up to=$&t_down
+meas tran t_vcas_down when vcas_down_error=0.02 cross=last from=$&t_down to=$&t_rf
+
 * peak cell current through both changes
 let icell_peak = -1
 meas tran icell_peak max icell_a from=$&t_up to=$&t_rf
@@ -88,13 +101,22 @@ let rf_from = t_end - 20 * period
 let vout_rms = -1
 meas tran vout_rms rms v(rfout) from=$&rf_from to=$&t_end
 
+let measured = 0
 if t_up_exit > 0 and t_down_exit > 0 and icell_peak > 0 and vout_rms > 0
+  if t_vcas_up > 0 and t_vcas_down > 0 and vcas_step > 0
+    let measured = 1
+  end
+end
+if measured > 0
   let settle_up_us = 1e6 * (t_up_exit - t_up)
   let settle_down_us = 1e6 * (t_down_exit - t_down)
-  let settle_us = settle_up_us
-  if settle_down_us > settle_up_us
-    let settle_us = settle_down_us
-  end
+  let vcas_settle_up_us = 1e6 * (t_vcas_up - t_up)
+  let vcas_settle_down_us = 1e6 * (t_vcas_down - t_down)
+  let vcas_step_v = vcas_step
+  let vcas_std_v = vcas_std
+  let vcas_hp_v = vcas_hp
+  print vcas_settle_up_us vcas_settle_down_us vcas_step_v vcas_std_v vcas_hp_v
+  let settle_us = max(max(settle_up_us, settle_down_us), max(vcas_settle_up_us, vcas_settle_down_us))
   let icell_hp_ma = 1000 * up_final
   let icell_std_ma = 1000 * down_final
   let icell_peak_ma = 1000 * icell_peak
