@@ -39,8 +39,8 @@ xrb8   bot7  VSS   VSS  sky130_fd_pr__res_high_po w=1.41 l=4.6
 * ------------------------------------------------------------------------------
 * High-power tap
 * ------------------------------------------------------------------------------
-* Thin oxide is safe here: bot5 sits at 3/20 of VPA (0.54 V at 3.6 V) and the
-* gate at VDD, so no pair passes 1.98 V with either rail absent.
+* bot5 sits at 3/20 of VPA (0.54 V at 3.6 V) and the gate at VDD, so a thin
+* oxide device sees no pair above 1.98 V with either rail absent.
 xsh    bot5  HP   VSS  VSS  sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
 + ad=8.7 as=10.15 pd=63.48 ps=74.06                             $ 18 Ohm at ss, 1.62 V, 105 C, 0.46 % of the 4 kOhm it shorts
 

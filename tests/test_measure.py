@@ -477,8 +477,8 @@ def test_soft_compression_placed_pair_holds_1db(droop):
 
 
 def test_soft_compression_missed_against_the_lowest_coarse_gain():
-    # 1 dB estimated against the -26 dBm gain: the placed run, which takes its
-    # reference 10 dB higher, finds 1 dB compression outside the placed pair
+    # Estimated against the -26 dBm gain, 1 dB compression falls outside the
+    # placed pair, because the placed run takes its reference 10 dB higher.
     coarse = soft_table(COARSE_DRIVES, droop=1.0)
     drive = coarse["pavail_dbm"]
     gain = coarse["pout_dbm"] - drive
