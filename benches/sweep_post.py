@@ -195,7 +195,7 @@ def estimates(table):
                            "so it is not small-signal")
 
     # Compression is read against the placed run's reference gain. Where it
-    # is soft, the gain has already fallen a few tenths of a dB at the placed
+    # is soft, the gain has already fallen a tenth of a dB or more at the placed
     # run's lowest level, and against the -26 dBm gain the 1 dB estimate
     # would miss the placed pair around it.
     drive_0dbm = float(-gain[0])
