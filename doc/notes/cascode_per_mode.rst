@@ -158,8 +158,8 @@ step after each HP_EN edge in the row mode_settle, beside the cell current.
 With the divider's units at 2.7 kOhm, VCAS took 1.79 us to settle after the
 edge to the high-power mode at tt and 2.26 us at ss_hot and 25 C (mode
 bench, commit 4ea95fe's divider with the mode bench of commit 81f5379),
-which misses the 2 us of the row. The step to the high-power mode sees VCAS and
-VCAS2, 45 pF, behind about 10 kOhm.
+which misses the 2 us of the row. The step to the high-power mode sees
+VCAS and VCAS2, 45 pF, behind about 10 kOhm.
 
 Fix: the units were halved to 1.34 kOhm and the shunt widened to keep its
 share below 0.5 %. VCAS then settles in 1.32 us at ss_hot (mode bench,
@@ -463,9 +463,10 @@ inside their limits.
 8 Other benches
 ---------------
 
-The output at the rated drive after power-up and trim (row function) is
-15.44 dBm at ss_cold, its worst corner before at 14.64 dBm (system bench,
-ss_cold). Two mismatch samples of the trim bench at tt, ss_cold and ff_hot
+The output at the rated drive after power-up and trim (row function) lies
+between 15.29 dBm (ss_hot) and 17.27 dBm (ff_cold), with 15.44 dBm at
+ss_cold, where it was least before at 14.64 dBm (system bench, five
+corners). Two mismatch samples of the trim bench at tt, ss_cold and ff_hot
 gave a trimmed current of 15.45 to 19.58 mA and a high-power current of
 31.00 to 39.06 mA, against 14.76 to 21.24 mA and 29.52 to 42.48 mA (trim
 bench, ``--samples 2``). The core bench at 180 uA gives a cell current of
@@ -473,6 +474,11 @@ bench, ``--samples 2``). The core bench at 180 uA gives a cell current of
 segment with the divider on its high-power tap, at the five corners (core
 bench, ``--samples 0``).
 
-The ten-sample and thirty-sample runs of the trim bench, the trim_open,
-model and model_hp benches, the system bench at the other four corners and
+At tt the model agrees with the transistors within 0.13 dB of IMD3 at 8 dBm
+(row model_agreement, at most 2 dB), and IMD3 at 11 dBm is -28.94 dBc in the
+standard mode and -34.67 dBc in the high-power mode (model and model_hp
+benches, tt), where the stretch row stood at -28.9 dBc before.
+
+The ten-sample and thirty-sample runs of the trim bench, the trim_open
+bench, the model and model_hp benches at the four corners other than tt and
 the other three crossings were not run on this change.
