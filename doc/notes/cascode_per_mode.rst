@@ -19,7 +19,9 @@ comes from VCAS lagging VPA and a series switch between the divider and its
 an nfet_01v8 (60 by 0.15 um, twelve fingers) shorts the lowest three of the
 twenty units, its gate driven by seg_sw's buffered HP_EN (node HP, VDD
 domain). The divider's units are 1.34 kOhm (res_high_po, 1.41 by 4.6 um),
-which draws 123 uA at 3.3 V at tt.
+which draws 123 uA at 3.3 V at tt. Shorting two or four units would give
+0.667 or 0.625 VPA, so three units come closest to the 0.65 VPA at which the
+high-power mode was signed off.
 
 The taps in each mode are listed below (scratch deck of cas_div alone,
 operating point).
