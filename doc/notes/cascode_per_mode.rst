@@ -458,7 +458,9 @@ the crossing lies 0.06 dB under it.
 
 The higher VCAS lifts the replica's common-gate source with it, so the
 headroom of X above its floor (row x_floor) falls at ff_hot from 0.240 to
-0.067 V, above the 0.2 V that the row already holds back. The common-source
+0.067 V, above the 0.2 V that the row already holds back. At the trimmed
+code plus one it is 0.072 V there (loop bench, ff_hot, scratch copy of
+trimmed.py with the offset). The common-source
 peak rises to 1.64 V at ff_hot and AM-PM to 5.52 deg at ff_cold, both
 inside their limits.
 
