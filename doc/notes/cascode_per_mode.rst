@@ -151,6 +151,14 @@ at ss_cold, by one coarse run (about 13 s). At ss_cold the coarse estimate
 of 1 dB compression was 0.59 dBm and the placed run found 0.84 dBm, inside
 the pair at -0.36 and 1.55 dBm (sweep bench, ss_cold).
 
+The soft compression at ss_cold came from the load switch, which stayed
+closed there in standard mode and gave the drains the high-power mode's
+load (note on the load switch held closed in standard mode). With the
+switch open the coarse plan reaches 3 dB of compression at ss_cold without
+the raise (coarse_raise_db 0), and Psat is 15.71 dBm there (sweep bench,
+ss_cold, after the load switch's fix and the input balun's retune). The
+raised plan stays as the bench's guard.
+
 4 Mode change
 -------------
 
@@ -268,7 +276,10 @@ so code + 1 covers the 2 % at ff, and the high-power margin holds there with
 -------------------------
 
 The figures of the standard mode are listed below (sweep, sparam, startup,
-mode and loop benches, trimmed code of each corner).
+mode and loop benches, trimmed code of each corner). The ss_cold column was
+taken with the load switch held closed, before its fix, so its Psat, PAE
+and peak voltages are those of the high-power load. The datasheet gives the
+figures of the whole sign-off run after the fix.
 
 .. list-table::
    :header-rows: 1
