@@ -3,9 +3,13 @@
 * ------------------------------------------------------------------------------
 * One unit is 1/10 of IREF, about 0.95 uA. The sinks carry 29 + code units and
 * the VPA mirror gives four times that into X (180 uA at code 14 on a nominal
-* part) and two times that, less one unit, on ICOPY. The missing unit is half
+* part) and 2.05 times that, less one unit, on ICOPY. The missing unit is half
 * a step of ICOPY, so a search that keeps a bit while ICOPY is below the
 * tester current rounds to the nearest code instead of truncating.
+*
+* The extra 2.5 % on ICOPY is the cell's excess over 100 times the replica
+* current at the tester's conditions (1.6 % at ss to 4.1 % at ff), so the
+* search aims at the cell current and not at the replica's.
 
 .subckt bias_dac VPA VDD VSS IREF D4 D3 D2 D1 D0 EN X ICOPY
 
@@ -46,19 +50,50 @@ xs0    cs   D0   s0   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode takes the VPA-domain voltage off the 1.8 V sinks
-xmc    pd   VDD  cs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
+xmc    pd   ng   cs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16                                 $ 63 uA at code 31
+
+* The cascode's gate sits on two diodes, not on VDD, so the sinks' drains
+* stay near the reference diode's voltage over the VDD range. The diodes are
+* fed from the VPA mirror, and the weak pull-up only starts it.
+xpu1   pu   VSS  VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ two in series, under 1 uA
+xpu2   ng   VSS  pu   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpm    ng   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ 1/10 of the diode, 4.5 uA
+xng    ng   ng   nm   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ density of xmc
+xnm    nm   nm   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4
++ ad=0.58 as=0.87 pd=5.16 ps=7.74                                  $ density of the reference diode
 
 * ------------------------------------------------------------------------------
 * VPA mirror
 * ------------------------------------------------------------------------------
-* L = 2 keeps the X and ICOPY outputs in ratio as VPA and X move.
-xmpd   pd   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4
+* The diode is taken at its cascode's drain. Every output is cascoded, so the mirror devices all sit at the same
+* source-drain voltage and X, ICOPY and the diode keep their ratio whatever
+* voltage the replica and the comparator put on them. L = 2 for matching.
+xmpd   md   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74                                  $ 45 uA at 1.1 uA/um
-xmpx   X    pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=16
+xmpx   mx   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=16
 + ad=23.2 as=26.1 pd=164.64 ps=185.22                              $ x4, 180 uA into X
-xmpc   ICOPY pd  VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8
-+ ad=11.6 as=14.5 pd=82.32 ps=102.9                                $ x2, flows only while trim_cmp sinks it
+xmpc   mc   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=82 l=2 nf=8
++ ad=11.89 as=14.86 pd=84.38 ps=105.47                             $ x2.05, see the header
+
+xkd    pd   vcp  md   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74                                  $ same density as the mirror
+xkx    X    vcp  mx   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16
++ ad=23.2 as=26.1 pd=164.64 ps=185.22
+xkc    ICOPY vcp mc   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=82 l=1 nf=8
++ ad=11.89 as=14.86 pd=84.38 ps=105.47
+
+* cascode bias, about 0.4 V of source-drain voltage on the mirror
+xpb    vcp  vcp  VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ weak diode, 2 units
+xmb    sb   IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16                                  $ 2 units
+xmbc   vcp  VDD  sb   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Half step off ICOPY in trim mode
@@ -75,6 +110,8 @@ xmhc   ICOPY VDD ch   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 * ------------------------------------------------------------------------------
 cwpd   pd   VSS  10f                                           $ mirror gate line across three arrays
 cwcs   cs   VSS  6f
+cwng   ng   VSS  3f
+cwvcp  vcp  VSS  5f
 cwcp   ICOPY VSS 15f                                           $ 150 um route to trim_cmp
 cwd4   D4   VSS  30f                                           $ 300 um routes from the trim logic
 cwd3   D3   VSS  30f

@@ -19,9 +19,17 @@ xmen   a     EN   sense VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 * ------------------------------------------------------------------------------
 * Tester current mirror
 * ------------------------------------------------------------------------------
-xmi    ITRIM ITRIM VSS  VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8
+* Low-voltage cascode, biased by the tester current's own drop across rcb.
+* At balance n2 sits at n1 whatever the sense node's voltage, so the copy is
+* exact at the inverter's trip and not only at the diode's voltage.
+rcb    ITRIM u    VSS  sky130_fd_pr__res_high_po w=1 l=7            $ about 2.8 kOhm, 0.25 V at 90 uA
+xmi    n1    u    VSS  VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8
 + ad=2.9 as=4.35 pd=20.58 ps=30.87                                 $ 4.5 uA/um, 40 um2 for 0.5 % offset
-xmo    sense ITRIM VSS  VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8
+xmic   u     ITRIM n1  VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8
++ ad=2.9 as=4.35 pd=20.58 ps=30.87                                 $ near threshold, leaves n1 about 0.25 V
+xmo    n2    u    VSS  VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8
++ ad=2.9 as=4.35 pd=20.58 ps=30.87
+xmoc   sense ITRIM n2  VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8
 + ad=2.9 as=4.35 pd=20.58 ps=30.87
 xmoff  ITRIM enb   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ mirror off outside trim mode
@@ -61,5 +69,8 @@ cwa    a     VSS 3f
 cwit   ITRIM VSS 60f                                           $ pad and 300 um route from the tester pin
 cwsns  sense VSS 5f
 cwcmp  CMP   VSS 30f                                           $ 300 um route to the trim logic
+cwu    u     VSS 5f
+cwn    n1    VSS 3f
+cwn2   n2    VSS 3f
 cwenb  enb   VSS 5f
 .ends trim_cmp
