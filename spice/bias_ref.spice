@@ -41,8 +41,17 @@ xm4   gp   gp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=55 l=8 nf=11
 * ------------------------------------------------------------------------------
 * Output to the DAC
 * ------------------------------------------------------------------------------
-xm5   IREF gp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=220 l=8 nf=44
+xm5   ir5  gp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=220 l=8 nf=44
 + ad=31.9 as=33.35 pd=232.8 ps=243.3                               $ x4, 9.52 uA into the DAC's diode
+
+* The output's cascode gate hangs below VDD, so xm5 keeps its source-drain
+* voltage as VDD moves and IREF follows only the core.
+xm5c  IREF vpc  ir5  VDD  sky130_fd_pr__pfet_01v8_lvt w=110 l=1 nf=22
++ ad=15.95 as=17.4 pd=121.9 ps=132.9                               $ wide, little of xm5's headroom
+xpc   vpc  vpc  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                              $ weak diode, 0.6 uA
+xnc   vpc  gn   VSS  VSS  sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5
++ ad=3.625 as=4.35 pd=26.45 ps=31.74                               $ 1/4 of xm1
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -72,4 +81,5 @@ cwgn   gn   VSS  5f
 cwgp   gp   VSS  5f
 cwgc   gc   VSS  5f
 cwsb   sb   VSS  3f
+cwvpc  vpc  VSS  3f
 .ends bias_ref
