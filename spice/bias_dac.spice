@@ -3,11 +3,11 @@
 * ------------------------------------------------------------------------------
 * One unit is 1/10 of IREF, about 0.95 uA. The sinks carry 29 + code units and
 * the VPA mirror gives four times that into X (180 uA at code 14 on a nominal
-* part) and 2.046 times that, less one unit, on ICOPY. The missing unit is half
+* part) and 2.044 times that, less one unit, on ICOPY. The missing unit is half
 * a step of ICOPY, so a search that keeps a bit while ICOPY is below the
 * tester current rounds to the nearest code instead of truncating.
 *
-* The extra 2.3 % on ICOPY is the cell's excess over 100 times the replica
+* The extra 2.2 % on ICOPY is the cell's excess over 100 times the replica
 * current at the tester's conditions (1.6 % at ss to 4.1 % at ff), so the
 * search aims at the cell current and not at the replica's.
 
@@ -77,15 +77,15 @@ xmpd   md   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74                                  $ 45 uA at 1.1 uA/um
 xmpx   mx   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=16
 + ad=23.2 as=26.1 pd=164.64 ps=185.22                              $ x4, 180 uA into X
-xmpc   mc   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=81.84 l=2 nf=8
-+ ad=11.89 as=14.86 pd=84.38 ps=105.47                             $ x2.046, see the header
+xmpc   mc   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=81.75 l=2 nf=8
++ ad=11.85 as=14.81 pd=84.11 ps=105.14                             $ x2.044, see the header
 
 xkd    pd   vcp  md   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74                                  $ same density as the mirror
 xkx    X    vcp  mx   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16
 + ad=23.2 as=26.1 pd=164.64 ps=185.22
-xkc    ICOPY vcp mc   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=81.84 l=1 nf=8
-+ ad=11.89 as=14.86 pd=84.38 ps=105.47
+xkc    ICOPY vcp mc   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=81.75 l=1 nf=8
++ ad=11.85 as=14.81 pd=84.11 ps=105.14
 
 * cascode bias, about 0.4 V of source-drain voltage on the mirror
 xpb    vcp  vcp  VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6 nf=1
