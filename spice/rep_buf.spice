@@ -11,7 +11,7 @@
 * above the floor set by the replica's common-gate device.
 xmf    VPA  X    VB   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58                                  $ 120 uA, narrow for the level shift of X above its floor
-xrs    VB   VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=5.1         $ 5 kOhm sink, 140 uA at 0.7 V, pulls VB down fast at power-up
+xrs    VB   VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=5.1         $ 5.5 kOhm sink, 130 uA at 0.7 V, pulls VB down fast at power-up
 xcvb   VB   VSS  sky130_fd_pr__cap_mim_m3_1 w=64 l=64              $ 8 pF, so that RG damps the inputs' common mode down to 0.1 GHz; 4 pF let K fall to 0.93 in high-power mode
 
 * ------------------------------------------------------------------------------
