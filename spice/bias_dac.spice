@@ -2,14 +2,15 @@
 * bias_dac.spice    5-bit bias current DAC with VPA mirror
 * ------------------------------------------------------------------------------
 * One unit is 1/10 of IREF, about 0.95 uA. The sinks carry 29 + code units and
-* the VPA mirror gives four times that into X (180 uA at code 14 on a nominal
-* part) and 2.044 times that, less one unit, on ICOPY. The missing unit is half
-* a step of ICOPY, so a search that keeps a bit while ICOPY is below the
-* tester current rounds to the nearest code instead of truncating.
+* the VPA mirror gives four times that into X (about 176 uA at code 18 on a
+* nominal part) and 2.044 times that, less one unit, on ICOPY. The missing
+* unit is half a step of ICOPY, so a search that keeps a bit while ICOPY is
+* below the tester current rounds to the nearest code instead of truncating.
 *
-* The extra 2.2 % on ICOPY is the cell's excess over 100 times the replica
-* current at the tester's conditions (1.6 % at ss to 4.1 % at ff), so the
-* search aims at the cell current and not at the replica's.
+* The extra 2.2 % on ICOPY takes out the part of the cell's excess over 100
+* times the replica current that every corner shares (1.5 % at ss to 3.9 %
+* at ff at the tester's conditions), so the search aims at the cell current
+* and not at the replica's.
 
 .subckt bias_dac VPA VDD VSS IREF D4 D3 D2 D1 D0 EN X ICOPY
 
@@ -55,7 +56,7 @@ xmc    pd   ng   cs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
 
 * The cascode's gate sits on two diodes, not on VDD, so the sinks' drains
 * stay near the reference diode's voltage over the VDD range. The diodes are
-* fed from the VPA mirror, and the weak pull-up only starts it.
+* fed from the VPA mirror, and the weak pull-ups only start them.
 xpu1   pu   VSS  VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ two in series, under 1 uA
 xpu2   ng   VSS  pu   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
@@ -70,9 +71,10 @@ xnm    nm   nm   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4
 * ------------------------------------------------------------------------------
 * VPA mirror
 * ------------------------------------------------------------------------------
-* The diode is taken at its cascode's drain. Every output is cascoded, so the mirror devices all sit at the same
-* source-drain voltage and X, ICOPY and the diode keep their ratio whatever
-* voltage the replica and the comparator put on them. L = 2 for matching.
+* The diode is taken at its cascode's drain. Every output is cascoded, so the
+* mirror devices all sit at the same source-drain voltage and X, ICOPY and the
+* diode keep their ratio whatever voltage the replica and the comparator put
+* on them. L = 2 for matching.
 xmpd   md   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74                                  $ 45 uA at 1.1 uA/um
 xmpx   mx   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=16
@@ -87,7 +89,7 @@ xkx    X    vcp  mx   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16
 xkc    ICOPY vcp mc   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=81.75 l=1 nf=8
 + ad=11.85 as=14.81 pd=84.11 ps=105.14
 
-* cascode bias, about 0.4 V of source-drain voltage on the mirror
+* cascode bias, about 0.45 V of source-drain voltage on the mirror
 xpb    vcp  vcp  VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ weak diode, 2 units
 xmb    sb   IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2

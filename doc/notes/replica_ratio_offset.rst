@@ -25,3 +25,7 @@ ss_hot, 16.2 to 17.5 mA at ss_cold, 18.4 to 19.9 mA at ff_hot and 18.9 to
 some samples at those two corners raise SAT although their current is in
 range. The reference spreads by a factor of 2.0 over process and resistor
 corners, against 1.79 in the plan, and the DAC range is left open.
+
+The offset was later taken out. The tester mirror is cascoded so that it
+copies exactly at the trip, and ICOPY's ratio carries the cell's excess
+instead (note on the trim chain aimed at the cell current).
