@@ -3,14 +3,15 @@
 * ------------------------------------------------------------------------------
 * One unit is 1/10 of IREF, about 0.95 uA. The sinks carry 29 + code units and
 * the VPA mirror gives four times that into X (about 176 uA at code 18 on a
-* nominal part) and 2.044 times that, less one unit, on ICOPY. The missing
+* nominal part) and 1.978 times that, less one unit, on ICOPY. The missing
 * unit is half a step of ICOPY, so a search that keeps a bit while ICOPY is
 * below the tester current rounds to the nearest code instead of truncating.
 *
-* The extra 2.2 % on ICOPY takes out the part of the cell's excess over 100
-* times the replica current that every corner shares (1.5 % at ss to 3.9 %
-* at ff at the tester's conditions), so the search aims at the cell current
-* and not at the replica's.
+* The cell carries 1.5 % (ss) to 3.9 % (ff) more than 100 times the replica
+* current at the tester's conditions, and more where X sits lower. ICOPY's
+* cascode gate follows X, so its mirror device gains source-drain voltage,
+* and ICOPY current, as X falls. With its ratio this aims the search at the
+* cell current and not at the replica's.
 
 .subckt bias_dac VPA VDD VSS IREF D4 D3 D2 D1 D0 EN X ICOPY
 
@@ -79,15 +80,24 @@ xmpd   md   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74                                  $ 45 uA at 1.1 uA/um
 xmpx   mx   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=16
 + ad=23.2 as=26.1 pd=164.64 ps=185.22                              $ x4, 180 uA into X
-xmpc   mc   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=81.75 l=2 nf=8
-+ ad=11.85 as=14.81 pd=84.11 ps=105.14                             $ x2.044, see the header
+xmpc   mc   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=79.1 l=2 nf=8
++ ad=11.47 as=14.34 pd=81.4 ps=101.7                                $ x1.978, see the header
 
 xkd    pd   vcp  md   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74                                  $ same density as the mirror
 xkx    X    vcp  mx   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16
 + ad=23.2 as=26.1 pd=164.64 ps=185.22
-xkc    ICOPY vcp mc   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=81.75 l=1 nf=8
-+ ad=11.85 as=14.81 pd=84.11 ps=105.14
+xkc    ICOPY vcx mc   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=79.1 l=1 nf=8
++ ad=11.47 as=14.34 pd=81.4 ps=101.7
+
+* ICOPY's cascode gate follows X, so the lower X sits the larger ICOPY runs
+* through its mirror device's source-drain voltage.
+xfx    VPA  X    vcx  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ follower, gate only on X
+xfs    fs   IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16                                  $ 2 units
+xfc    vcx  VDD  fs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode bias, about 0.45 V of source-drain voltage on the mirror
 xpb    vcp  vcp  VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6 nf=1

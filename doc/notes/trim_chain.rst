@@ -8,7 +8,8 @@ The production trim runs at 25 C with VDD at 1.8 V and VPA at 3.3 V. The
 tester sources 90 uA into ITRIM, and the search in trim_sar sets the DAC code
 at which ICOPY balances the tester current in trim_cmp. The DAC sinks carry
 29 + code units of IREF / 10, and the VPA mirror gives four times that into X
-(IX) and 2.044 times that, less one unit, on ICOPY. The unit that is taken
+(IX) and 1.978 times that, less one unit, on ICOPY, whose cascode gate
+follows X. The unit that is taken
 off ICOPY during the search is half a step, so the search rounds. The
 replica loop sets VB so that the replica carries IX, and the cell carries
 about 100 times the replica current.
@@ -195,9 +196,11 @@ was touched.
        xpu2). The sinks' drains sit near the reference diode's voltage and
        no longer follow VDD.
    * - bias_dac
-     - ICOPY is 2.044 times the sinks (81.75 um against 80 um), so the
-       search aims the cell and not the replica at 200 times the tester
-       current (section 5).
+     - ICOPY's cascode gate (vcx) follows X through a follower (xfx, fed
+       by two units), so ICOPY's mirror device gains source-drain voltage,
+       and ICOPY current, as X falls. ICOPY is 1.978 times the sinks (79.1
+       um against 80 um). Together they aim the cell and not the replica at
+       200 times the tester current (sections 4 and 5).
    * - trim_cmp
      - The tester mirror is a low-voltage cascode (xmi and xmo below, xmic
        and xmoc above) biased by the tester current's own drop across rcb
@@ -227,15 +230,20 @@ about 0.35 V.
 4 Links after the change
 ------------------------
 
-The same links of the final circuit are listed below (the same runs as in
-section 2, on this commit's blocks). The ICOPY figure is taken against the
-ratio of 2.044.
+The same links of the circuit before ICOPY's cascode gate was put on X are
+listed below (the same runs as in section 2, commit 8fe2abc, ICOPY at 2.044
+with its cascode on vcp). The ICOPY figure is taken against that ratio. The
+final circuit differs only in ICOPY's ratio and cascode gate, which the
+following paragraphs cover. In the final circuit ICOPY runs 2.17 %
+(ss_cold), 3.34 % (tt), 3.57 % (ss_hot), 3.22 % (ff_cold) and 4.47 %
+(ff_hot) above 1.978 times its share at its flip voltage (same scratch
+deck).
 
 .. list-table::
    :header-rows: 1
    :widths: 36 13 13 13 13 12
 
-   * - Link (this circuit)
+   * - Link (8fe2abc)
      - tt
      - ss_hot
      - ss_cold
@@ -295,11 +303,21 @@ What is left of the chain's error is the replica-to-cell ratio. It comes
 largely from the replica's common-gate drain at X (1.8 to 2.3 V) against
 the cell's at VPA, through the common-gate device's drain-induced shift of
 the common-source drain, and it is larger at ff, where X sits lowest and
-the shift is strongest. The constant part is taken out by ICOPY's ratio of
-2.044 (section 5). The part that varies with process, about +-1.2 %, is
-left. Taking it out at its source needs X held at a fixed distance below
-VPA, which the follower cannot do, or a change to the replica, which is
-drawn in pa_core, and neither was attempted here.
+the shift is strongest. Over the five corners it falls by about 5.9 % for
+each volt that X rises.
+
+With ICOPY at a fixed ratio of 2.044 the chain's error spread over 2.46
+points (-1.04 to +1.42 %, section 8). Taking the ratio out at its source
+needs X held at a fixed distance below VPA, which rep_buf's follower cannot
+do, or a change to the replica, which is drawn in pa_core. It is taken out
+where the trim reads it instead. ICOPY's cascode gate follows X, so its
+mirror device's source-drain voltage rises as X falls, and ICOPY rises with
+it by the mirror device's channel-length modulation. This took about 2.3
+points off ff_hot against ss_cold (X 1.83 against 2.26 V), and the spread
+fell to 1.97 points. The rest does not follow X (ss_hot trims 1.0 point
+lower than ss_cold at nearly the same X). The follower's threshold mismatch
+(8.2 mV at W = 1, L = 1) moves ICOPY by about 0.04 %. ICOPY is unused
+outside trim mode, so the follower bears on nothing else.
 
 5 Rows
 ------
@@ -307,7 +325,7 @@ drawn in pa_core, and neither was attempted here.
 The trim bench gives the figures below at the tester's conditions on the
 nominal part (``signoff sim signoff/wigeon_pa.toml trim -j 3 --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --at vdd=1.8 --at vpa=3.3``,
-commit 8fe2abc). The second block is the same run on a scratch copy of
+commit COMMIT_FINAL). The second block is the same run on a scratch copy of
 spice whose cas_div has its VCAS tap at 14 of 20 units (0.7 VPA), which
 moves the common-source drains up by about 0.15 V.
 
@@ -328,17 +346,17 @@ moves the common-source drains up by about 0.15 V.
      - 11
      - 24
    * - Chain's error before rounding, iq_centre (%)
-     - -0.30
-     - -0.74
-     - -1.04
-     - +1.05
-     - +1.42
+     - -0.19
+     - -0.77
+     - +0.28
+     - +1.20
+     - +0.37
    * - Rounding (%), against half a step (%)
-     - +0.62, 1.06
-     - -0.47, 0.94
-     - +0.94, 1.25
-     - +0.92, 1.25
-     - -0.92, 0.94
+     - +0.50, 1.06
+     - -0.44, 0.94
+     - -0.39, 1.25
+     - +0.77, 1.25
+     - +0.12, 0.94
    * - Frozen code, worst rail extreme, iq_line (%)
      - -0.64
      - -0.76
@@ -346,11 +364,11 @@ moves the common-source drains up by about 0.15 V.
      - +0.89
      - +0.96
    * - iq_centre with VCAS at 0.7 VPA (%)
-     - -0.63
-     - -1.08
-     - -1.42
-     - +0.76
-     - +1.20
+     - -0.57
+     - -1.16
+     - -0.16
+     - +0.85
+     - +0.10
    * - iq_line with VCAS at 0.7 VPA (%)
      - -0.85
      - -1.02
@@ -363,12 +381,12 @@ The two decks were checked at ff_hot on scratch copies. A rail step held for
 and a sweep of ITRIM twice as slow moved the flip from 88.34 to 88.30 uA
 (0.04 %), although its rising and falling crossings then lay 0.63 uA apart.
 
-ICOPY's ratio of 2.044 was chosen so that the two cascode biases share the
-margin. The ratio of 2.05 gave -1.24 to +1.25 % on this cas_div and -1.63 to
-+1.03 % at 0.7 VPA (trim bench, the same blocks with the 6.4 kOhm sink, before
-the rep_buf change), so iq_centre holds at both taps by about 0.08 points
-and no more. If cas_div settles at 0.7 VPA, a ratio of 2.042 (81.67 um)
-centres the spread there.
+ICOPY's ratio of 1.978 was chosen so that the two cascode biases share the
+margin. The ratio of 1.983 gave -1.03 to +0.95 % on this cas_div and -1.41
+to +0.60 % at 0.7 VPA (trim bench, otherwise the final blocks), so the final
+ratio leaves iq_centre about 0.3 points inside its limit at both taps. If
+cas_div settles at 0.7 VPA, a ratio of 1.975 (79.0 um) centres the spread
+there.
 
 With 30 fixed-seed samples (``--samples 30``) the trimmed current stays
 inside 14.76 to 21.24 mA on every sample at the two binding corners, as
@@ -382,19 +400,25 @@ listed below (trim bench, 25 C, corner's supplies).
      - ss_cold
      - ff_hot
    * - Codes found
-     - 9 to 12
-     - 23 to 26
+     - 10 to 12
+     - 22 to 25
    * - Trimmed current, least to greatest
-     - 16.73 to 18.97 mA
-     - 17.22 to 19.85 mA
+     - 16.73 to 19.43 mA
+     - 16.89 to 19.82 mA
    * - Trimmed mean and sigma
-     - 17.67 mA, 0.583 mA (3.30 %)
-     - 18.38 mA, 0.705 mA (3.83 %)
+     - 17.81 mA, 0.661 mA (3.71 %)
+     - 18.14 mA, 0.709 mA (3.91 %)
    * - Both segments, least to greatest
-     - 33.25 to 37.80 mA
-     - 34.06 to 39.46 mA
+     - 33.25 to 38.70 mA
+     - 33.40 to 39.32 mA
 
-The thirty-sample run at these two corners took 204 s of wall time with
+The same run on commit 8fe2abc gave sigmas of 0.583 mA (3.30 %) and 0.705
+mA (3.83 %). The devices added since change the order in which ngspice
+draws the mismatch, so the thirty samples are not the same parts, and the
+follower on X moves ICOPY by only about 0.04 % for the 8 mV that a sample's
+X moves. The difference is taken as the spread of a thirty-sample estimate.
+
+The thirty-sample run at these two corners took 202 s of wall time with
 ``-j 3`` and 569 s of CPU time for 62 trim bench runs (30 samples and
 the nominal part at each corner). A sample costs about 8.8 s of CPU,
 and the nominal part about 20.5 s, of which the flip and rail decks take
@@ -433,10 +457,10 @@ copy of 806a8f5, and x_floor and x_top.
      - 1 at all five corners
      - 1
    * - trim_open_stress
-     - 1.965 V (ss_cold)
+     - 1.963 V (ss_cold)
      - 1.957 V (ss_cold)
    * - ibias, ibias_hp
-     - 0.508 mA (tt)
+     - 0.510 mA (tt)
      - 0.47 mA
    * - loop, loop_hp
      - 56.9 deg, 54.8 deg (ff_hot)
@@ -448,7 +472,7 @@ copy of 806a8f5, and x_floor and x_top.
      - 0.200 V (ss_hot)
      - 0.257 V (ss_hot, 6.4 kOhm sink, commit 68c0a60)
    * - startup_surge
-     - 20.23 mA (ff_hot)
+     - 20.21 mA (ff_hot)
      - 21.03 mA
    * - startup_surge_hp
      - 37.43 mA (ff_cold)
@@ -460,7 +484,7 @@ copy of 806a8f5, and x_floor and x_top.
      - SAT low on 30 samples at ss_cold and ff_hot
      - met
 
-The stress on trim_open rises by 8 mV. The worst pair is still the first
+The stress on trim_open rises by 6 mV. The worst pair is still the first
 inverter's output against VSS as EN rises and the charge on ICOPY reaches
 the sense node, and the cascoded mirror adds the charge on its inner node
 mc. The planted fault comparator_cascode_missing still fails
@@ -476,13 +500,14 @@ held). x_top still holds the 0.5 V that the plan asks for.
 The nominal part now trims to code 18 at tt, against 15 before and 14 in the
 plan, because the trim now asks for the cell's full current and the sinks'
 drains sit lower. The nominal corners need codes 11 to 24, and the thirty
-samples at ss_cold and ff_hot found 9 to 26, five codes from either end.
+samples at ss_cold and ff_hot found 10 to 25, six codes from either end.
 Moving tt back to code 14 with a shorter reference resistor would raise the
 current at code 14 by about 8 %, and with it the power-up surge at ff_hot
-(20.23 mA at code 14) past 21.24 mA, so the range was left as it is.
+(20.21 mA at code 14) past 21.24 mA, so the range was left as it is.
 
 The mode bench, which the follower's sink bears on, gives a settling time of
-0.82 us at ss_hot and a peak of 38.49 mA at ff_hot (25 C), as before.
+0.82 us at ss_hot and a peak of 38.49 mA at ff_hot (25 C), as before (commit
+8fe2abc, whose circuit differs only in ICOPY's cascode gate and ratio).
 
 Not run: the sweep, model, sparam and system benches, the mode bench at tt,
 ss_cold and ff_cold, the crossings, and the thirty-sample run at tt, ss_hot
@@ -508,6 +533,12 @@ section 3 was fitted instead. A 1 pF capacitor on the sinks' cascode gate,
 meant to hold IX back until VCAS rises, raised the surge at ff_hot to
 20.87 mA and the high-power surge to 42.18 mA, and was dropped.
 
+ICOPY at a fixed ratio first left the replica-to-cell ratio's process spread
+in the chain. At 2.044 with its cascode on vcp, iq_centre ran from -1.04 %
+(ss_cold) to +1.42 % (ff_hot) on this cas_div and from -1.42 % to +1.20 % at
+0.7 VPA (trim bench, commit 8fe2abc and its scratch copy), which met the row
+at both taps by 0.08 points. The cascode gate on X of section 4 replaced it.
+
 9 Error budget
 --------------
 
@@ -523,14 +554,14 @@ linearly against the specification's 18 %.
      - Run
    * - Mismatch after trim, trimmed sigma of the thirty-sample run at its
        worst corner times 2.7
-     - 10.3 %
-     - ff_hot, 0.705 mA (3.83 %) over thirty samples (section 5)
+     - 10.6 %
+     - ff_hot, 0.709 mA (3.91 %) over thirty samples (section 5)
    * - Rounding, half a step at the found code
      - 1.25 %
      - code 11 at ss_cold and ff_cold (section 5)
    * - Chain's error before rounding
-     - 1.42 %
-     - iq_centre at ff_hot (1.42 % at ss_cold with VCAS at 0.7 VPA)
+     - 1.20 %
+     - iq_centre at ff_cold (1.16 % at ss_hot with VCAS at 0.7 VPA)
    * - Frozen code over the four rail extremes
      - 0.96 %
      - iq_line at ff_hot (1.14 % with VCAS at 0.7 VPA)
