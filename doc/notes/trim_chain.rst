@@ -325,7 +325,7 @@ outside trim mode, so the follower bears on nothing else.
 The trim bench gives the figures below at the tester's conditions on the
 nominal part (``signoff sim signoff/wigeon_pa.toml trim -j 3 --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --at vdd=1.8 --at vpa=3.3``,
-commit COMMIT_FINAL). The second block is the same run on a scratch copy of
+commit 763be11). The second block is the same run on a scratch copy of
 spice whose cas_div has its VCAS tap at 14 of 20 units (0.7 VPA), which
 moves the common-source drains up by about 0.15 V.
 
