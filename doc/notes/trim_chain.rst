@@ -149,11 +149,11 @@ tester-mirror error both lower the trimmed current.
      - +3.32
      - +3.49
 
-The chain's error is the product of three links. The ICOPY output sat 1.2 to
-1.6 V further from VPA than the X output, and its L = 2 devices carried 4.0
-to 11.3 % more than their share, the most at ss, where the comparator's
-input sat highest. The tester mirror's output sat 0.19 to 0.22 V below its
-diode at the trip and sank 1.3 to 1.6 % too little. The cell carried 1.6 to
+The chain's error is the product of three links. The ICOPY output sat 1.3 to
+1.4 V further from VPA than the X output, and its L = 2 devices carried 4.0
+to 11.3 % more than their share, the most at ss. The tester mirror's output
+sat 0.17 to 0.22 V below its diode at the trip and sank 1.3 to 1.6 % too
+little. The cell carried 1.6 to
 4.1 % more than 100 times the replica. The first two lowered the trimmed
 current and the third raised it. The IX output alone copied exactly (within
 0.07 %) when ICOPY was held at V(X), so the mirror's matching was never at
@@ -162,7 +162,8 @@ fault, only its voltages.
 The part of the error that is the same at every corner is about -6 %, the
 midpoint of -1.9 % and -10.0 %. A tester current of 90 uA times 1.06 could
 take that out, but it would leave +-4.1 %, set by the ICOPY error's process
-spread (7.3 points) less the replica ratio's (2.5 points). The tester
+spread (7.3 points) and the replica ratio's (2.5 points), which add, because
+ss has the larger ICOPY error and the smaller ratio. The tester
 current stays at 90 uA, and every link is removed at its source instead.
 
 On the supply side the X output's source-drain voltage followed VPA while
@@ -186,7 +187,8 @@ was touched.
      - Every output of the VPA mirror has a pfet_g5v0d10v5 cascode (xkd,
        xkx, xkc), and the diode is taken at its cascode's drain. The cascode
        gate vcp comes from a weak diode (xpb, W/L = 1/6) fed by two units,
-       which leaves about 0.45 V across the mirror devices. X, ICOPY and the
+       which leaves between the 0.33 V of W/L = 1/4 and the 0.6 V of 1/8 across
+the mirror devices (section 8). X, ICOPY and the
        diode then copy at the same source-drain voltage whatever the replica
        and the comparator put on them.
    * - bias_dac
@@ -214,7 +216,7 @@ was touched.
    * - rep_buf
      - The follower's sink is 5.5 kOhm instead of 6.4 kOhm (l = 5.1 um).
        With the cascoded DAC the power-up surge at ff_hot was 20.62 mA, and
-       the stronger sink gives 20.23 mA, inside 3 % of the bound (section
+       the stronger sink gives 20.21 mA, inside 3 % of the bound (section
        7).
    * - trim bench
      - flip.sp and line.sp, run from benches/trim.py for the nominal part
@@ -315,8 +317,9 @@ mirror device's source-drain voltage rises as X falls, and ICOPY rises with
 it by the mirror device's channel-length modulation. This took about 2.3
 points off ff_hot against ss_cold (X 1.83 against 2.26 V), and the spread
 fell to 1.97 points. The rest does not follow X (ss_hot trims 1.0 point
-lower than ss_cold at nearly the same X). The follower's threshold mismatch
-(8.2 mV at W = 1, L = 1) moves ICOPY by about 0.04 %. ICOPY is unused
+lower than ss_cold with X 0.1 V apart). The follower's threshold mismatch
+(8.2 mV at W = 1, L = 1) moves ICOPY by an estimated 0.04 %, at the slope of
+about 5 % a volt that the corners show. ICOPY is unused
 outside trim mode, so the follower bears on nothing else.
 
 5 Rows
@@ -415,8 +418,8 @@ listed below (trim bench, 25 C, corner's supplies).
 The same run on commit 8fe2abc gave sigmas of 0.583 mA (3.30 %) and 0.705
 mA (3.83 %). The devices added since change the order in which ngspice
 draws the mismatch, so the thirty samples are not the same parts, and the
-follower on X moves ICOPY by only about 0.04 % for the 8 mV that a sample's
-X moves. The difference is taken as the spread of a thirty-sample estimate.
+follower on X moves ICOPY by an estimated 0.04 % for the few mV that a
+sample's X moves. The difference is taken as the spread of a thirty-sample estimate.
 
 The thirty-sample run at these two corners took 202 s of wall time with
 ``-j 3`` and 569 s of CPU time for 62 trim bench runs (30 samples and
@@ -486,16 +489,17 @@ copy of 806a8f5, and x_floor and x_top.
 
 The stress on trim_open rises by 6 mV. The worst pair is still the first
 inverter's output against VSS as EN rises and the charge on ICOPY reaches
-the sense node, and the cascoded mirror adds the charge on its inner node
-mc. The planted fault comparator_cascode_missing still fails
-trim_open_stress with 3.30 V at tt (trim_open bench on a patched copy of
-commit 73544e5, whose trim_cmp is the final one). Its second hunk now starts at line 65 of trim_cmp and applies
-without offset.
+the sense node. The rise is taken to be the charge on the cascoded mirror's
+inner node mc, which was not run apart. The planted fault
+comparator_cascode_missing still fails trim_open_stress with 3.30 V at tt
+(trim_open bench on a patched copy of commit 6c0109a). Its second hunk now
+starts at line 65 of trim_cmp and applies without offset.
 
-X sits about 0.05 V higher with the 5.5 kOhm sink (core bench, tt). At ss_hot (3.0 V, 105 C) IX falls
-by 0.17 % at X = 2.2 V and by 0.46 % at X = 2.3 V against X = 1.8 V, as the
-X output's cascode nears its edge (scratch deck of bias_ref and bias_dac, X
-held). x_top still holds the 0.5 V that the plan asks for.
+X sits about 0.05 V higher with the 5.5 kOhm sink (core bench, tt). At
+ss_hot (3.0 V, 105 C) IX falls by 0.17 % at X = 2.2 V and by 0.46 % at X =
+2.3 V against X = 1.8 V, as the X output's cascode nears its edge (scratch
+deck of bias_ref and bias_dac, X held). x_top still holds the 0.5 V that the
+plan asks for.
 
 The nominal part now trims to code 18 at tt, against 15 before and 14 in the
 plan, because the trim now asks for the cell's full current and the sinks'
