@@ -187,10 +187,10 @@ was touched.
      - Every output of the VPA mirror has a pfet_g5v0d10v5 cascode (xkd,
        xkx, xkc), and the diode is taken at its cascode's drain. The cascode
        gate vcp comes from a weak diode (xpb, W/L = 1/6) fed by two units,
-       which leaves between the 0.33 V of W/L = 1/4 and the 0.6 V of 1/8 across
-the mirror devices (section 8). X, ICOPY and the
-       diode then copy at the same source-drain voltage whatever the replica
-       and the comparator put on them.
+       which leaves between the 0.33 V of W/L = 1/4 and the 0.6 V of 1/8
+       across the mirror devices (section 8). X, ICOPY and the diode then
+       copy at the same source-drain voltage whatever the replica and the
+       comparator put on them.
    * - bias_dac
      - The sinks' cascode xmc has its gate on two diodes (xng at xmc's
        density, xnm at the reference diode's), fed by a 1/10 output of the
@@ -415,11 +415,11 @@ listed below (trim bench, 25 C, corner's supplies).
      - 33.25 to 38.70 mA
      - 33.40 to 39.32 mA
 
-The same run on commit 8fe2abc gave sigmas of 0.583 mA (3.30 %) and 0.705
-mA (3.83 %). The devices added since change the order in which ngspice
-draws the mismatch, so the thirty samples are not the same parts, and the
-follower on X moves ICOPY by an estimated 0.04 % for the few mV that a
-sample's X moves. The difference is taken as the spread of a thirty-sample estimate.
+The same run on commit 8fe2abc gave sigmas of 0.583 mA (3.30 %) and 0.705 mA
+(3.83 %). The devices added since change the order in which ngspice draws
+the mismatch, so the thirty samples are not the same parts, and the follower
+on X moves ICOPY by an estimated 0.04 % for the few mV that a sample's X
+moves. The difference is taken as the spread of a thirty-sample estimate.
 
 The thirty-sample run at these two corners took 202 s of wall time with
 ``-j 3`` and 569 s of CPU time for 62 trim bench runs (30 samples and
