@@ -522,20 +522,22 @@ and those of section 2 at 6.4 kOhm.
 ---------------------
 
 The first cascode bias for the VPA mirror (xpb at W/L = 1/8) left 0.6 V
-across the mirror devices, which would have left X about 0.1 V of room at
-ss_hot. xpb at 1/4 left 0.33 V and an ICOPY error of 0.26 %, so 1/6 was
-kept (scratch deck of bias_ref and bias_dac, tt). A single pull-up of L =
-100 um for the sinks' cascode diodes has no model bin, so ngspice stopped
-with "could not find a valid modelname" (trim bench, tt). Two L = 20 um
-devices in series replace it. Fed from that pull-up alone, the diodes moved
-the sinks' drains with VPA and left iq_line at +-1.0 %, which the feed from
-the VPA mirror took out. Doubling L in the reference's pfet mirror to 16 um
-did not lower IREF's VDD sensitivity and slowed the reference's start, and a
-scratch deck with IREF held first at 0.6 V and then at gp showed that 0.33
-of the 0.55 % came from xm5's own source-drain voltage. The cascode of
-section 3 was fitted instead. A 1 pF capacitor on the sinks' cascode gate,
-meant to hold IX back until VCAS rises, raised the surge at ff_hot to
-20.87 mA and the high-power surge to 42.18 mA, and was dropped.
+across the mirror devices, which by estimate would have left the X output's
+cascode no room at ss_hot, where X sits 0.76 V below a 3.0 V rail. xpb at
+1/4 left 0.33 V and an ICOPY error of 0.26 %, so 1/6 was kept (scratch deck
+of bias_ref and bias_dac, tt). A single pull-up of L = 100 um for the sinks'
+cascode diodes has no model bin, so ngspice stopped with "could not find a
+valid modelname" (trim bench, tt). Two L = 20 um devices in series replace
+it. Fed from that pull-up alone, the diodes moved the sinks' drains with VPA
+and left iq_line at up to 1.48 % (ff_hot, trim bench, commit 68c0a60), which
+the feed from the VPA mirror brought to 1.25 %. Doubling L in the
+reference's pfet mirror to 16 um did not lower IREF's VDD sensitivity and
+slowed the reference's start, and a scratch deck with IREF held first at 0.6
+V and then at gp showed that 0.33 of the 0.55 % came from xm5's own source-
+drain voltage. The cascode of section 3 was fitted instead. A 1 pF capacitor
+on the sinks' cascode gate, meant to hold IX back until VCAS rises, raised
+the surge at ff_hot to 20.87 mA and the high-power surge to 42.18 mA, and
+was dropped.
 
 ICOPY at a fixed ratio first left the replica-to-cell ratio's process spread
 in the chain. At 2.044 with its cascode on vcp, iq_centre ran from -1.04 %
@@ -562,7 +564,8 @@ linearly against the specification's 18 %.
      - ff_hot, 0.709 mA (3.91 %) over thirty samples (section 5)
    * - Rounding, half a step at the found code
      - 1.25 %
-     - code 11 at ss_cold and ff_cold (section 5)
+     - code 11 at ss_cold and ff_cold on the nominal part (1.28 % at code
+       10, the lowest of the thirty samples)
    * - Chain's error before rounding
      - 1.20 %
      - iq_centre at ff_cold (1.16 % at ss_hot with VCAS at 0.7 VPA)
