@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * One unit is 1/10 of IREF, about 0.95 uA. The sinks carry 29 + code units and
 * the VPA mirror gives four times that into X (about 176 uA at code 18 on a
-* nominal part) and 1.978 times that, less one unit, on ICOPY. The missing
+* nominal part) and 1.975 times that, less one unit, on ICOPY. The missing
 * unit is half a step of ICOPY, so a search that keeps a bit while ICOPY is
 * below the tester current rounds to the nearest code instead of truncating.
 *
@@ -80,14 +80,14 @@ xmpd   md   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74                                  $ 45 uA at 1.1 uA/um
 xmpx   mx   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=16
 + ad=23.2 as=26.1 pd=164.64 ps=185.22                              $ x4, 180 uA into X
-xmpc   mc   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=79.1 l=2 nf=8
-+ ad=11.47 as=14.34 pd=81.4 ps=101.7                                $ x1.978, see the header
+xmpc   mc   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=79.0 l=2 nf=8
++ ad=11.46 as=14.32 pd=81.3 ps=101.6                                $ x1.975, see the header
 
 xkd    pd   vcp  md   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74                                  $ same density as the mirror
 xkx    X    vcp  mx   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16
 + ad=23.2 as=26.1 pd=164.64 ps=185.22
-xkc    ICOPY vcx mc   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=79.1 l=1 nf=8
+xkc    ICOPY vcx mc   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=79.0 l=1 nf=8
 + ad=11.47 as=14.34 pd=81.4 ps=101.7
 
 * ICOPY's cascode gate follows X, so the lower X sits the larger ICOPY runs
