@@ -14,7 +14,10 @@
 xanalog INP INN OUTP OUTN VPA VDD VSS ITRIM en d4 d3 d2 d1 d0 cmp HP_EN wigeon_analog
 
 * pin receivers and drivers
-.model pin_in  adc_bridge (in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=150p fall_delay=150p)
+* A receiver switches at VDD/2 with no band between its thresholds. With a
+* band, a clock edge crossed it as 0 to X to 1, which Icarus takes as two
+* rising edges, and the search decided a second bit on a stale comparator.
+.model pin_in  adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=150p fall_delay=150p)
 .model pin_out dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p
 + input_load=1f)
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=400p
