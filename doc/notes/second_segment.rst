@@ -169,3 +169,7 @@ The trim bench searches once, in standard mode at 25 C, and reads the cell
 current with HP_EN high from the same run (iq_hp_ma), so the high-power
 quiescent current costs no second search. Over its fifty samples it lies
 between 29.95 and 39.26 mA against 29.52 to 42.48 mA (row iq_trim_hp).
+
+VCAS has since moved to 0.7 VPA in the standard mode and 0.647 VPA in the
+high-power mode, with the divider's units at 1.34 kOhm (note on the cascode
+bias per mode).

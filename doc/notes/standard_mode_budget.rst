@@ -173,3 +173,7 @@ corner). Every locked row holds at every corner.
      - 2.75
      - 4.19 (ss_cold)
      - at least 1
+
+VCAS has since moved to 0.7 VPA in the standard mode and 0.647 VPA in the
+high-power mode, with the divider's units at 1.34 kOhm (note on the cascode
+bias per mode).

@@ -12,6 +12,10 @@ one transient. All figures below are from the schematic.
 The coarse run drives -26, -12, -9, -6, -3, 0, 3 and 6 dBm of available
 power. The drive for 0 dBm output is estimated from the gain at -26 dBm, and
 the 1 dB and 3 dB compression drives are interpolated across the 3 dB steps.
+When the gain has not fallen 3 dB by the top level, the coarse run is
+repeated once with its upper six levels 6 dB higher, and the bench fails
+naming the corner and the level if that run falls short as well (note on the
+cascode bias per mode, section 3).
 The placed levels are listed below.
 
 .. list-table::
