@@ -56,8 +56,8 @@ The blocks and their signals are shown below.
                                |    pa_wells: npn of every well      (neutralisation of both
                                |                            |          segments, common-mode RC)
    HP_EN --> seg_sw (series and shunt switches, VCAS2 on VCAS or VOFF) --> INP2/INN2, VCAS2
-   bias_ref --IREF--> bias_dac (5 bit, VPA mirror) --IX--> X --> rep_buf (follower, clamp) --> VB
-                         |                          cas_div (0.65 and 0.45 VPA) --> VCAS, VOFF
+   bias_ref --IREF--> bias_dac (5 bit, cascoded VPA mirror) --IX--> X --> rep_buf (follower, clamp) --> VB
+                         |                          cas_div (0.7 or 0.647, 0.45 VPA) --> VCAS, VOFF
                          +--ICOPY--> trim_cmp <-- ITRIM (tester, 90 uA)
                                         | CMP
    CLK RST_N TRIM_EN CODE_IN[4:0] --> trim_sar --> D[4:0] EN, CODE[4:0] DONE SAT

@@ -14,6 +14,24 @@ DAC, and a production trim sets it to 18 mA of quiescent current. A second
 segment of the same cell, switched in by the pin HP_EN, gives a high-power
 mode of at least 17 dBm from the same trim.
 
+The blocks and their signals are shown below.
+
+```
+           balun_in                 pa_core (drawn)                     balun_out
+RFIN 50R --||||-- INP/INN --RG-- CS halves (own wells) -- CG halves -- OUTP/OUTN --||||-- RFOUT 50R
+                            |    body 4k to drain        | VCAS   |          centre tap VPA
+              in_damp (gates' CM)   second segment (INP2/INN2, VCAS2)        out_sw (load switch
+                            VB   replica 1:100 --------- X        out_damp   in the balun's return)
+                            |    pa_wells: npn of every well      (neutralisation of both
+                            |                            |          segments, common-mode RC)
+HP_EN --> seg_sw (series and shunt switches, VCAS2 on VCAS or VOFF) --> INP2/INN2, VCAS2
+bias_ref --IREF--> bias_dac (5 bit, cascoded VPA mirror) --IX--> X --> rep_buf (follower, clamp) --> VB
+                      |                          cas_div (0.7 or 0.647, 0.45 VPA) --> VCAS, VOFF
+                      +--ICOPY--> trim_cmp <-- ITRIM (tester, 90 uA)
+                                     | CMP
+CLK RST_N TRIM_EN CODE_IN[4:0] --> trim_sar --> D[4:0] EN, CODE[4:0] DONE SAT
+```
+
 The power cell pa_core, with both segments, is drawn (layout/pa_core.py) and
 every transistor figure of the amplifier is simulated with its extracted
 netlist, its parallel fingers merged, and an estimate of its strap
