@@ -412,3 +412,128 @@ signoff/wigeon_pa.toml whose figures the datasheet gives.
        long pull-up, and the follower sinks 120 uA.
      - Row mode_peak at 25 C and mode_settle at five corners (mode bench,
        2 ns step limit), and the planted fault segment_pullup_fast.
+
+6 Review of the second segment and of the trim-accuracy plan
+-------------------------------------------------------------
+
+The two-segment amplifier of commit 806a8f5 was read and run (G1 to G6),
+and the plan for the trim's accuracy and the standard mode's margin was
+reviewed before the work (A1 to A5). Runs are on the extracted pa_core with
+the other blocks as schematics, and "the sign-off run" is the whole run of
+signoff/wigeon_pa.toml whose figures the datasheet gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The trim left the nominal part 4.8 % low at tt, 8.7 % at ss_hot
+       and 2.1 % at ff_hot at the tester's conditions, and two of thirty
+       samples at ss_cold trimmed below 14.76 mA. ICOPY's mirror output sat
+       1.4 V further from VPA than X's, the tester mirror's output sat
+       below its diode, the comparator tripped about 1.5 % below balance,
+       and the cell carried 2.8 to 5.6 % more than 100 times the replica.
+     - High
+     - Every VPA mirror output cascoded, the tester mirror a low-voltage
+       cascode, the reference's output cascoded, ICOPY's cascode gate on X
+       and its ratio at 1.975, so that the chain is aimed at the cell
+       current (note on the trim chain). The macro's pin receivers switch
+       at VDD/2, which ended a double clock edge in the search (note on the
+       search that kept its first bit).
+     - Rows iq_centre and iq_line at five corners on the nominal part,
+       iq_trim_30 and iq_trim_30_hp on thirty samples at five corners, and
+       the error budget in the note on the trim chain, section 9.
+   * - G2
+     - Psat 14.24 dBm at ss_hot and 13.97 dBm at the crossing
+       ss_hot_fast_passives, and the sweep bench's coarse plan could not
+       reach 3 dB of compression at ss_cold with VCAS at 0.7 VPA.
+     - High
+     - VCAS at 0.7 VPA in the standard mode and 0.647 VPA in the
+       high-power mode through a shunt across the divider's lowest units,
+       on resistors in every state. The coarse plan is raised once where
+       the compression is soft. The soft compression at ss_cold came from
+       the load switch held closed (G6).
+     - Row psat_target (14.5 dBm, binding) and rollett_hp_margin (1.15)
+       at five corners, the mode bench with the VCAS step, and the
+       crossings in the note on the crossings.
+   * - G3
+     - The power-up surge had 1 % of margin at ff_hot, and the trim's
+       change moves the settled current at ff.
+     - Medium
+     - The follower's sink at 5.5 kOhm and the divider's units at
+       1.34 kOhm.
+     - Rows surge_margin, surge_margin_hp and mode_peak_margin at five
+       corners.
+   * - G4
+     - tools/datasheet.py stamped the tables with the checkout's HEAD,
+       which names a later commit after a document-only change.
+     - Low
+     - The stamp is the newest commit that touched the design or its
+       benches, written only when every file that the run read, outside
+       build, is the same in the checkout and nothing in the design is
+       uncommitted.
+     - tests/test_datasheet.py (matching, changed and missing inputs, a
+       run without inputs, the stamp in a repository with a later
+       document commit, an uncommitted change).
+   * - G5
+     - The review said that the strap resistance raised the core's least
+       mu, which fell from 1.007 to 1.005. merge_fingers' docstring said
+       that w becomes the sum of the widths. The README had lost the block
+       diagram.
+     - Low
+     - The record was corrected and mu's closeness to 1 explained beside
+       its row and in the datasheet, section 5. The docstring says what
+       the code writes. The diagram is back in the README.
+     - Reading only. No test covers documents.
+   * - G6
+     - The small-signal gain was 14.60 dB at ss_cold against 17.3 dB or
+       more elsewhere.
+     - Medium
+     - The load switch stayed closed in standard mode at ss_cold, because
+       RET's bias resistor loaded the level shifter's input; it now has an
+       inverter of its own (note on the load switch held closed). The
+       input balun was set for ss_cold with the high-power transfer held,
+       and in_damp's capacitors lowered to 0.35 pF (note on the gain at
+       ss_cold).
+     - Row gain_margin (16 dB) at five corners; the sparam bench prints
+       RET's level (ret_v).
+   * - A1
+     - A chain aimed at the replica would leave the cell 2.8 to 5.6 % high.
+     - High
+     - The chain is aimed at the cell current; the part of the ratio that
+       grows as X falls is followed by ICOPY's cascode gate on X.
+     - Row iq_centre, and the core bench at 180 uA at the tester's
+       conditions in the note on the trim chain.
+   * - A2
+     - A series switch on the cascode tap would make VCAS lag VPA and bring
+       the power-up surge back.
+     - High
+     - The high-power tap is a shunt across the divider's lowest units, on
+       resistors in every state.
+     - Rows startup_surge, startup_surge_hp, surge_margin and
+       surge_margin_hp, both rail orders and both modes.
+   * - A3
+     - A centring row on the trimmed current would hold the rounding too.
+     - Medium
+     - The trim bench reads the flip current with the code held and
+       prints the rounding apart, beside half a step at that code.
+     - Row iq_centre (iq_centre_pct), with iq_rounding_pct and
+       iq_half_step_pct printed beside it.
+   * - A4
+     - The budget understated its mismatch and rounding lines.
+     - Medium
+     - The mismatch line is the trimmed sigma of the thirty-sample run at
+       its worst corner, times 2.7.
+     - The budget in the note on the trim chain, section 9, and in the
+       datasheet, section 9.3, from the sign-off run.
+   * - A5
+     - No row saw split rails, and tt's supply change read zero.
+     - Medium
+     - The trim bench steps the frozen code's rails through the four
+       extremes in one transient.
+     - Row iq_line at five corners on the nominal part.
