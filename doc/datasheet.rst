@@ -689,18 +689,22 @@ common-source gates are cut from the inputs and held at VSS, its
 common-gate gates sit on VOFF (0.45 VPA), and the load switch in the output
 balun's return is open, so the drains see 240 Ohm. In high-power mode the
 second segment's gates join the inputs and VCAS, and the load switch closes,
-so the drains see 120 Ohm. Both segments share the replica, so the one trim
-in standard mode at 25 C (section 9) sets both, and the high-power quiescent
-current follows by matching.
+so the drains see 120 Ohm. The common-gate gates sit at 0.7 VPA in the
+standard mode, for the common-source drains' room at saturation, and at
+0.647 VPA in the high-power mode, where the lower bias keeps the mode's
+Rollett factor above 1.15. Both taps come from one resistor divider, whose
+three lowest units a shunt switch shorts in the high-power mode. Both
+segments share the replica, so the one trim in standard mode at 25 C
+(section 9) sets both, and the high-power quiescent current follows by
+matching.
 
 11.2 Mode change
 ~~~~~~~~~~~~~~~~
 
-Change HP_EN with the drive off. The cell current settles to 2 % of its new
-value within 2 us of either edge at every corner; the series switches'
-gates rise over about 1.8 us, which keeps the coupling of their edge into
-VB small.
-The peak cell current through the change stays within the high-power mode's
+Change HP_EN with the drive off. The cell current and VCAS, which steps by
+about 0.17 V, settle to 2 % of their new values within 2 us of either edge
+at every corner. The series switches' gates rise over about 1.8 us, which
+keeps the coupling of their edge into VB small. The peak cell current through the change stays within the high-power mode's
 bound of 42.48 mA at 25 C. The rated drive may then be applied. The mode
 bench checks both edges and the output power after them at every corner
 (rows mode_settle, mode_peak and mode_function in section 5).
