@@ -88,7 +88,8 @@ The macro's pins are listed below.
      - ground
    * - ITRIM
      - input
-     - tester reference current in trim mode (90 uA), open in the field
+     - tester reference current in trim mode (90 uA, the pin at 0.88 to
+       0.97 V), open in the field
    * - CLK, RST_N, TRIM_EN
      - input
      - trim clock (1 us), reset (active low), trim mode
