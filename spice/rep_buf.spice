@@ -18,8 +18,11 @@ xcvb   VB   VSS  sky130_fd_pr__cap_mim_m3_1 w=64 l=64              $ 8 pF, so th
 * Loop compensation
 * ------------------------------------------------------------------------------
 * A series resistor here gave the loop a flat gain above 1 past the VB pole,
-* so the capacitor goes straight to VSS.
-xcx    X    VSS  sky130_fd_pr__cap_mim_m3_1 w=104.5 l=104.5        $ 22 pF, unity gain near 6 MHz, see the power-up surge note
+* so the capacitor goes straight to VSS. When VPA comes up last, X falls
+* while VCAS catches up, and the replica carries the capacitor's discharge on
+* top of the DAC current, which the cell copies a hundred times over. 12 pF
+* rang and gave more.
+xcx    X    VSS  sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6          $ 15 pF, unity gain 5 to 8 MHz; 22 pF exceeded the surge margin at the trimmed code
 
 * ------------------------------------------------------------------------------
 * Clamp while VDD is absent
