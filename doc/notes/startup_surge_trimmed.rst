@@ -397,10 +397,73 @@ The sparam bench after the change gives a least Rollett factor of 2.16
 (ff_hot) and 1.20 in the high-power mode (ff_hot), a least mu of 1.005
 (ss_hot) and 1.011 (ff_cold), and 17.44 dB of gain (ss_cold).
 
-6 Not run
+6 Mismatch
+----------
+
+The margin rows hold the nominal part. The peak rides on each part's own
+settled current, about 10 % above it at ff_hot with VDD first, so a part
+that trims high carries a higher peak. Three mismatch samples at ff_hot and
+ff_cold are listed below (startup_trimmed bench through a scratch
+configuration with a row at those corners and three samples, after the
+change, 25 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - Code
+     - Settled, standard
+     - Peak, standard
+     - Settled, high-power
+     - Peak, high-power
+   * - ff_hot, 1
+     - 23
+     - 19.43 mA
+     - 21.18 mA
+     - 38.82 mA
+     - 39.93 mA
+   * - ff_hot, 2
+     - 24
+     - 18.48 mA
+     - 20.34 mA
+     - 36.74 mA
+     - 38.01 mA
+   * - ff_hot, 3
+     - 25
+     - 18.26 mA
+     - 20.38 mA
+     - 36.17 mA
+     - 37.76 mA
+   * - ff_cold, 1
+     - 10
+     - 19.39 mA
+     - 20.59 mA
+     - 38.74 mA
+     - 40.34 mA
+   * - ff_cold, 2
+     - 10
+     - 18.31 mA
+     - 19.64 mA
+     - 36.40 mA
+     - 38.23 mA
+   * - ff_cold, 3
+     - 12
+     - 18.51 mA
+     - 20.07 mA
+     - 36.67 mA
+     - 39.04 mA
+
+Sample 1 at ff_hot settles 6.4 % above the nominal part and peaks at
+21.18 mA, above the margin of 20.60 mA and 0.06 mA under the bound of
+21.24 mA. Sample 1 at ff_cold peaks at 20.59 mA. A part at the top of
+the trimmed currents seen so far (19.80 mA, fifty samples, whole sign-off
+run of commit c48cf7d) would peak near 21.8 mA at ff_hot by the same 10 %,
+an estimate that was not run. No row holds the surge over samples.
+
+7 Not run
 ---------
 
-Mismatch samples of the startup_trimmed bench, the trim rows with samples,
+Mismatch samples beyond those of section 6, the trim rows with samples,
 the crossings, the system, sweep and model benches and the planted faults
 were not run on this change. No planted fault touches rep_buf. Only the
 trimmed code at 25 C was run for the margin rows, with the tester's rails
