@@ -475,8 +475,8 @@ their own.
        therefore holds for tone spacings well below 182 MHz. No run at a
        wider spacing was made.
    * - Gate bias (VB)
-     - replica loop, unity gain at 4.6 to 7.3 MHz over the corners (loop
-       bench), 2 pF on VB and 22 pF on X
+     - replica loop, unity gain at 5.3 to 8.2 MHz over the corners (loop
+       bench with 15 pF on X), 8 pF on VB
      - VB moves by 0.62 mV at 20 MHz, so the loop does not follow the
        envelope. At tone spacings near or below the loop's unity-gain
        frequency the loop is expected to track the average envelope, which

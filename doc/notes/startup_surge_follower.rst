@@ -24,3 +24,7 @@ short at ss_hot, section 2) has more winding resistance in its primary.
 With the 30 pF capacitor still on X it gave 21.221 mA at ff_cold (startup
 bench, extracted), so the balun alone would have met the row by 19 uA. The
 22 pF capacitor is kept for its larger margin.
+
+The capacitor on X has since gone to 15 pF, for the surge at the trimmed
+code after the trim chain's rework (note on the power-up surge at the
+trimmed code).

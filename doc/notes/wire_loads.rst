@@ -58,6 +58,6 @@ The loads are listed below.
      - within the block
      - 3 to 10 fF
 
-The loads are small against the decoupling on VB (2 pF), X (22 pF) and VCAS
-(10 pF). They matter most for the comparator's sense node and the logic
+The loads are small against the decoupling on VB (8 pF), X (15 pF) and VCAS
+(30 pF), the values now drawn from the schematics. They matter most for the comparator's sense node and the logic
 routes, whose edges they slow.
