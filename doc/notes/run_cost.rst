@@ -421,3 +421,42 @@ its children was 43 minutes 27 seconds of user time and 1 minute 45 seconds
 of system time, against the 200 CPU-minutes allowed, so a two-core machine
 would need about 25 minutes. Before the fingers were merged the one-segment
 cell took 184 CPU-minutes.
+
+8 Thirty samples and the trim's accuracy
+-----------------------------------------
+
+The trim's accuracy work added the rows iq_trim_30 and iq_trim_30_hp on
+thirty samples at five corners, iq_centre and iq_line on the nominal part,
+and the start-up bench at the trimmed code. signoff runs samples 1 to 30
+of each corner once, and the ten-sample rows read the first ten of them, so
+the trim bench runs 155 times (thirty samples and the nominal part at each
+corner). The flip and rail-extreme decks run for the nominal part only.
+
+``.ci/run`` on a clean clone of commit dee6149 with an empty HOME, on the
+eight-core machine, ended SIGNOFF PASS for signoff/pa_core.toml and
+signoff/wigeon_pa.toml in about 11 minutes. The CPU time it printed for
+its children was 67 minutes 43 seconds of user time and 1 minute 41
+seconds of system time, against the 100 CPU-minutes that this step allows,
+so a two-core machine would need about 35 minutes. The ngspice CPU time
+that the run's logs record is listed below by bench, in minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU-minutes
+   * - trim, 155 runs
+     - 20.5
+   * - sweep, sweep_hp
+     - 7.4, 7.7
+   * - model, model_hp
+     - 7.5, 6.2
+   * - mode
+     - 3.5
+   * - sparam, system
+     - 2.0, 1.9
+   * - startup_trimmed, loop, trim_open, ibias, startup
+     - 1.1, 0.6, 0.3, 0.1, below 0.1
+   * - planted faults (neutralisation_uncrossed, segment_pullup_fast,
+       comparator_cascode_missing)
+     - 2.3, 1.9, 0.3
