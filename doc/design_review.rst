@@ -463,12 +463,18 @@ signoff/wigeon_pa.toml whose figures the datasheet gives.
        crossings in the note on the crossings.
    * - G3
      - The power-up surge had 1 % of margin at ff_hot, and the trim's
-       change moves the settled current at ff.
+       change moves the settled current at ff. After the rework a nominal
+       part trims to code 18, not 14, and at its trimmed code the surge
+       reached 20.77 mA at ff_hot and 25 C with VDD first.
      - Medium
-     - The follower's sink at 5.5 kOhm and the divider's units at
-       1.34 kOhm.
-     - Rows surge_margin, surge_margin_hp and mode_peak_margin at five
-       corners.
+     - The follower's sink at 5.5 kOhm, the divider's units at 1.34 kOhm,
+       and the loop capacitor on X at 15 pF in place of 22 pF. The
+       start-up bench also runs at the trimmed code (startup_trimmed). The
+       surge over mismatch samples is not judged yet, and one sample at
+       ff_hot peaked 0.06 mA under the 21.24 mA bound, so it stands in
+       signoff/pending (note on the power-up surge at the trimmed code).
+     - Rows surge_margin and surge_margin_hp at the trimmed code at 25 C,
+       and mode_peak_margin, at five corners on the nominal part.
    * - G4
      - tools/datasheet.py stamped the tables with the checkout's HEAD,
        which names a later commit after a document-only change.

@@ -41,21 +41,28 @@ with estimated wire loads.
 
 | Figure | Standard mode | High-power mode | Limit, standard and high-power |
 |---|---|---|---|
-| Saturated output power, least | 14.24 dBm (ss_hot) | 17.75 dBm (ss_hot) | 14 dBm, 17 dBm |
-| PAE at saturation, least | 26.0 % (ss_hot) | 30.0 % (ss_hot) | 18 %, 25 % |
-| AM-PM, greatest | 4.28 deg (ff_cold) | 3.04 deg (ff_cold) | 12 deg |
-| Quiescent current after trim, 25 C, fifty samples | 15.07 to 19.80 mA | 29.95 to 39.26 mA | 14.76 to 21.24 mA, 29.52 to 42.48 mA |
-| Least Rollett factor with the package | 2.28 (ff_hot) | 1.20 (ff_hot) | 1 |
+| Saturated output power, least | 14.66 dBm (ss_hot) | 17.72 dBm (ss_hot) | 14 dBm, 17 dBm |
+| PAE at saturation, least | 26.6 % (ff_hot) | 29.4 % (ss_hot) | 18 %, 25 % |
+| AM-PM, greatest | 5.29 deg (ff_cold) | 2.66 deg (ff_cold) | 12 deg |
+| Quiescent current after trim, 25 C, thirty samples a corner | 16.30 to 20.13 mA | 32.83 to 39.91 mA | 14.76 to 21.24 mA, 29.52 to 42.48 mA |
+| Trim's error before rounding, nominal part | -1.03 to +0.98 % | | +-1.5 % |
+| Frozen code over the four rail extremes, nominal part | -1.02 to +1.14 % | | +-1.5 % |
+| Small-signal gain, least | 17.44 dB (ss_cold) | | 16 dB |
+| Least Rollett factor with the package | 2.16 (ff_hot) | 1.20 (ff_hot) | 1, 1.15 |
 | Least mu with the package | 1.005 (ss_hot) | 1.011 (ff_cold) | 1 |
-| Replica loop phase margin, least | 55.7 deg (ff_hot) | 53.6 deg (ff_hot) | 45 deg |
-| Power-up peak cell current, greatest | 21.03 mA (ff_hot) | 39.08 mA (ff_cold) | 21.24 mA, 42.48 mA |
-| Mode change: settling, peak at 25 C | 0.82 us (ss_hot), 38.5 mA (ff_hot) | | 2 us, 42.48 mA |
-| Bias and trim current, tt | 0.47 mA | 0.47 mA | 0.8 mA |
+| Replica loop phase margin, least | 49.8 deg (ff_hot) | 48.0 deg (ff_hot) | 45 deg |
+| Power-up peak cell current at code 14, greatest | 18.74 mA (ff_cold) | 37.21 mA (ff_cold) | 21.24 mA, 42.48 mA |
+| Power-up peak at the trimmed code, 25 C, greatest | 20.10 mA (ff_hot) | 38.54 mA (ff_cold) | 20.60 mA, 41.21 mA |
+| Mode change: settling, peak at 25 C | 1.33 us (ss_hot), 38.40 mA (ff_cold) | | 2 us, 41.21 mA |
+| Bias and trim current, tt | 0.57 mA | 0.59 mA | 0.8 mA |
 
-The figures are those of the whole sign-off run of commit c48cf7d
+The figures are those of the whole sign-off run of `.ci/run` on a clean
+clone of commit dee6149, whose design is that of commit 0ad2bda
 (transistors, extracted pa_core, five corners), which the datasheet's
-tables give in full. The high-power rows and the mode change are the
-project's own, in signoff/wigeon_pa.toml.
+tables give in full. The high-power rows, the trim's accuracy, the gain,
+the peaks at the trimmed code and the mode change are the project's own, in
+signoff/wigeon_pa.toml. The peaks at the trimmed code and through the mode
+change are held 3 % below the bounds of the trimmed current.
 
 ## 1 Documents
 
