@@ -12,3 +12,8 @@ output above VDD.
 
 Fix: a 0.45 pF MIM capacitor on the sense node. The same bench then gave
 1.87 V at tt, 1.86 V at ff_hot and 1.87 V at ss_cold.
+
+Later changes to the blocks around the comparator raised the figure, to
+1.957 V at ss_cold in the sign-off run of commit c48cf7d and 1.963 V at
+ss_cold in the clean-clone sign-off run of commit dee6149 (row
+trim_open_stress, at most 1.98 V).
