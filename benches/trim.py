@@ -39,14 +39,20 @@ def centring(conditions, code):
         if figure not in found:
             raise SimulationError(f"flip: the deck printed no {figure}")
 
+    return centre(found["flip_ua"], found["iq_ma"], code)
+
+
+def centre(flip_ua, iq_ma, code):
+    """The cell current that the tester current would give with a continuous
+    code, from the flip current and the cell current at the held code."""
     # ICOPY carries half a step less than its share during the search
     units = 2 * (FIXED_UNITS + code)
-    flip_ua = found["flip_ua"] * units / (units - 1)
-    centre_ma = found["iq_ma"] * TESTER_UA / flip_ua
-    return {"iq_flip_ua": found["flip_ua"],
+    share_ua = flip_ua * units / (units - 1)
+    centre_ma = iq_ma * TESTER_UA / share_ua
+    return {"iq_flip_ua": flip_ua,
             "iq_centre_ma": centre_ma,
             "iq_centre_pct": 100.0 * (centre_ma / TARGET_MA - 1),
-            "iq_rounding_pct": 100.0 * (found["iq_ma"] / centre_ma - 1),
+            "iq_rounding_pct": 100.0 * (iq_ma / centre_ma - 1),
             "iq_half_step_pct": 100.0 / units}
 
 
@@ -58,7 +64,12 @@ def line(conditions, code):
     missing = [figure for figure in corners if figure not in found]
     if missing:
         raise SimulationError(f"line: the deck printed no {missing[0]}")
-    return {figure: found[figure] for figure in corners} | {"iq_line_pct": max((found[f] for f in corners), key=abs)}
+    return {figure: found[figure] for figure in corners} | {"iq_line_pct": worst(found[f] for f in corners)}
+
+
+def worst(changes):
+    """The change of largest magnitude, with its sign."""
+    return max(changes, key=abs)
 
 
 def main():
