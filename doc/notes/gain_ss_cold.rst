@@ -49,8 +49,11 @@ temperature, with the code trimmed at 25 C.
      - 18.49 dB
      - 14.08, 14.24 dB
 
-The row gain_margin (at least 16 dB in standard mode at five corners) is
-missed at ss_cold. Section 3 gives the cause, which lies in out_sw.
+The row gain_margin (at least 16 dB in standard mode at five corners) was
+missed at ss_cold with these columns. Section 3 gives the cause, which lay
+in out_sw. With out_sw's fix, the trim chain's rework and the cascode bias
+per mode the gain at ss_cold is 17.44 dB, the least of the five corners
+(clean-clone sign-off run of commit dee6149).
 
 2 Where the gain goes
 ---------------------
@@ -116,7 +119,8 @@ holds hpb at only 0.73 V, too low for the level shifter's 5 V device to flip,
 so the switch stays on. The bench's power-up, in which VPA and VDD ramp
 together in 2 us, already ends in this state.
 
-Fix, in out_sw and not part of this change: RET's resistor is fed from an
+Fix, in out_sw (note on the load switch held closed in standard mode):
+RET's resistor is fed from an
 inverter of its own on HP_EN (pfet_01v8 1 by 0.15 um, nfet_01v8 0.5 by
 0.15 um), so that the resistor no longer loads the level shifter's input.
 With this study copy of out_sw the figures at ss_cold are listed below.
