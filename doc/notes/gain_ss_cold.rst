@@ -370,3 +370,11 @@ out_sw study copy and the emulation, the sparam bench at ss_hot with the
 code raised by 1 found an operating point of the amplifier away from its
 power-up state, which the bench reported as an error. The same run with the
 code raised by 2 did not.
+
+in_damp's capacitors went back to 0.5 pF once the load switch's fix had
+returned the gain. At 0.35 pF the high-power mode's Rollett factor was
+1.127 at the crossing ss_cold_high_supply (``make crossings`` on commit
+dee6149), against the 1.15 that the row rollett_hp_margin holds at the five
+corners. At 0.5 pF it is 1.24 there, and the least gain of the five corners
+is 17.34 dB at ss_cold, against 17.44 dB (sparam bench at five corners and
+at the crossing, study copy of the blocks with in_damp at 0.5 pF).
