@@ -636,11 +636,10 @@ open ITRIM also gives), when DONE never rises, or when its cell current at
 25 C with the fused code lies outside 14.76 to 21.24 mA.
 
 ``make trim-part CORNER=ss_hot SEED=3`` runs this procedure on one mismatch
-sample of a corner (README, production trim). The parts run so far are
-listed below (``make trim-part`` on the clean clone of commit 6ad181e,
-extracted pa_core, before the trim chain's rework of section 9.3, so their
-codes are no longer those of the current design). The current is the cell
-current at 25 C with the corner's supplies and the fused code.
+sample of a corner (README, production trim). Two parts are listed below
+(``make trim-part`` on the design of commit 0ad2bda, extracted pa_core).
+The current is the cell current at 25 C with the corner's supplies and the
+fused code.
 
 .. list-table::
    :header-rows: 1
@@ -653,18 +652,18 @@ current at 25 C with the corner's supplies and the fused code.
      - 105 C
      - Verdict
    * - tt, seed 1 (sample 10001)
-     - 15
+     - 18
      - 1, 0
-     - 18.561 mA
-     - 15.475 mA (-16.6 %)
-     - 21.985 mA (+18.5 %)
+     - 19.523 mA
+     - 16.014 mA (-18.0 %)
+     - 23.299 mA (+19.3 %)
      - pass
    * - ss_hot, seed 3 (sample 30001)
-     - 21
+     - 24
      - 1, 0
-     - 15.585 mA
-     - 12.691 mA (-18.6 %)
-     - 18.719 mA (+20.1 %)
+     - 16.971 mA
+     - 13.525 mA (-20.3 %)
+     - 20.648 mA (+21.7 %)
      - pass
 
 9.2 Drift with the frozen code
