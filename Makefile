@@ -65,7 +65,7 @@ signoff: all
 # ------------------------------------------------------------------------------
 SAMPLES   ?= 200
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_fast_passives ff_cold_slow_passives
-SHORTEST  := startup loop trim trim_open ibias sparam sweep mode
+SHORTEST  := startup startup_trimmed loop trim trim_open ibias sparam sweep mode
 SEED      ?= 1
 BODY_TIED    := $(BUILD)/body_tied
 BODY_DESIGNS := self_biased=spice body_tied=$(BODY_TIED)

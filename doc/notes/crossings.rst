@@ -209,3 +209,107 @@ in standard mode and 37.31 mA in high-power mode, against final currents of
 18.75 and 37.31 mA (``signoff sim signoff/crossings/crossings.toml startup
 --corner ss_hot_fast_passives --samples 0 --at code=7``, commit c48cf7d), so
 they are not listed as open.
+
+Run after the trim's accuracy work
+----------------------------------
+
+``make crossings`` was run once, whole, on the design of commit dee6149
+(build/crossings.log, eight benches at each of the four crossings, pa_core
+extracted). The sweep, sparam and mode benches were then run again at every
+crossing on commit 749b2e1, after in_damp's capacitors went back to 0.5 pF
+(``signoff sim signoff/crossings/crossings.toml BENCH --corner`` with the
+four crossings). The start-up bench at the trimmed code (startup_trimmed),
+which the make target did not list then and lists now, was run at the four
+crossings once, before in_damp's change, which moves no bias current. The
+figures that bind are listed below, from the later runs where there are
+two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_hot_fast_passives
+     - ff_cold_slow_passives
+   * - psat (dBm)
+     - 17.50
+     - 14.81
+     - 14.49
+     - 17.46
+   * - pae_sat (%)
+     - 32.9
+     - 27.1
+     - 26.3
+     - 31.9
+   * - vpk_cs (V)
+     - 1.43
+     - 1.25
+     - 1.23
+     - 1.55
+   * - vpk_cg_gd, vpk_off_cg_gd (V)
+     - 4.24, 5.13
+     - 3.11, 3.85
+     - 3.14, 3.88
+     - 4.07, 4.95
+   * - rollett, rollett_hp
+     - 3.37, 1.24
+     - 2.29, 1.37
+     - 3.09, 1.57
+     - 2.27, 1.12
+   * - gain_margin (dB)
+     - 17.42
+     - 17.64
+     - 17.12
+     - 18.32
+   * - loop, loop_hp (deg)
+     - 56.8, 54.0
+     - 50.8, 49.4
+     - 57.8, 56.3
+     - 52.8, 50.9
+   * - startup_surge, startup_surge_hp at code 14 (mA)
+     - 18.01, 36.10
+     - 17.68, 35.07
+     - 22.66, 45.06, missed
+     - 15.25, 27.14
+   * - surge_margin, surge_margin_hp at the trimmed code, 25 C (mA)
+     - 19.21, 38.00
+     - 19.03, 36.15
+     - 17.97, 35.63
+     - 20.10, 37.58
+   * - mode_settle (us), mode_peak at 25 C (mA)
+     - 0.72, 37.3
+     - 1.26, 36.9
+     - 0.98, 36.3
+     - 1.09, 38.2
+   * - iq_centre, iq_line (%)
+     - -0.03, -1.00
+     - 0.22, 1.14
+     - -0.03, -1.00
+     - 0.22, 1.14
+   * - trim_open_stress (V)
+     - 1.963
+     - 1.943
+     - 1.963
+     - 1.943
+
+Psat at ss_hot_fast_passives is 14.49 dBm, so the specification's 14 dBm
+now holds at every crossing (13.97 dBm before the cascode bias was set per
+mode). The project's design target psat_target of 14.5 dBm, judged at the
+five corners, is missed there by 0.01 dB and is listed in signoff/pending.
+
+The high-power mode's Rollett factor is 1.12 at ff_cold_slow_passives,
+against the 1.15 of the row rollett_hp_margin at the five corners, as on
+commit c48cf7d (1.12). It is listed in signoff/pending. At
+ss_cold_high_supply it was 1.127 with in_damp at 0.35 pF in the whole run,
+and is 1.24 with 0.5 pF.
+
+The two start-up rows at code 14 are missed at ss_hot_fast_passives only,
+where the untrimmed part's final current at 105 C is already 22.66 mA. The
+part trims to code 11 there, and the start-up bench at that code gives a
+peak of 21.15 mA in standard mode and 42.13 mA in high-power mode at
+105 C, equal to their final currents (``signoff sim
+signoff/crossings/crossings.toml startup --corner ss_hot_fast_passives
+--samples 0 --at code=11``). The iq_centre and iq_line rows repeat those of
+ss_cold and ff_hot, because the trim runs at the tester's conditions and the
+crossings differ from those corners only in supplies and temperature.
