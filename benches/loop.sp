@@ -41,6 +41,10 @@ vcell  vpa vpa_cell 0
 xbout  outp outn vpa_cell rfout ret 0                     balun_out
 xosw   hp_en ret vpa vdd 0                                out_sw
 
+* The drains sit at VPA through the output balun. Without this guess the
+* operating point at ss_hot found a branch with the drains below VSS.
+.nodeset v(outp)={vpa} v(outn)={vpa}
+
 * ------------------------------------------------------------------------------
 * Loop injection at VB
 * ------------------------------------------------------------------------------
