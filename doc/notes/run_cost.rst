@@ -440,6 +440,16 @@ seconds of system time, against the 100 CPU-minutes that this step allows,
 so a two-core machine would need about 35 minutes. The ngspice CPU time
 that the run's logs record is listed below by bench, in minutes.
 
+A second clean-clone run, of commit 44d7f15, took 89 minutes 17 seconds of
+user time for the same benches, 35 to 45 % more in every bench, and
+failed at the loop bench (note on the loop bench's operating point). The
+run of commit 098fccf, which ended SIGNOFF PASS for both configurations,
+took 66 minutes 58 seconds of user time and 1 minute 39 seconds of system
+time, in 10 minutes 43 seconds. The same work thus costs up to about 90
+CPU-minutes on this machine under another load, which leaves only about
+10 % of the 100 CPU-minutes as margin; the trim bench's drift runs on
+samples 11 to 30, which no row reads, are the first cost to take out.
+
 .. list-table::
    :header-rows: 1
 

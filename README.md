@@ -41,25 +41,24 @@ with estimated wire loads.
 
 | Figure | Standard mode | High-power mode | Limit, standard and high-power |
 |---|---|---|---|
-| Saturated output power, least | 14.66 dBm (ss_hot) | 17.72 dBm (ss_hot) | 14 dBm, 17 dBm |
-| PAE at saturation, least | 26.6 % (ff_hot) | 29.4 % (ss_hot) | 18 %, 25 % |
-| AM-PM, greatest | 5.29 deg (ff_cold) | 2.66 deg (ff_cold) | 12 deg |
+| Saturated output power, least | 14.72 dBm (ss_hot) | 17.71 dBm (ss_hot) | 14 dBm, 17 dBm |
+| PAE at saturation, least | 26.8 % (ff_hot) | 29.3 % (ss_hot) | 18 %, 25 % |
+| AM-PM, greatest | 5.48 deg (ff_cold) | 2.52 deg (ff_cold) | 12 deg |
 | Quiescent current after trim, 25 C, thirty samples a corner | 16.30 to 20.13 mA | 32.83 to 39.91 mA | 14.76 to 21.24 mA, 29.52 to 42.48 mA |
 | Trim's error before rounding, nominal part | -1.03 to +0.98 % | | +-1.5 % |
 | Frozen code over the four rail extremes, nominal part | -1.02 to +1.14 % | | +-1.5 % |
-| Small-signal gain, least | 17.44 dB (ss_cold) | | 16 dB |
+| Small-signal gain, least | 17.34 dB (ss_cold) | | 16 dB |
 | Least Rollett factor with the package | 2.16 (ff_hot) | 1.20 (ff_hot) | 1, 1.15 |
 | Least mu with the package | 1.005 (ss_hot) | 1.011 (ff_cold) | 1 |
-| Replica loop phase margin, least | 49.8 deg (ff_hot) | 48.0 deg (ff_hot) | 45 deg |
-| Power-up peak cell current at code 14, greatest | 18.74 mA (ff_cold) | 37.21 mA (ff_cold) | 21.24 mA, 42.48 mA |
-| Power-up peak at the trimmed code, 25 C, greatest | 20.10 mA (ff_hot) | 38.54 mA (ff_cold) | 20.60 mA, 41.21 mA |
+| Replica loop phase margin, least | 49.3 deg (ff_hot) | 47.6 deg (ff_hot) | 45 deg |
+| Power-up peak cell current at code 14, greatest | 18.75 mA (ff_cold) | 37.22 mA (ff_cold) | 21.24 mA, 42.48 mA |
+| Power-up peak at the trimmed code, 25 C, greatest | 20.11 mA (ff_hot) | 38.56 mA (ff_cold) | 20.60 mA, 41.21 mA |
 | Mode change: settling, peak at 25 C | 1.33 us (ss_hot), 38.40 mA (ff_cold) | | 2 us, 41.21 mA |
 | Bias and trim current, tt | 0.57 mA | 0.59 mA | 0.8 mA |
 
 The figures are those of the whole sign-off run of `.ci/run` on a clean
-clone of commit dee6149, whose design is that of commit 0ad2bda
-(transistors, extracted pa_core, five corners), which the datasheet's
-tables give in full. The high-power rows, the trim's accuracy, the gain,
+clone of commit 098fccf (transistors, extracted pa_core, five corners),
+which the datasheet's tables give in full. The high-power rows, the trim's accuracy, the gain,
 the peaks at the trimmed code and the mode change are the project's own, in
 signoff/wigeon_pa.toml. The peaks at the trimmed code and through the mode
 change are held 3 % below the bounds of the trimmed current.
@@ -174,14 +173,15 @@ below.
 | dummy_diffusion_on_vss | the drawn cell's outer dummy diffusions strapped to VSS instead of the well body | LVS of pa_core |
 | segment_pullup_fast | the series switches' pull-up in seg_sw drawn as strong as the pull-down, so their gate edge reaches VB at once at the mode change | mode_peak |
 
-The datasheet's figures come from the whole sign-off run of commit c48cf7d
-on this machine, which ended SIGNOFF PASS for both configurations. The last
-clean-clone run of `.ci/run` is recorded in the note on CI's run cost,
-section 7, with its CPU time. signoff/pending lists three open items: the
-stretch rows on IMD3 at 11 dBm (missed at four corners) and on the standard
-mode's Psat target of 14.3 dBm (missed at ss_hot), which gate nothing, and
-Psat at one crossing outside CI, 0.03 dB under 14 dBm (datasheet,
-section 12).
+The datasheet's figures come from the whole sign-off run of `.ci/run` on a
+clean clone of commit 098fccf on this machine, which ended SIGNOFF PASS for
+both configurations. Its CPU time is recorded in the note on CI's run cost,
+section 8. signoff/pending lists four open items, which gate nothing in CI:
+the stretch row on IMD3 at 11 dBm (missed at four corners), the power-up
+surge over mismatch samples, which no row judges yet, and two of the
+project's own margins at crossings outside CI, the Psat target of 14.5 dBm
+at ss_hot_fast_passives (14.49 dBm) and the high-power Rollett factor of
+1.15 at ff_cold_slow_passives (1.12) (datasheet, section 12).
 
 ## 4 Layout of the project
 
