@@ -8,8 +8,8 @@ The production trim runs at 25 C with VDD at 1.8 V and VPA at 3.3 V. The
 tester sources 90 uA into ITRIM, and the search in trim_sar sets the DAC code
 at which ICOPY balances the tester current in trim_cmp. The DAC sinks carry
 29 + code units of IREF / 10, and the VPA mirror gives four times that into X
-(IX) and 1.978 times that, less one unit, on ICOPY, whose cascode gate
-follows X. The unit that is taken
+(IX) and 1.975 times that, less one unit, on ICOPY, whose cascode gate
+follows X (1.978 in the runs of sections 4 to 9, section 10). The unit that is taken
 off ICOPY during the search is half a step, so the search rounds. The
 replica loop sets VB so that the replica carries IX, and the cell carries
 about 100 times the replica current.
@@ -575,3 +575,32 @@ linearly against the specification's 18 %.
    * - Sum
      - 14.0 % (14.1 % with VCAS at 0.7 VPA)
      - against 18 %
+
+10 With the cascode bias per mode
+---------------------------------
+
+The runs of sections 4 to 9 had VCAS at 0.65 VPA. With the cascode bias at
+0.7 VPA in the standard mode and ICOPY at 1.978, iq_centre ran from -1.16 %
+(ss_hot) to +0.85 % (ff_cold) on the nominal part (trim bench at five
+corners, the merged design before the ratio's change), so the ratio went to
+1.975, which centres the spread. The search's double clock edge (note on
+the search that kept its first bit) was found and mended at that change.
+The clean-clone sign-off run of commit 098fccf then gives the figures
+below, from which the datasheet, section 9.3, fills the budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - iq_centre, nominal part
+     - -1.03 % (ss_hot) to +0.98 % (ff_cold)
+   * - iq_line, nominal part
+     - -1.02 % (ff_cold) to +1.14 % (ff_hot)
+   * - Trimmed current, thirty samples a corner
+     - 16.30 to 20.13 mA, sigma 0.650 mA (tt) to 0.767 mA (ff_hot)
+   * - Codes found, all samples
+     - 9 to 27
+   * - Budget, linear sum
+     - 15.0 % against 18 %
+
