@@ -445,7 +445,10 @@ user time for the same benches, 35 to 45 % more in every bench, and
 failed at the loop bench (note on the loop bench's operating point). The
 run of commit 098fccf, which ended SIGNOFF PASS for both configurations,
 took 66 minutes 58 seconds of user time and 1 minute 39 seconds of system
-time, in 10 minutes 43 seconds. The same work thus costs up to about 90
+time, in 10 minutes 43 seconds, and the run of commit 1025a1f, whose
+changes after it are documents only, took 72 minutes 51 seconds of user
+time in 11 minutes 54 seconds and ended SIGNOFF PASS as well. The same work
+thus costs up to about 90
 CPU-minutes on this machine under another load, which leaves only about
 10 % of the 100 CPU-minutes as margin; the trim bench's drift runs on
 samples 11 to 30, which no row reads, are the first cost to take out.
