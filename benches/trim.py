@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wigeon.simulate import TESTER, Conditions, SimulationError, run, trim  # noqa: E402
+from wigeon.simulate import TESTER, Conditions, SimulationError, require, run, trim  # noqa: E402
 
 NOMINAL_CODE = 14
 TEMPERATURES = (-40.0, 105.0)
@@ -35,10 +35,7 @@ def centring(conditions, code):
     comparator flips with the code held, and the rounding apart."""
     found = run(conditions, "benches/flip.sp", "flip", params=TESTER | {"code": code, "itrim": f"{TESTER_UA}u"},
                 temp=TESTER["temp"])
-    for figure in ("flip_ua", "iq_ma"):
-        if figure not in found:
-            raise SimulationError(f"flip: the deck printed no {figure}")
-
+    require(found, ("flip_ua", "iq_ma"), "flip: the deck")
     return centre(found["flip_ua"], found["iq_ma"], code)
 
 
@@ -61,9 +58,7 @@ def line(conditions, code):
     to the four rail extremes, at 25 C."""
     found = run(conditions, "benches/line.sp", "line", params=TESTER | {"code": code}, temp=TESTER["temp"])
     corners = ("line_low_low_pct", "line_low_high_pct", "line_high_low_pct", "line_high_high_pct")
-    missing = [figure for figure in corners if figure not in found]
-    if missing:
-        raise SimulationError(f"line: the deck printed no {missing[0]}")
+    require(found, corners, "line: the deck")
     return {figure: found[figure] for figure in corners} | {"iq_line_pct": worst(found[f] for f in corners)}
 
 

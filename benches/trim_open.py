@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wigeon.measure import MeasureError, read_wrdata  # noqa: E402
 from wigeon.netlist import NetlistError, devices, subcircuits, vector  # noqa: E402
-from wigeon.simulate import TESTER, Conditions, SimulationError, compose, run_text  # noqa: E402
+from wigeon.simulate import TESTER, Conditions, SimulationError, compose, require, run_text  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 KINDS = ("nfet_01v8", "pfet_01v8")
@@ -38,9 +38,7 @@ def main():
             raise SimulationError(f"the search deck has no {anchor.strip()} line to extend")
     text = text.replace("\n.tran ", f"\n{saves}\n.tran ", 1).replace("\nrun\n", f"\nrun\n{dump}\n", 1)
     result = run_text(conditions, text, "trim_open")
-    for figure in ("code", "done", "sat"):
-        if figure not in result:
-            raise SimulationError(f"the search printed no {figure}")
+    require(result, ("code", "done", "sat"), "the search")
 
     record = read_wrdata(conditions.folder / "trim_open_nets.dat", 2 * len(nets))
     waves = {net: record[:, 2 * index + 1] for index, net in enumerate(nets)}

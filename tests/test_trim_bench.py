@@ -32,3 +32,12 @@ def test_the_half_step_is_taken_out():
 def test_worst_rail_extreme_keeps_its_sign(changes):
     assert worst(changes) == 1.14
     assert worst(-value for value in changes) == -1.14
+
+
+def test_a_figure_that_a_deck_left_out_fails():
+    from wigeon.simulate import SimulationError, require
+
+    found = {"flip_ua": 88.0, "iq_ma": 18.0}
+    assert require(found, ("flip_ua", "iq_ma"), "flip: the deck") is found
+    with pytest.raises(SimulationError, match="^line: the deck printed no line_low_high_pct$"):
+        require({"line_low_low_pct": 0.4}, ("line_low_low_pct", "line_low_high_pct"), "line: the deck")

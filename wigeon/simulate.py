@@ -123,6 +123,14 @@ def cpu_line(before):
     return f"\nngspice CPU time: {user + system:.2f} s (user {user:.2f} s, system {system:.2f} s)\n"
 
 
+def require(found, names, source):
+    """The figures, or an error that names the first one that source did not print."""
+    for name in names:
+        if name not in found:
+            raise SimulationError(f"{source} printed no {name}")
+    return found
+
+
 def figures(text):
     found = {}
     for line in text.split("\n"):
@@ -139,9 +147,7 @@ def trim(conditions, itrim_ua=90.0, name="trim_search", need_done=True):
     that never raises DONE is an error unless need_done is false."""
     found = run(conditions, "benches/trim_search.sp", name, params=TESTER | {"itrim": f"{itrim_ua}u"},
                 temp=TESTER["temp"])
-    for figure in ("code", "done", "sat"):
-        if figure not in found:
-            raise SimulationError(f"{name}: the search printed no {figure}")
+    require(found, ("code", "done", "sat"), f"{name}: the search")
     if need_done and found["done"] < 0.5 and itrim_ua > 0:
         raise SimulationError(f"{name}: the search never raised DONE")
     return found
