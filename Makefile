@@ -27,15 +27,22 @@ $(BUILD)/rtl/trim_sar.vvp: rtl/trim_sar.sv
 gmid:
 	$(PYTHON) tools/gmid.py $(BUILD)/gmid $(CORNER)
 
+# drawn blocks beside the power cell, each by a script of its own
+BLOCKS :=
+DRAWN  := pa_core $(BLOCKS)
+
 layout:
 	mkdir -p $(BUILD)/gds
-	$(PYTHON) layout/pa_core.py $(BUILD)/gds/pa_core.gds
+	for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py $(BUILD)/gds/$$cell.gds || exit 1; done
 
-# Magic's extraction of the drawn cell, then the same netlist with the
+# Magic's extraction of the drawn cells, then the same netlists with the
 # parallel fingers of each device merged, which the benches simulate
 extract: layout
 	signoff extract signoff/extract/pa_core.toml pa_core
-	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/pa_core.spice $(BUILD)/extracted/pa_core_merged.spice
+	$(if $(BLOCKS),signoff extract signoff/extract/blocks.toml $(BLOCKS))
+	for cell in $(DRAWN); do \
+	    $(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} tools/layout_png.py $(BUILD)/gds/pa_core.gds doc/plots/pa_core_layout.png

@@ -3,42 +3,20 @@
 # pa_core.py    gdstk layout of the cascode power cell
 # ------------------------------------------------------------------------------
 import sys
+from pathlib import Path
 
-import gdstk
-
-GRID = 0.005
-
-LAYERS = {
-    "dnwell": (64, 18), "nwell": (64, 20),  "diff": (65, 20),  "tap": (65, 44),
-    "poly":   (66, 20), "licon": (66, 44),  "prmark": (66, 13), "npc": (95, 20),
-    "nsdm":   (93, 44), "psdm": (94, 20),   "hvi": (75, 20),   "hvntm": (125, 20),
-    "rpm":    (86, 20), "li": (67, 20),     "mcon": (67, 44),  "met1": (68, 20),
-    "via1":   (68, 44), "met2": (69, 20),   "via2": (69, 44),  "met3": (70, 20),
-    "via3":   (70, 44), "met4": (71, 20),
-}
-TEXT = {"met3": (70, 5), "met4": (71, 5)}
-
-# cut: size, space, enclosure
-CUTS = {
-    "licon": (0.17, 0.17, 0.06),
-    "mcon":  (0.17, 0.19, 0.06),
-    "via1":  (0.15, 0.17, 0.085),
-    "via2":  (0.20, 0.20, 0.085),
-    "via3":  (0.20, 0.20, 0.09),
-}
-STACK = ["li", "met1", "met2", "met3", "met4"]
-VIA_BELOW = {"met1": "mcon", "met2": "via1", "met3": "via2", "met4": "via3"}
+sys.path.insert(0, str(Path(__file__).parent))
+from kit import (HEAD, STRIP, TAP, cuts, gate_bar, label, mos_row, rect, resistor, snap,  # noqa: E402
+                 stack, start, tap_ring, tap_strip, via1_column, write)
 
 # ------------------------------------------------------------------------------
 # Devices and wells (um)
 # ------------------------------------------------------------------------------
-STRIP    = 0.29     # diffusion between gates, one licon column
 CS_L     = 0.18
 CS_W     = 3.0
 CG_L     = 0.5
 CG_W     = 8.0
 FINGERS  = 50       # real fingers in one A or B stripe
-TAP      = 0.45     # every tap strip
 GAP_SIDE = 0.40     # device diffusion to its p-tap ring, left and right
 GAP_LOW  = 1.30     # below, where the gate bar runs
 GAP_HIGH = 0.90     # above, where the dummy gates are contacted
@@ -88,7 +66,7 @@ CS_Y     = 23.95          # bottom of the common-source diffusion
 CG_Y     = 70.7           # bottom of the common-gate diffusion
 ZONE_Y   = 43.0           # bottom of the body resistor row
 
-cell = gdstk.Cell("pa_core")
+start("pa_core")
 reached = {}   # net: leftmost and rightmost x of the shapes on its track
 
 
@@ -105,58 +83,12 @@ def placement():
 CENTRE = placement()[ORDER.index("R")][1]
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    number, datatype = LAYERS[layer]
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-    return x0, y0, x1, y1
-
-
-def label(net, layer, x, y):
-    number, texttype = TEXT[layer]
-    cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=texttype))
-
-
 def land(net, x0, x1):
     """Cuts from x0 to x1 onto the net's track, which is stretched to reach them."""
     bottom, top = TRACKS[net]
     cuts("via3", x0, bottom, x1, top)
     left, right = reached.get(net, (x0, x1))
     reached[net] = (min(left, x0), max(right, x1))
-
-
-def cuts(name, x0, y0, x1, y1, enclosure=None):
-    """As many cuts as fit in the box at the enclosure, centred."""
-    size, space, default = CUTS[name]
-    margin = default if enclosure is None else enclosure
-    origin, counts = [], []
-    for lo, hi in ((x0, x1), (y0, y1)):
-        room = hi - lo - 2 * margin
-        count = int((room + space) / (size + space) + 1e-6)
-        if count < 1:
-            raise ValueError(f"no {name} fits in {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
-        span = count * size + (count - 1) * space
-        origin.append(snap(lo + (hi - lo - span) / 2))
-        counts.append(count)
-    for i in range(counts[0]):
-        for j in range(counts[1]):
-            x = origin[0] + i * (size + space)
-            y = origin[1] + j * (size + space)
-            rect(name, x, y, x + size, y + size)
-
-
-def stack(bottom, top, x0, y0, x1, y1):
-    """Metal from bottom to top over one box, with full via arrays."""
-    levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
-    for level in levels:
-        rect(level, x0, y0, x1, y1)
-    for level in levels[1:]:
-        cuts(VIA_BELOW[level], x0, y0, x1, y1)
 
 
 def drop(x, y_from, net, width=0.6):
@@ -170,30 +102,6 @@ def drop(x, y_from, net, width=0.6):
 # ------------------------------------------------------------------------------
 # Taps and wells
 # ------------------------------------------------------------------------------
-def tap_strip(x0, y0, x1, y1, implant, metal):
-    rect("tap", x0, y0, x1, y1)
-    rect(implant, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    rect("li", x0, y0, x1, y1)
-    cuts("licon", x0, y0, x1, y1, 0.12)
-    if metal:
-        rect("met1", x0, y0, x1, y1)
-        cuts("mcon", x0, y0, x1, y1, 0.08)
-
-
-def tap_ring(x0, y0, x1, y1, implant, full_metal=False):
-    """Tap ring whose inner edge is the box. Metal 1 is on the left and right sides, or all round."""
-    t = TAP
-    tap_strip(x0 - t, y0 - t, x0, y1 + t, implant, True)
-    tap_strip(x1, y0 - t, x1 + t, y1 + t, implant, True)
-    tap_strip(x0 + 0.05, y0 - t, x1 - 0.05, y0, implant, full_metal)
-    tap_strip(x0 + 0.05, y1, x1 - 0.05, y1 + t, implant, full_metal)
-    for ya, yb in ((y0 - t, y0), (y1, y1 + t)):
-        rect("tap", x0, ya, x1, yb)
-        rect("li", x0, ya, x1, yb)
-        if full_metal:
-            rect("met1", x0, ya, x1, yb)
-
-
 def isolated_well(x0, y0, x1, y1):
     """p-tap ring, n-well ring and deep n-well around a device box. Returns the x of the
     p-tap sides, the x of the n-tap sides and the n-tap ring's inner box."""
@@ -214,74 +122,6 @@ def isolated_well(x0, y0, x1, y1):
 # ------------------------------------------------------------------------------
 # Transistor rows
 # ------------------------------------------------------------------------------
-def contact_strip(x, y0, y1, metal):
-    rect("li", x - 0.085, y0 + 0.08, x + 0.085, y1 - 0.08)
-    count = int((y1 - y0 - 0.12 + 0.17) / 0.34 + 1e-6)
-    start = snap((y0 + y1) / 2 - (count * 0.34 - 0.17) / 2)
-    for j in range(count):
-        rect("licon", x - 0.085, start + j * 0.34, x + 0.085, start + j * 0.34 + 0.17)
-    if metal:
-        rect("met1", x - 0.16, y0, x + 0.16, y1)
-        count = int((y1 - y0 - 0.12 + 0.19) / 0.36 + 1e-6)
-        start = snap((y0 + y1) / 2 - (count * 0.36 - 0.19) / 2)
-        for j in range(count):
-            rect("mcon", x - 0.085, start + j * 0.36, x + 0.085, start + j * 0.36 + 0.17)
-
-
-def via1_column(x, y0, y1):
-    count = int((y1 - y0 + 0.17) / 0.32 + 1e-6)
-    start = snap((y0 + y1) / 2 - (count * 0.32 - 0.17) / 2)
-    for j in range(count):
-        rect("via1", x - 0.075, start + j * 0.32, x + 0.075, start + j * 0.32 + 0.15)
-
-
-def mos_row(x0, y0, width, length, roles, high_voltage=False):
-    """Vertical fingers over one diffusion. roles names each strip: D (via 1 in the upper half),
-    S (via 1 in the lower half) or B (a dummy's outer diffusion, local interconnect only).
-    Real gates join a poly bar below, and the gates next to a B strip are dummies."""
-    centres = [x0 + STRIP / 2 + i * (STRIP + length) for i in range(len(roles))]
-    x1 = centres[-1] + STRIP / 2
-    y1 = y0 + width
-    middle = y0 + width / 2
-    rect("diff", x0, y0, x1, y1)
-    rect("nsdm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    if high_voltage:
-        rect("hvntm", x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
-
-    for x, role in zip(centres, roles):
-        contact_strip(x, y0, y1, role != "B")
-        if role == "D":
-            via1_column(x, middle + SPLIT2 + 0.1, y1 - 0.05)
-        elif role == "S":
-            via1_column(x, y0 + 0.05, middle - SPLIT2 - 0.1)
-
-    real, dummies = [], []
-    for i in range(len(roles) - 1):
-        gx = centres[i] + STRIP / 2
-        if "B" in (roles[i], roles[i + 1]):
-            dummies.append((gx, centres[i] if roles[i] == "B" else centres[i + 1]))
-        else:
-            real.append(gx)
-            rect("poly", gx, y0 - 0.45, gx + length, y1 + 0.13)
-    bar = (real[0], real[-1] + length)
-    rect("poly", bar[0], y0 - 0.78, bar[1], y0 - 0.45)
-    rect("npc", bar[0] - 0.1, y0 - 0.88, bar[1] + 0.1, y0 - 0.35)
-    rect("li", bar[0], y0 - 0.78, bar[1], y0 - 0.45)
-    # contacts between the gates, where the bar encloses them on every side
-    for left, right in zip(real, real[1:]):
-        x = (left + length + right) / 2
-        rect("licon", x - 0.085, y0 - 0.7, x + 0.085, y0 - 0.53)
-    return centres, (x0, x1), bar, dummies
-
-
-def gate_bar(bar, y0, ends):
-    """Metal 1 along the gate bar, out to a via 1 at each end."""
-    rect("met1", min(ends) - 0.2, y0 - 0.81, max(ends) + 0.2, y0 - 0.42)
-    cuts("mcon", bar[0], y0 - 0.78, bar[1], y0 - 0.45, 0.0)
-    for x in ends:
-        rect("via1", x - 0.075, y0 - 0.69, x + 0.075, y0 - 0.54)
-
-
 def dummy_gate(gx, y0, y1, outer, tap_x):
     """Dummy poly up to a contact, tied in local interconnect to its outer diffusion and the p-tap ring."""
     rect("poly", gx, y0 - 0.13, gx + CS_L, y1 + 0.2)
@@ -408,46 +248,6 @@ def column(cx, fingers, gate, body, well, drain, output, cascode, well_up=False)
 # ------------------------------------------------------------------------------
 # Poly resistors
 # ------------------------------------------------------------------------------
-HEAD = 2.08   # poly beyond the body at each end, with its 2 um contact slot
-
-
-def resistor(x0, y0, width, length, horizontal):
-    """res_high_po from (x0, y0). Returns the two head boxes (start first)."""
-    total = length + 2 * HEAD
-
-    def box(along0, along1, across0, across1):
-        if horizontal:
-            return (x0 + along0, y0 + across0, x0 + along1, y0 + across1)
-        return (x0 + across0, y0 + along0, x0 + across1, y0 + along1)
-
-    rect("poly", *box(0, total, 0, width))
-    rect("prmark", *box(HEAD, HEAD + length, 0, width))
-    rect("psdm", *box(-0.11, total + 0.11, -0.11, width + 0.11))
-    rect("npc", *box(-0.095, total + 0.095, -0.095, width + 0.095))
-    slots = max(1, int((width - 0.38 + 0.52) / 0.71 + 1e-6))
-    margin = (width - (slots * 0.19 + (slots - 1) * 0.52)) / 2
-    heads = []
-    for start in (0.0, HEAD + length):
-        slot0 = 0.08 if not start else HEAD + length
-        for k in range(slots):
-            across = margin + k * 0.71
-            rect("licon", *box(slot0, slot0 + 2.0, across, across + 0.19))
-        lo, hi = (0.0, HEAD + 0.08) if not start else (HEAD + length - 0.08, total)
-        rect("li", *box(lo, hi, 0, width))
-        inset = 0.05 if width < 1 else 0.02
-        m1 = box(lo + 0.03, hi - 0.03, inset, width - inset)
-        rect("met1", *m1)
-        if width < 1:
-            count = int((hi - lo - 0.2 + 0.19) / 0.36 + 1e-6)
-            first = (lo + hi) / 2 - (count * 0.36 - 0.19) / 2
-            for j in range(count):
-                rect("mcon", *box(first + j * 0.36, first + j * 0.36 + 0.17, width / 2 - 0.085, width / 2 + 0.085))
-        else:
-            cuts("mcon", *m1)
-        heads.append(m1)
-    return heads
-
-
 def to_track(head, net):
     """Metal up from a wide resistor head and along metal 3 to the net's track."""
     x0, y0, x1, y1 = head
@@ -548,9 +348,7 @@ def build(path):
     resistors()
     guard(edges[:-1])
     tracks()
-    library = gdstk.Library("pa_core", unit=1e-6, precision=1e-9)
-    library.add(cell)
-    library.write_gds(path)
+    write(path)
 
 
 if __name__ == "__main__":
