@@ -124,11 +124,4 @@ cwpd   pd   VSS  10f                                           $ mirror gate lin
 cwcs   cs   VSS  6f
 cwng   ng   VSS  3f
 cwvcp  vcp  VSS  5f
-cwcp   ICOPY VSS 15f                                           $ 150 um route to trim_cmp
-cwd4   D4   VSS  30f                                           $ 300 um routes from the trim logic
-cwd3   D3   VSS  30f
-cwd2   D2   VSS  30f
-cwd1   D1   VSS  30f
-cwd0   D0   VSS  30f
-cwen   EN   VSS  30f
 .ends bias_dac

@@ -76,7 +76,6 @@ xms3  gc   sb   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-cwiref IREF VSS  10f                                           $ 100 um route to the DAC's diode
 cwgn   gn   VSS  5f
 cwgp   gp   VSS  5f
 cwgc   gc   VSS  5f

@@ -49,11 +49,4 @@ xsh    bot5  HP   VSS  VSS  sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
 * ------------------------------------------------------------------------------
 xcd1   VCAS  VSS  sky130_fd_pr__cap_mim_m3_1 w=122 l=122            $ 30 pF, common-mode return of the CG gates; 10 pF left K at 0.90 in high-power mode at ss, 3.6 V, -40 C
 xcd2   VOFF  VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50              $ 5 pF, the off segment's CG gates
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwcas  VCAS VSS  30f                                           $ 200 um of 2 um route to the CG gates
-cwoff  VOFF VSS  20f                                           $ 200 um to the mode switches
-cwhp   HP   VSS  15f                                           $ 150 um from seg_sw's buffer
 .ends cas_div

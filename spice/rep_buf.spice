@@ -42,7 +42,5 @@ xmcx   X    hold VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-cwvb   VB   VSS  15f                                           $ 150 um route to the cell's gate feeds
-cwx    X    VSS  20f                                           $ 200 um route to the replica and the DAC
 cwhold hold VSS  3f
 .ends rep_buf

@@ -79,9 +79,6 @@ xcd2   VCAS2 VSS  sky130_fd_pr__cap_mim_m3_1 w=86 l=86                $ 15 pF, t
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-cwinp2 INP2  VSS  40f                                          $ 200 um of 4 um beside the cell's gate tracks
-cwinn2 INN2  VSS  40f
-cwcas2 VCAS2 VSS  30f                                          $ 200 um of 2 um to the common-gate gates
 cwgser gser  VSS  5f
 cwgsh  gshunt VSS 5f
 cwhph  hph   VSS  3f

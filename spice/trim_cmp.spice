@@ -66,9 +66,7 @@ xp3    enb EN VDD VDD       sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 cwa    a     VSS 3f
-cwit   ITRIM VSS 60f                                           $ pad and 300 um route from the tester pin
 cwsns  sense VSS 5f
-cwcmp  CMP   VSS 30f                                           $ 300 um route to the trim logic
 cwu    u     VSS 5f
 cwn    n1    VSS 3f
 cwn2   n2    VSS 3f

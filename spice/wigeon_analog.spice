@@ -36,6 +36,31 @@ xdiv   vpa_bias VSS vcas voff hp                          cas_div
 xcmp   VDD VSS EN icopy ITRIM CMP                         trim_cmp
 
 * ------------------------------------------------------------------------------
+* Estimated routes between blocks
+* ------------------------------------------------------------------------------
+* Each drawn block's extraction holds its own wires but not the routes that
+* join it to the others, so those stay estimated here, booked once on the
+* net's driver side (note on the estimated wire loads).
+crvb    vb_drive VSS 15f                                   $ 150 um from the follower to the cell's gate feeds
+crx     x     VSS  20f                                     $ 200 um between the DAC mirror, the replica and the follower
+criref  iref_out VSS 10f                                   $ 100 um to the DAC's diode
+cricopy icopy VSS  15f                                     $ 150 um to the comparator
+crd4    D4    VSS  30f                                     $ 300 um each from the trim logic
+crd3    D3    VSS  30f
+crd2    D2    VSS  30f
+crd1    D1    VSS  30f
+crd0    D0    VSS  30f
+cren    EN    VSS  30f
+crcas   vcas  VSS  30f                                     $ 200 um of 2 um to the common-gate gates
+crcas2  vcas2 VSS  30f
+croff   voff  VSS  20f                                     $ 200 um to the mode switches
+crhp    hp    VSS  15f                                     $ 150 um from the mode buffer to the divider
+critrim ITRIM VSS  60f                                     $ pad and 300 um from the tester pin
+crcmp   CMP   VSS  30f                                     $ 300 um to the trim logic
+crinp2  inp2  VSS  40f                                     $ 200 um of 4 um beside the cell's gate tracks
+crinn2  inn2  VSS  40f
+
+* ------------------------------------------------------------------------------
 * Probes
 * ------------------------------------------------------------------------------
 * Each is a 0 V source that benches read by its inner name. vinj splits VB
