@@ -6,7 +6,7 @@ CONFIG  ?= signoff/wigeon_pa.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl gmid layout extract layout-png test system sim sweep-tight signoff plots pending mismatch
+.PHONY: all setup rtl gmid layout extract layout-png floorplan test system sim sweep-tight signoff plots pending mismatch
 .PHONY: crossings trim-part body-compare imd3-scan datasheet clean
 
 all: rtl layout extract
@@ -46,6 +46,9 @@ extract: layout
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} tools/layout_png.py $(BUILD)/gds/pa_core.gds doc/plots/pa_core_layout.png
+
+floorplan: layout
+	$${PYTHON_EXE:-python3} tools/floorplan.py $(BUILD)/gds doc/plots/macro_floorplan.png
 
 # ------------------------------------------------------------------------------
 # Tests and benches

@@ -21,13 +21,16 @@ TESTER_UA = 90.0
 DRIFT_TIMING = {"t_load": "20u", "t_end": "20u", "t_high": "0"}
 
 # TRIM_DRIFT=0 leaves out the drift runs, for the long mismatch run, which
-# reads only the currents at 25 C.
-DRIFT = os.environ.get("TRIM_DRIFT", "1") != "0"
+# reads only the currents at 25 C. The drift row reads ten samples, so the
+# samples past those skip the drift runs too.
+DRIFT_SAMPLES = 10
+SEED = os.environ.get("SIGNOFF_SEED", "")
+DRIFT = os.environ.get("TRIM_DRIFT", "1") != "0" and int(SEED or 0) <= DRIFT_SAMPLES
 
 # The centring and line runs need only the nominal part, which signoff hands
 # over with SIGNOFF_SEED empty. Mismatch samples skip them to keep CI's CPU
 # time down.
-NOMINAL = os.environ.get("SIGNOFF_SEED", "") in ("", "0")
+NOMINAL = SEED in ("", "0")
 
 
 def centring(conditions, code):
