@@ -1,10 +1,14 @@
 Estimated wire loads on the schematic blocks
 ============================================
 
-Every block that stays schematic carries the capacitance of its routes as
-plain capacitors to VSS under the heading "Estimated wire loads". The drawn
-power cell carries none, because its extracted netlist brings its own wiring.
-A route between two blocks is booked once, in the block that drives it.
+The routes between blocks are booked as plain capacitors to VSS in
+spice/wigeon_analog.spice, under the heading "Estimated routes between
+blocks", once for each net on its driver's side. They stay there once the
+blocks are drawn, because each block's extraction holds only its own wires
+and the macro's routes between blocks are not drawn. A block that is still
+a schematic carries its inner nets' loads under its own heading "Estimated
+wire loads", and a drawn block carries none, because its extracted netlist
+brings them.
 
 The estimate comes from a floorplan of about 450 um by 350 um, with the power
 cell on the RF edge so that its RF ports and supply straps are part of the
@@ -12,7 +16,8 @@ drawn cell, and the bias blocks in a column beside it, ordered bias_ref,
 bias_dac, rep_buf, trim_cmp and cas_div from the logic towards the cell. A
 signal route of 1 um of metal 2 is taken at 0.1 fF per um (area and both
 fringes over field), which is rounded up from the kit's capacitance tables.
-The loads are listed below.
+The route loads are listed below, with the inner nets' loads that the
+schematic blocks carried.
 
 .. list-table::
    :header-rows: 1
