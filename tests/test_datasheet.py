@@ -34,9 +34,11 @@ def test_worst_of_a_window_is_nearest_either_end():
 def test_line_takes_typical_from_tt_samples():
     points = [("tt temp=25 sample 1", 17.0), ("tt temp=25 sample 2", 18.0), ("tt temp=25 sample 3", 19.0),
               ("ss_cold temp=25 sample 1", 15.6)]
-    cells = line(WINDOW, points, {"status": "pass"}, extracted=True)
+    cells = line(WINDOW, points, {"status": "pass"}, drawn={"pa_core"})
     assert cells[1:6] == ("14.76 to 21.24 mA", "15.6", "18", "19", "ss_cold temp=25 sample 1")
     assert cells[7] == "transistors, extracted core"
+    assert line(WINDOW, points, None, drawn={"pa_core", "bias_dac"})[7] == "transistors, 2 blocks extracted"
+    assert line(WINDOW, points, None, drawn=set())[7] == "transistors, schematic"
 
 
 def test_limits_and_sources():
@@ -44,12 +46,12 @@ def test_limits_and_sources():
     assert limit(UPPER) == "<= 12 deg"
     stretch = {"name": "imd3_11dbm", "about": "IMD3", "figure": "model.imd3_11dbm_dbc", "max": -30,
                "unit": "dBc", "stretch": True}
-    cells = line(stretch, [("tt", -29.3), ("ff_cold", -35.5)], None, extracted=True)
+    cells = line(stretch, [("tt", -29.3), ("ff_cold", -35.5)], None, drawn={"pa_core"})
     assert cells[6] == "missed (stretch)" and cells[7] == "model"
-    cells = line(stretch, [("ff_cold", -35.5)], None, extracted=True)
+    cells = line(stretch, [("ff_cold", -35.5)], None, drawn={"pa_core"})
     assert cells[6] == "met (stretch)"
     reported = {"name": "iq_drift", "about": "drift", "figure": "trim.iq_drift_pct", "stretch": True}
-    assert line(reported, [("tt", 19.4)], None, extracted=True)[6] == "reported (stretch)"
+    assert line(reported, [("tt", 19.4)], None, drawn={"pa_core"})[6] == "reported (stretch)"
 
 
 def test_missing_run_fails(tmp_path):

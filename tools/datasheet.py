@@ -9,7 +9,7 @@ Writes the table of electrical characteristics into DATASHEET
 verdicts that `signoff run` left in RUN (build/signoff/wigeon_pa). Each row
 gives the least, typical (tt) and greatest value over the corners and
 samples, and says whether it comes from the model, the transistors with the
-extracted power cell, or the logic. A second table sets each row of the
+drawn blocks extracted, or the logic. A second table sets each row of the
 standard mode beside its high-power counterpart.
 
 The tables are stamped with the newest commit of the checkout that touched
@@ -92,13 +92,19 @@ def limit(row):
     return "reported"
 
 
-def source(row, extracted):
+def source(row, drawn):
+    """What a row's figure comes from. drawn is the set of cells whose GDS the
+    run read, whose extracted netlists the benches simulated."""
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "model against transistors" if row["name"] == "model_agreement" else "model"
     if bench in ("logic", "flow"):
         return "RTL and flow"
-    return "transistors, extracted core" if extracted else "transistors, schematic"
+    if not drawn:
+        return "transistors, schematic"
+    if drawn == {"pa_core"}:
+        return "transistors, extracted core"
+    return f"transistors, {len(drawn)} blocks extracted"
 
 
 def worst_at(row, points):
@@ -130,16 +136,16 @@ def summary(points):
             f"{max(numbers):.4g}")
 
 
-def line(row, points, item, extracted):
+def line(row, points, item, drawn):
     status = item.get("status", "not run") if item else "not run"
     if item and item.get("pending"):
         status += ", pending"
     if row.get("stretch"):
         status = stretch_status(row, points)
     if not points:
-        return (row["about"], limit(row), "", "", "", "", status, source(row, extracted))
+        return (row["about"], limit(row), "", "", "", "", status, source(row, drawn))
     return (row["about"], limit(row), *summary(points), worst_at(row, points), status,
-            source(row, extracted))
+            source(row, drawn))
 
 
 def grid(lines):
@@ -209,8 +215,8 @@ def commit(found, root=ROOT):
 def block(run, stamp):
     table = values(run)
     found, items = report(run)
-    extracted = any(path.endswith("pa_core.gds") for path in found.get("inputs", {}))
-    lines = [HEADINGS] + [line(row, table.get(row["name"], []), items.get(row["name"]), extracted)
+    drawn = {Path(path).stem for path in found.get("inputs", {}) if path.endswith(".gds")}
+    lines = [HEADINGS] + [line(row, table.get(row["name"], []), items.get(row["name"]), drawn)
                           for row in rows()]
     return [BEGIN,
             f"   from `signoff run signoff/wigeon_pa.toml` of commit {stamp}, verdict {found.get('verdict')}",
