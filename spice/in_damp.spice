@@ -13,8 +13,4 @@ xcgp   INP  cmg  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8              $ 0.5 pF,
 xcgn   INN  cmg  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xrcg   cmg  VSS  VSS  sky130_fd_pr__res_high_po w=5.73 l=1.37     $ 150 Ohm, near the common mode's own resistance at 1.1 GHz
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwcmg  cmg  VSS  5f
 .ends in_damp

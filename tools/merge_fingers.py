@@ -123,11 +123,15 @@ def main():
     if not source.is_file():
         raise MergeError(f"{source} is missing; run signoff extract first")
     text, before, after = merge(source.read_text())
-    if before == 0:
-        raise MergeError(f"{source} holds no transistor")
+    devices = sum(1 for line in text.split("\n") if line[:1] in "Xx")
+    if devices == 0:
+        raise MergeError(f"{source} holds no device")
     header = f"* {source.name} with parallel fingers merged by tools/merge_fingers.py\n"
     target.write_text(header + text)
-    print(f"merge_fingers: {before} fingers into {after} devices, {target}")
+    if before == 0:
+        print(f"merge_fingers: no transistor, {devices} devices kept, {target}")
+    else:
+        print(f"merge_fingers: {before} fingers into {after} devices, {target}")
 
 
 if __name__ == "__main__":
