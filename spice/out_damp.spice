@@ -25,6 +25,6 @@ xcnn2  OUTN dp2  sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 * ------------------------------------------------------------------------------
 xccp   OUTP cm   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8              $ 0.5 pF
 xccn   OUTN cm   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xrcm1  cm   VSS  VSS  sky130_fd_pr__res_high_po w=5.73 l=0.5      $ 100 Ohm, two for 50 Ohm
-xrcm2  cm   VSS  VSS  sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrcm1  cm   VSS  VSS  sky130_fd_pr__res_high_po w=5.73 l=0.51     $ 100 Ohm, two for 50 Ohm
+xrcm2  cm   VSS  VSS  sky130_fd_pr__res_high_po w=5.73 l=0.51
 .ends out_damp
