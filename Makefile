@@ -28,7 +28,7 @@ gmid:
 	$(PYTHON) tools/gmid.py $(BUILD)/gmid $(CORNER)
 
 # drawn blocks beside the power cell, each by a script of its own
-BLOCKS := in_damp out_damp
+BLOCKS := rep_buf out_damp in_damp
 DRAWN  := pa_core $(BLOCKS)
 
 layout:

@@ -39,8 +39,4 @@ xmcb   VB   hold VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 xmcx   X    hold VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ sinks the DAC output at code 31
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwhold hold VSS  3f
 .ends rep_buf
