@@ -72,6 +72,8 @@ def half(side, output, sources):
 
 
 def build(path):
+    # The halves are mirror images about the resistors, so OUTP and OUTN see
+    # the same capacitors and the same wiring to their plates.
     for side, (output, sources) in HALVES.items():
         half(side, output, sources)
 

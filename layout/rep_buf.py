@@ -12,6 +12,7 @@ from kit import (HEAD, cuts, label, mim_cap, mos, rect, resistor, start, tap_rin
 # ------------------------------------------------------------------------------
 # Devices (um)
 # ------------------------------------------------------------------------------
+# No device is matched to another, so the row is ordered for short buses.
 # name: flavour, x of the diffusion, width, length, source, drain, gate
 DEVICES = {
     "xmf":  ("nfet_g5v0d10v5", 0.0,  3.0,  0.5,  "VB",  "VPA",  "X"),
