@@ -267,6 +267,45 @@ Every row holds. The gain falls by 0.21 dB, because the extracted
 capacitors of out_damp and in_damp carry the added plate capacitance of
 section 2.2. The surge rises by 65 uA against a limit of 20.60 mA.
 
+The sparam bench was also run at the other four corners, and the two sweeps
+at ss_hot, where the saturated power has least margin, in the same way
+(schematic blocks at commit f1f1233 in a scratch worktree, extracted blocks
+at commit 6bc22c5). The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, figure
+     - Schematic blocks
+     - Extracted blocks
+   * - sparam, tt, rollett and rollett_hp
+     - 2.564, 1.306
+     - 2.615, 1.330
+   * - sparam, ss_hot, rollett and rollett_hp
+     - 2.493, 1.374
+     - 2.541, 1.393
+   * - sparam, ss_cold, rollett and rollett_hp
+     - 3.643, 1.742
+     - 3.716, 1.779
+   * - sparam, ff_cold, rollett and rollett_hp
+     - 2.836, 1.320
+     - 2.896, 1.348
+   * - sparam, four corners, least mu in either mode
+     - 1.0052 (ss_hot)
+     - 1.0052 (ss_hot)
+   * - sparam, ss_hot, gain_ss
+     - 17.37 dB
+     - 17.12 dB
+   * - sweep, ss_hot, psat and pae_sat
+     - 14.72 dBm, 26.9 %
+     - 14.70 dBm, 26.5 %
+   * - sweep_hp, ss_hot, psat_hp and pae_sat_hp
+     - 17.71 dBm, 29.3 %
+     - 17.69 dBm, 29.1 %
+
+The Rollett factors rise a little at every corner, and the saturated power
+falls by 0.02 dB in both modes.
+
 5 Planted faults
 ----------------
 
@@ -314,8 +353,7 @@ fix.
 7 Not run
 ---------
 
-The sweep, sweep_hp, model, trim, ibias, mode and startup benches were not
-run with these blocks extracted, nor were the sparam, loop and
-startup_trimmed benches at corners other than ff_hot (the loop bench also ran
-at ss_cold). The amplifier's whole configuration was not run. The block rows
-have no mismatch samples.
+The model, trim, ibias, mode, startup and system benches were not run with
+these blocks extracted. The sweeps ran at ss_hot only, the loop bench at
+ff_hot and ss_cold only, and startup_trimmed at ff_hot only. The amplifier's
+whole configuration was not run. The block rows have no mismatch samples.
