@@ -319,3 +319,33 @@ def mim_cap(x0, y0, width, length, pitch=2.0):
             x, y = left + i * pitch, bottom + j * pitch
             rect("via3", x, y, x + 0.2, y + 0.2)
     return box
+
+
+def mos_up(flavour, x0, top, width, length, fingers, reach, well=True):
+    """A device drawn by mos with the top of its diffusion at top, the metal 1 of
+    every strip carried up to reach, and its gate on a metal 1 column 0.45 left
+    of the diffusion, from a poly contact beside the bar up to reach. The caller
+    joins the columns to metal 2 tracks above the device with via 1. A strip
+    narrower than 0.5 gets the licon that contact_strip leaves out. Returns the
+    x of the source columns, the drain columns and the gate column, and the
+    diffusion box."""
+    y0 = top - width
+    sources, drains, bar, box = mos(flavour, x0, y0, width, length, fingers, well)
+    half = min(0.16, snap((STRIP + length - 0.14) / 2 - 0.0025))
+    for x in sources + drains:
+        if width < 0.5:
+            low = y0 + (width - 0.17) / 2
+            rect("licon", x - 0.085, low, x + 0.085, low + 0.17)
+            rect("li", x - 0.085, low - 0.08, x + 0.085, low + 0.25)
+        rect("met1", x - half, top - 0.1, x + half, reach)
+
+    gate = x0 - 0.45
+    rect("poly", x0 - 0.8, y0 - 0.78, bar[2], y0 - 0.45)
+    rect("npc", x0 - 0.9, y0 - 0.88, bar[2] + 0.1, y0 - 0.35)
+    rect("licon", gate - 0.085, y0 - 0.7, gate + 0.085, y0 - 0.53)
+    rect("li", gate - 0.165, y0 - 0.78, bar[2], y0 - 0.45)
+    rect("mcon", gate - 0.085, y0 - 0.7, gate + 0.085, y0 - 0.53)
+    rect("met1", gate - 0.15, y0 - 0.81, gate + 0.15, reach)
+    if FLAVOURS[flavour][2]:
+        rect("hvi", x0 - 1.2, y0 - 1.1, box[2] + 0.6, top + 0.6)
+    return sources, drains, [gate], box

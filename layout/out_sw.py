@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# out_sw.py    gdstk layout of the output balun's load switch
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+from kit import (HEAD, TAP, cuts, label, mim_cap, mos, mos_up, rect, resistor,  # noqa: E402
+                 stack, start, tap_ring, tap_strip, via1_column, write)
+
+# ------------------------------------------------------------------------------
+# Floorplan (um)
+# ------------------------------------------------------------------------------
+SW_L      = 0.5
+SW_W      = 10.0
+SW_FINGER = 50          # fingers a row, six rows in two columns
+COLUMNS   = (1.5, 44.0)
+ROWS      = (2.5, 16.0, 29.5)
+GATE_Y    = (0.8, 1.2)  # metal 2 joining the gate spines
+VSS_BUS   = (-0.45, 1.0)
+RET_BUS   = (40.5, 43.5)
+STRIPE    = 3.0
+STRIPE_PITCH = 4.0
+RET_CAP   = (86.5, 26.6)
+RET_SIDE  = 16.9
+GATE_CAP  = (106.5, 2.5)
+GATE_SIDE = 45.0
+RES_X     = 95.0
+RES_Y     = 2.5
+LOGIC_X   = 108.5
+LOGIC_TOP = 12.0
+BAND_Y    = 13.0
+TRACK     = 0.6         # track pitch, 0.4 of metal 2 each
+WIDTH     = 152.5
+HEIGHT    = 48.5
+
+# the gate track lies lowest, so its drop to the switch crosses no other track
+NETS = ["gate", "hpr", "HP_EN", "hpb", "hp", "hphb", "hph", "VDD", "VPA", "VSS"]
+REACH = BAND_Y + len(NETS) * TRACK
+
+start("out_sw")
+taps = {net: [] for net in NETS}
+ends = {net: [] for net in NETS}   # metal 2 that meets a track without a via
+
+
+def track_y(net):
+    return BAND_Y + NETS.index(net) * TRACK
+
+
+# ------------------------------------------------------------------------------
+# Switch
+# ------------------------------------------------------------------------------
+def switch_row(x0, y0):
+    sources, drains, bar, diff = mos("nfet_g5v0d10v5", x0, y0, SW_W, SW_L, SW_FINGER)
+    middle = y0 + SW_W / 2
+    for x in drains:
+        via1_column(x, middle + 0.24, y0 + SW_W - 0.05)
+    for x in sources:
+        via1_column(x, y0 + 0.05, middle - 0.24)
+    for level in ("met2", "met3"):
+        split = 0.14 if level == "met2" else 0.2
+        rect(level, diff[0], middle + split, diff[2], diff[3])
+        rect(level, diff[0], diff[1], diff[2], middle - split)
+    cuts("via2", diff[0], middle + 0.2, diff[2], diff[3])
+    cuts("via2", diff[0], diff[1], diff[2], middle - 0.2)
+
+    # gate bar along metal 1 to the column's spine
+    rect("met1", x0 - 1.0, y0 - 0.81, bar[2], y0 - 0.42)
+    cuts("mcon", bar[0], y0 - 0.78, bar[2], y0 - 0.45, 0.0)
+    spine = x0 - 0.8
+    rect("via1", spine - 0.075, y0 - 0.69, spine + 0.075, y0 - 0.54)
+    return diff
+
+
+# The six rows are the same device in two columns of three, and alternate
+# metal 4 stripes tie every row's drain plate to the RET bus above and every
+# source plate to the VSS bus below, so each row sees the same short strap.
+rows = [switch_row(x, y) for x in COLUMNS for y in ROWS]
+for x0 in COLUMNS:
+    spine = x0 - 0.8
+    rect("met2", spine - 0.2, GATE_Y[0], spine + 0.2, ROWS[-1] - 0.3)
+    left, right = x0, rows[COLUMNS.index(x0) * len(ROWS)][2]
+    count = int((right - left + STRIPE_PITCH - STRIPE) / STRIPE_PITCH)
+    for k in range(count):
+        sx0 = left + k * STRIPE_PITCH
+        sx1 = sx0 + STRIPE
+        to_ret = k % 2 == 0
+        low = ROWS[0] + SW_W / 2 + 0.2 if to_ret else VSS_BUS[0]
+        high = RET_BUS[1] if to_ret else ROWS[-1] + SW_W / 2 - 0.2
+        rect("met4", sx0, low, sx1, high)
+        for y0 in ROWS:
+            middle = y0 + SW_W / 2
+            if to_ret:
+                cuts("via3", sx0, middle + 0.2, sx1, y0 + SW_W)
+            else:
+                cuts("via3", sx0, y0, sx1, middle - 0.2)
+
+# substrate taps between the rows, into the ring at the left
+for y0 in ROWS[:-1]:
+    tap_strip(0.0, y0 + SW_W + 1.1, rows[-1][2] + 0.4, y0 + SW_W + 1.55, "psdm", True)
+
+sw_right = rows[-1][2]
+rect("met4", 0.0, VSS_BUS[0], sw_right, VSS_BUS[1])
+rect("met4", 0.0, RET_BUS[0], RET_CAP[0] + RET_SIDE, RET_BUS[1])
+for x in (20.0, 62.0):
+    stack("met1", "met4", x, -0.45, x + 4.0, 0.0)
+
+# ------------------------------------------------------------------------------
+# Capacitors and RET's bias resistor
+# ------------------------------------------------------------------------------
+# The RET capacitor's top plate is part of the RET bus. The gate capacitor
+# covers the drivers, which are wired in metal 1 and 2 under it.
+ret_cap = mim_cap(RET_CAP[0], RET_CAP[1], RET_SIDE, RET_SIDE)
+gate_cap = mim_cap(GATE_CAP[0], GATE_CAP[1], GATE_SIDE, GATE_SIDE)
+for x0, y0 in ((RET_CAP[0] + 6.0, RET_CAP[1] + RET_SIDE), (GATE_CAP[0] + 20.0, GATE_CAP[1] + GATE_SIDE)):
+    rect("met3", x0, y0, x0 + 4.0, HEIGHT + TAP)
+    stack("met1", "met3", x0, HEIGHT, x0 + 4.0, HEIGHT + TAP)
+
+heads = resistor(RES_X, RES_Y, 0.35, 10.0, False)
+rect("rpm", RES_X - 0.46, RES_Y - 0.2, RES_X + 0.35 + 0.46, RES_Y + 10.0 + 2 * HEAD + 0.2)
+centre = RES_X + 0.175
+end = RES_Y + 10.0 + 2 * HEAD
+rect("met1", centre - 0.125, RES_Y - 0.9, centre + 0.125, RES_Y + 0.5)
+stack("met1", "met2", centre - 0.3, RES_Y - 0.9, centre + 0.3, RES_Y - 0.2)
+rect("met1", centre - 0.125, end - 0.5, centre + 0.125, end + 0.9)
+stack("met1", "met4", centre - 0.3, end + 0.2, centre + 0.3, end + 0.9)
+rect("met4", centre - 0.3, end + 0.2, centre + 0.3, RET_CAP[1] + 0.5)
+
+# hpr from the resistor up to its track
+hpr_y = track_y("hpr")
+rect("met2", centre - 0.3, RES_Y - 0.9, centre + 0.3, hpr_y + 0.4)
+ends["hpr"].append(centre)
+
+# gate from the spines to the gate capacitor and up to its track
+gate_x = LOGIC_X - 1.5
+rect("met2", COLUMNS[0] - 1.0, GATE_Y[0], gate_x + 0.2, GATE_Y[1])
+rect("met2", gate_x - 0.2, GATE_Y[0], gate_x + 0.2, track_y("gate") + 0.4)
+ends["gate"].append(gate_x)
+stack("met2", "met4", GATE_CAP[0] - 1.9, GATE_Y[0] - 0.2, GATE_CAP[0] - 0.9, GATE_Y[1] + 0.2)
+rect("met4", GATE_CAP[0] - 1.9, GATE_Y[0] - 0.2, GATE_CAP[0] + 1.0, GATE_CAP[1] + 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Buffers, level shifter and driver
+# ------------------------------------------------------------------------------
+def group(x, devices, kind, body):
+    """Devices side by side with their tops at LOGIC_TOP, a tap strip below
+    them on the body net and, for a p-type group, one n-well over them."""
+    thick = "g5v0d10v5" in devices[0][0]
+    deepest = max(device[1] for device in devices)
+    tap_top = LOGIC_TOP - deepest - 2.0
+    first = x
+    for flavour, width, length, drain, gate_net, source in devices:
+        sources, drains, gates, diff = mos_up(flavour, x, LOGIC_TOP, width, length, 1, REACH, well=False)
+        taps[source] += sources
+        taps[drain] += drains
+        taps[gate_net] += gates
+        x = diff[2] + (1.6 if thick else 1.3)
+    last = x - (1.6 if thick else 1.3)
+    tap_strip(first - 1.4, tap_top - TAP, last + 0.2, tap_top, "nsdm" if kind == "p" else "psdm", True)
+    rect("met1", first - 1.35, tap_top - TAP, first - 1.05, REACH)
+    taps[body].append(first - 1.2)
+    if kind == "p":
+        margin = 0.5 if thick else 0.2
+        well = (first - 1.4 - margin, tap_top - TAP - margin, last + 0.2 + margin, LOGIC_TOP + margin)
+        rect("nwell", *well)
+        if thick:
+            rect("hvi", well[0] - 0.7, well[1] - 0.7, well[2] + 0.7, well[3] + 0.7)
+    elif thick:
+        rect("hvi", first - 1.2, LOGIC_TOP - deepest - 1.1, last + 0.6, LOGIC_TOP + 0.6)
+    return last
+
+
+# flavour, width, length, drain, gate, source
+BUFFERS_P = [
+    ("pfet_01v8", 1.0, 0.15, "hpb", "HP_EN", "VDD"),    # xib1p
+    ("pfet_01v8", 1.0, 0.15, "hp", "hpb", "VDD"),       # xib2p
+    ("pfet_01v8", 1.0, 0.15, "hpr", "HP_EN", "VDD"),    # xirp
+]
+BUFFERS_N = [
+    ("nfet_01v8", 0.5, 0.15, "hpb", "HP_EN", "VSS"),    # xib1n
+    ("nfet_01v8", 0.5, 0.15, "hp", "hpb", "VSS"),       # xib2n
+    ("nfet_01v8", 0.5, 0.15, "hpr", "HP_EN", "VSS"),    # xirn
+]
+SHIFTER_N = [
+    ("nfet_g5v0d10v5", 4.0, 0.5, "hphb", "hp", "VSS"),   # xlsnl
+    ("nfet_g5v0d10v5", 4.0, 0.5, "hph", "hpb", "VSS"),   # xlsnr
+    ("nfet_g5v0d10v5", 2.0, 0.5, "gate", "hphb", "VSS"), # xdrn
+]
+SHIFTER_P = [
+    ("pfet_g5v0d10v5", 0.5, 1.0, "hphb", "hph", "VPA"),  # xlspl
+    ("pfet_g5v0d10v5", 0.5, 1.0, "hph", "hphb", "VPA"),  # xlspr
+    ("pfet_g5v0d10v5", 4.0, 0.5, "gate", "hphb", "VPA"), # xdrp
+]
+
+x = LOGIC_X + 1.8
+x = group(x, BUFFERS_P, "p", "VDD") + 3.5
+x = group(x, BUFFERS_N, "n", "VSS") + 3.5
+x = group(x, SHIFTER_N, "n", "VSS") + 4.5
+logic_right = group(x, SHIFTER_P, "p", "VPA")
+
+# ------------------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------------------
+for net in NETS:
+    y = track_y(net)
+    xs = taps[net]
+    left, right = min(xs + ends[net]) - 0.3, max(xs + ends[net]) + 0.3
+    if net in ("HP_EN", "VDD", "VPA", "VSS"):
+        right = WIDTH + TAP
+    rect("met2", left, y, right, y + 0.4)
+    for x in xs:
+        rect("via1", x - 0.075, y + 0.125, x + 0.075, y + 0.275)
+cuts("via1", WIDTH, track_y("VSS"), WIDTH + TAP, track_y("VSS") + 0.4)
+
+# ------------------------------------------------------------------------------
+# Ring and pins
+# ------------------------------------------------------------------------------
+tap_ring(0.0, 0.0, WIDTH, HEIGHT, "psdm", full_metal=True)
+label("VSS", "met4", 40.0, sum(VSS_BUS) / 2)
+label("RET", "met4", 40.0, sum(RET_BUS) / 2)
+for net in ("HP_EN", "VDD", "VPA"):
+    label(net, "met2", WIDTH - 0.5, track_y(net) + 0.2)
+
+write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/out_sw.gds")
