@@ -28,7 +28,7 @@ gmid:
 	$(PYTHON) tools/gmid.py $(BUILD)/gmid $(CORNER)
 
 # drawn blocks beside the power cell, each by a script of its own
-BLOCKS := cas_div out_sw
+BLOCKS := cas_div seg_sw out_sw
 DRAWN  := pa_core $(BLOCKS)
 
 layout:

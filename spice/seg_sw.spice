@@ -49,9 +49,9 @@ xdsp   gser hphb VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=18
 xdsn   gser hphb VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                                   $ off within a few ns
 xssp   INP  gser INP2 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30
-+ ad=45 as=45 pd=318 ps=318
++ ad=43.5 as=46.4 pd=308.7 ps=329.28
 xssn   INN  gser INN2 VSS  sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30
-+ ad=45 as=45 pd=318 ps=318
++ ad=43.5 as=46.4 pd=308.7 ps=329.28
 
 * ------------------------------------------------------------------------------
 * Shunt switches, INP2 and INN2 to VSS
@@ -63,24 +63,17 @@ xdhn   gshunt hp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15
 * Thick oxide, because the gate sits at VDD while the drain rides a little
 * of the input swing below VSS.
 xshp   INP2 gshunt VSS VSS  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20
-+ ad=29 as=29 pd=212 ps=212                                         $ 30 Ohm holds the gates near VSS
++ ad=29 as=31.9 pd=205.8 ps=226.38                                  $ 30 Ohm holds the gates near VSS
 xshn   INN2 gshunt VSS VSS  sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20
-+ ad=29 as=29 pd=212 ps=212
++ ad=29 as=31.9 pd=205.8 ps=226.38
 
 * ------------------------------------------------------------------------------
 * Common-gate gates, VCAS or VOFF
 * ------------------------------------------------------------------------------
 xcgp   VCAS2 hphb VCAS VPA  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2
-+ ad=1.45 as=2.9 pd=11.16 ps=22.32
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
 xcgn   VCAS2 hphb VOFF VSS  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcd2   VCAS2 VSS  sky130_fd_pr__cap_mim_m3_1 w=86 l=86                $ 15 pF, the common-gate gates' RF ground in either mode, see xcd1 of cas_div
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwgser gser  VSS  5f
-cwgsh  gshunt VSS 5f
-cwhph  hph   VSS  3f
-cwhphb hphb  VSS  5f
 .ends seg_sw
