@@ -8,7 +8,6 @@
 * swings far below VSS. The output pin is DC-blocked in balun_out.
 
 .subckt out_sw HP_EN RET VPA VDD VSS
-.param side=16.9
 
 * ------------------------------------------------------------------------------
 * Input buffer, VDD
@@ -51,7 +50,6 @@ xdrn   gate hphb VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 * ------------------------------------------------------------------------------
 xsw    RET  gate VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3000 l=0.5 nf=300
 + ad=435 as=452.4 pd=3087 ps=3210.48                                   $ 0.7 Ohm at tt, with VPA on its gate
-xcret  RET  VSS  sky130_fd_pr__cap_mim_m3_1 w={side} l={side}             $ 0.65 pF, with the open switch's 1.5 pF
 xrbias RET  hpr  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.0      $ 10 kOhm, RET to VDD in standard mode
 xcgate gate VSS  sky130_fd_pr__cap_mim_m3_1 w=45 l=45              $ 4 pF, holds the gate still against the drain overlap
 
