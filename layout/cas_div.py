@@ -132,19 +132,16 @@ rect("met2", gate_x - 0.3, -0.6, gate_x + 0.3, SHUNT_Y - 0.4)
 # metal 1 and 2 under its VSS bottom plate.
 voff_cap = mim_cap(VOFF_X, CAP_Y, 50.0, 50.0)
 vcas_cap = mim_cap(VCAS_X, CAP_Y, 122.0, 122.0)
-for (x, cap) in ((vcas_x, vcas_cap), (drop_x, voff_cap)):
+for x in (vcas_x, drop_x):
     stack("met2", "met4", x - 0.5, PIN_Y[0], x + 0.5, PIN_Y[1])
-for (x, cap) in ((vcas_x, vcas_cap),):
-    rect("met4", x - 0.5, PIN_Y[0], x + 0.5, cap[1] + 1.0)
-rect("met4", drop_x - 0.5, PIN_Y[0], drop_x + 0.5, PIN_Y[1])
+rect("met4", vcas_x - 0.5, PIN_Y[0], vcas_x + 0.5, vcas_cap[1] + 1.0)
 rect("met4", voff_cap[2] - 3.0, PIN_Y[0], drop_x + 0.5, PIN_Y[1])
 rect("met4", voff_cap[2] - 3.0, PIN_Y[0], voff_cap[2] - 1.0, voff_cap[1] + 1.0)
 
 # bottom plates to VSS at the ring
 for x0 in (voff_cap[0] + 4.0, vcas_cap[2] - 8.0):
     x1 = x0 + 4.0
-    cap = vcas_cap
-    rect("met3", x0, -0.45, x1, cap[1])
+    rect("met3", x0, -0.45, x1, CAP_Y)
     stack("met1", "met3", x0, -0.45, x1, 0.0)
 
 # ------------------------------------------------------------------------------

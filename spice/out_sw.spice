@@ -1,11 +1,12 @@
 * ------------------------------------------------------------------------------
 * out_sw.spice    load switch of the output balun
 * ------------------------------------------------------------------------------
-* The switch shorts a capacitor in the return of the balun's secondary in
-* high-power mode, which halves the load across the drains. In standard
-* mode the capacitor stays in the loop and the open switch sees most of the
-* output swing, so RET is biased to VDD from the mode inverter and never
-* swings far below VSS. The output pin is DC-blocked in balun_out.
+* The switch shorts the return of the balun's secondary in high-power mode,
+* which halves the load across the drains. In standard mode its own
+* capacitance stays in the loop (about 1.65 pF with the wiring of its drawn
+* fingers) and the open switch sees most of the output swing, so RET is
+* biased to VDD from the mode inverter and never swings far below VSS. The
+* output pin is DC-blocked in balun_out.
 
 .subckt out_sw HP_EN RET VPA VDD VSS
 
@@ -46,7 +47,7 @@ xdrn   gate hphb VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
-* Switch and return capacitor
+* Switch
 * ------------------------------------------------------------------------------
 xsw    RET  gate VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3000 l=0.5 nf=300
 + ad=435 as=452.4 pd=3087 ps=3210.48                                   $ 0.7 Ohm at tt, with VPA on its gate
