@@ -325,6 +325,33 @@ Every row of these benches holds with the blocks extracted. The standard
 mode's Psat at ss_hot stands 0.15 dB above the schematic run's, with 1.1
 points more PAE, and the gain at ff_hot 0.08 dB below it.
 
+Three more runs were made on the extracted blocks alone, with no schematic
+run beside them, at the corners where the mode change and the gain have the
+least margin. They are listed below (commit b278fb4, whose layouts and
+schematics are those of 373d922).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench, corner
+     - Extracted
+   * - Mode peak, 25 C
+     - mode, ff_hot and ff_cold
+     - 38.01 mA and 38.24 mA
+   * - Mode settling
+     - mode, ff_hot and ff_cold
+     - 1.247 us and 0.733 us
+   * - Output after the mode change
+     - mode, ff_hot and ff_cold
+     - 16.51 dBm and 17.61 dBm
+   * - Small-signal gain, standard mode
+     - sparam, ss_cold
+     - 17.51 dB
+   * - Least Rollett factor, standard and high-power mode
+     - sparam, ss_cold
+     - 3.63 and 1.757
+
 6 Planted fault
 ---------------
 
@@ -340,9 +367,11 @@ with 47.48 mA against 42.48 mA (mode bench on a scratch copy of commit
 7 Not run
 ---------
 
-The amplifier's whole sign-off run, the other corners of the sweep, sparam
-and mode benches, the trim, startup, loop and system benches, the
-crossings and mismatch samples were not run with these blocks extracted.
+The amplifier's whole sign-off run, the sweep benches at the corners other
+than ss_hot, the sparam bench at tt, ss_hot and ff_cold, the mode bench at
+ss_hot and ss_cold, the trim, startup, loop, ibias, model and system
+benches, the crossings and the mismatch samples were not run with these
+blocks extracted.
 The electromigration and strap resistance of the load switch's straps were
 not estimated. The saving from dropping the VOFF capacitor (section 1.2)
 was not simulated.
