@@ -26,8 +26,11 @@ BUS_HIGH  = (0.3, 2.3)
 RISER     = 2.0
 HEIGHT    = SERIES_Y + SW_W + BUS_HIGH[1] + 0.5
 LOGIC_X   = 4.0
-LOGIC_TOP = 12.0
-BAND_Y    = 13.0
+# The drivers sit at the top of the capacitor, just below the switches. At
+# its foot gser carried 40 fF to VSS, which raised the high-power power-up
+# surge at ff_cold by 0.7 mA.
+LOGIC_TOP = 72.0
+BAND_Y    = 73.0
 TRACK     = 0.6
 
 # gser and gshunt lie on top, so their routes up to the switches cross no track
