@@ -11,10 +11,9 @@ amplifier's benches simulate the three extracted netlists beside the drawn
 power cell.
 
 Unless a line names another run, the block figures come from ``signoff run
-signoff/NAME.toml`` at commit 373d922 on the extracted layouts, and the
+signoff/NAME.toml`` on the extracted layouts of commit ec1ad1a, and the
 amplifier's figures from ``signoff sim signoff/wigeon_pa.toml`` with
-``--samples 0`` at commit f4f3a7a, whose layouts and schematics are those of
-373d922. "Schematic" figures of the blocks come from the blocks as they were
+``--samples 0`` at the same commit. "Schematic" figures of the blocks come from the blocks as they were
 before this work (commit f1f1233), run through a scratch configuration with
 ``--schematic``.
 
@@ -93,7 +92,9 @@ lie in one row of four groups (thin p-type on a VDD well, thin n-type, thick
 n-type, thick p-type on a VPA well). Each device's strips and gate rise on
 metal 1 to metal 2 tracks, and the pins HP_EN, HP, VCAS, VOFF, VCAS2, VDD
 and VPA leave the tracks at the left edge, towards the bias column. The
-15 pF capacitor (86 um square) covers this row.
+15 pF capacitor (86 um square) covers this row, which lies at the top of
+the capacitor, just below the switches, so gser and gshunt stay short
+(section 5.1).
 
 2.2 Area
 ~~~~~~~~
@@ -223,7 +224,7 @@ extracted layouts.
    * - off_isolation (dB, standard)
      - at most -30
      - -37.0
-     - -33.0
+     - -32.9
      - -37.0
      - -40.6
      - -36.1
@@ -245,7 +246,7 @@ extracted layouts.
 The divider's ratios and both on-resistances equal the schematic's within
 0.1 %. The off isolation is 11 dB less than the schematic's (-48.4 dB at tt,
 -44.4 dB at ss_hot), because the drawn drain and source strips of the open
-series switch couple INP to INP2 by 34 fF (extracted netlist). At -33 dB the off gates
+series switch couple INP to INP2 by 34 fF (extracted netlist). At -32.9 dB the off gates
 still see less than 25 mV of the 0.9 V input swing.
 
 5 The amplifier with the blocks extracted
@@ -264,7 +265,7 @@ clean-clone sign-off run of commit 098fccf gave the same Psat, 14.72 dBm and
      - Bench, corner
      - Schematic blocks
      - First drawing of out_sw (b66c3ec)
-     - Extracted (f4f3a7a)
+     - Extracted (ec1ad1a)
    * - Psat, standard mode
      - sweep, ss_hot
      - 14.72 dBm
@@ -309,12 +310,12 @@ clean-clone sign-off run of commit 098fccf gave the same Psat, 14.72 dBm and
      - mode, tt
      - 0.965 us
      - not run
-     - 1.015 us
+     - 1.013 us
    * - Mode peak, 25 C (bound 42.48 mA, margin row 41.21 mA)
      - mode, tt
      - 37.22 mA
      - not run
-     - 37.10 mA
+     - 37.12 mA
    * - Output after the mode change
      - mode, tt
      - 16.57 dBm
@@ -325,10 +326,10 @@ Every row of these benches holds with the blocks extracted. The standard
 mode's Psat at ss_hot stands 0.15 dB above the schematic run's, with 1.1
 points more PAE, and the gain at ff_hot 0.08 dB below it.
 
-Three more runs were made on the extracted blocks alone, with no schematic
-run beside them, at the corners where the mode change and the gain have the
-least margin. They are listed below (commit b278fb4, whose layouts and
-schematics are those of 373d922).
+The mode bench at the fast corners and the sparam bench at ss_cold were run
+on the extracted blocks alone, with no schematic run beside them, at the
+corners where the mode change and the gain have the least margin. Their
+figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -338,10 +339,10 @@ schematics are those of 373d922).
      - Extracted
    * - Mode peak, 25 C
      - mode, ff_hot and ff_cold
-     - 38.01 mA and 38.24 mA
+     - 38.04 mA and 38.26 mA
    * - Mode settling
      - mode, ff_hot and ff_cold
-     - 1.247 us and 0.733 us
+     - 1.246 us and 0.732 us
    * - Output after the mode change
      - mode, ff_hot and ff_cold
      - 16.51 dBm and 17.61 dBm
@@ -352,6 +353,55 @@ schematics are those of 373d922).
      - sparam, ss_cold
      - 3.63 and 1.757
 
+5.1 Power-up surge in the high-power mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The surge margin rows were run at the two fast corners, where they are
+closest to their bounds. The figures are listed below (startup_trimmed
+bench, 25 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bound)
+     - Corner
+     - Schematic blocks (f1f1233)
+     - Extracted (ec1ad1a)
+   * - surge_margin (20.60 mA)
+     - ff_cold
+     - 19.81 mA
+     - 19.85 mA
+   * - surge_margin (20.60 mA)
+     - ff_hot
+     - 20.11 mA
+     - 20.13 mA
+   * - surge_margin_hp (41.21 mA)
+     - ff_cold
+     - 38.56 mA
+     - 39.30 mA
+   * - surge_margin_hp (41.21 mA)
+     - ff_hot
+     - 37.57 mA
+     - 37.43 mA
+
+Seen: with the drivers of seg_sw at the foot of its capacitor, the
+high-power surge at ff_cold rose from 38.56 to 39.52 mA (commit a55b8d8).
+
+Cause: seg_sw's extraction, and within it gser's wiring. With seg_sw alone
+simulated as a schematic the surge was 38.37 mA, and with cas_div or out_sw
+as schematics it stayed at 39.62 and 39.52 mA (scratch configurations
+without the block's extracted netlist). The series switches' gate gser rises
+slowly through the weak pull-up at power-up. Its route from the drivers up
+to the switches carried 39.5 fF to VSS. The same extraction with that
+capacitance cut to 5 fF gave 38.83 mA, and with VCAS2's 0.65 pF of wiring
+cut to 0.16 pF it gave 39.80 mA, so VCAS2's wiring is not the cause.
+
+Fix: the driver row was moved to the top of the capacitor, next to the
+switches, which cut gser's wiring to VSS to 27.5 fF and the surge to
+39.30 mA, 1.91 mA inside the margin row. The rest of the rise comes from
+gser's coupling to the inputs (14 fF to INP and 17 fF to INP2 on each side),
+which lies in the switches' own fingers.
+
 6 Planted fault
 ---------------
 
@@ -361,17 +411,17 @@ which the amplifier's benches no longer simulate. The patch now draws it so
 in layout/seg_sw.py and enters it so in spice/seg_sw.spice, because
 ``make extract`` stops where the layout and the schematic differ, and its
 [[fault]] entry builds with ``make extract``. It makes mode_peak fail at tt
-with 47.48 mA against 42.48 mA (mode bench on a scratch copy of commit
-373d922 with the patch applied), where the unpatched blocks give 37.10 mA.
+with 47.50 mA against 42.48 mA (mode bench on a scratch copy of commit
+ec1ad1a with the patch applied), where the unpatched blocks give 37.12 mA.
 
 7 Not run
 ---------
 
 The amplifier's whole sign-off run, the sweep benches at the corners other
 than ss_hot, the sparam bench at tt, ss_hot and ff_cold, the mode bench at
-ss_hot and ss_cold, the trim, startup, loop, ibias, model and system
-benches, the crossings and the mismatch samples were not run with these
-blocks extracted.
+ss_hot and ss_cold, the startup_trimmed bench at the three other corners,
+the trim, startup, loop, ibias, model and system benches, the crossings and
+the mismatch samples were not run with these blocks extracted.
 The electromigration and strap resistance of the load switch's straps were
 not estimated. The saving from dropping the VOFF capacitor (section 1.2)
 was not simulated.
