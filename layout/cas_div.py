@@ -65,10 +65,10 @@ node["VPA"] = heads[0][0]
 node["VSS"] = heads[UNITS - 1][0]
 
 
-def riser(net, x, y_from, y_to, width=0.6):
-    """Metal 2 from a head's pad to another height."""
+def riser(net, y_from, y_to, width=0.6):
+    """Metal 2 from a bottom head's pad to another height."""
     box = node[net]
-    cx = (box[0] + box[2]) / 2 if x is None else x
+    cx = (box[0] + box[2]) / 2
     pad(cx - 0.5, box[1] + 0.4, cx + 0.5, box[1] + 1.4)
     rect("met2", cx - width / 2, min(y_from, y_to), cx + width / 2, max(y_from, y_to))
     return cx
@@ -96,10 +96,10 @@ rect("met1", bar[0], SHUNT_Y - 0.81, gate_x + 0.2, SHUNT_Y - 0.42)
 # ------------------------------------------------------------------------------
 # Taps out
 # ------------------------------------------------------------------------------
-vpa_x = riser("VPA", None, ROW_Y + 1.0, -0.6)
-vss_x = riser("VSS", None, ROW_Y + 1.0, -0.45)
+vpa_x = riser("VPA", ROW_Y + 1.0, -0.6)
+vss_x = riser("VSS", ROW_Y + 1.0, -0.45)
 cuts("via1", vss_x - 0.3, -0.45, vss_x + 0.3, 0.0)
-vcas_x = riser("VCAS", None, ROW_Y + 1.0, PIN_Y[0])
+vcas_x = riser("VCAS", ROW_Y + 1.0, PIN_Y[0])
 
 # VOFF leaves the row's top over the units and down between the capacitors
 voff_box = node["VOFF"]

@@ -116,12 +116,12 @@ for x in (20.0, 62.0):
 # ------------------------------------------------------------------------------
 # The gate capacitor covers the drivers, which are wired in metal 1 and 2
 # under it.
-gate_cap = mim_cap(GATE_CAP[0], GATE_CAP[1], GATE_SIDE, GATE_SIDE)
+mim_cap(GATE_CAP[0], GATE_CAP[1], GATE_SIDE, GATE_SIDE)
 x0 = GATE_CAP[0] + 20.0
 rect("met3", x0, GATE_CAP[1] + GATE_SIDE, x0 + 4.0, HEIGHT + TAP)
 stack("met1", "met3", x0, HEIGHT, x0 + 4.0, HEIGHT + TAP)
 
-heads = resistor(RES_X, RES_Y, 0.35, 10.0, False)
+resistor(RES_X, RES_Y, 0.35, 10.0, False)
 rect("rpm", RES_X - 0.46, RES_Y - 0.2, RES_X + 0.35 + 0.46, RES_Y + 10.0 + 2 * HEAD + 0.2)
 centre = RES_X + 0.175
 end = RES_Y + 10.0 + 2 * HEAD

@@ -196,7 +196,7 @@ cuts("via1", -TAP, track_y("VSS"), 0.0, track_y("VSS") + 0.4)
 # ------------------------------------------------------------------------------
 # VCAS2 capacitor over the drivers
 # ------------------------------------------------------------------------------
-cap = mim_cap(CAP[0], CAP[1], CAP_SIDE, CAP_SIDE)
+mim_cap(CAP[0], CAP[1], CAP_SIDE, CAP_SIDE)
 y = track_y("VCAS2")
 stack("met2", "met4", 1.0, y, 2.0, y + 0.4)
 rect("met4", 1.0, y, CAP[0] + 1.0, y + 0.4)
