@@ -26,8 +26,8 @@ before this work (commit f1f1233), run through a scratch configuration with
 The twenty 1.34 kOhm units (res_high_po, 1.41 um by 4.6 um) stand upright
 side by side at a pitch of 2.2 um in divider order, VPA at the left and VSS
 at the right, and are joined head to head in metal 1. The ratios then depend
-only on the count of units, because every unit has the same shape,
-orientation and neighbours at every corner. The taps are the joins between
+only on the count of units, because every unit has the same shape and
+orientation, and every unit but the two at the ends has the same neighbours. The taps are the joins between
 units 6 and 7 (VCAS), 11 and 12 (VOFF) and 17 and 18 (bot5). The
 high-power shunt xsh (twelve fingers of 5 um) lies at the right end of the
 row, and its drains reach bot5 over the row on metal 2.
@@ -90,11 +90,28 @@ a channel between the two sides, gser on metal 2 and gshunt on metal 1.
 The buffers, the level shifter, the slow gate drivers and the VCAS2 switches
 lie in one row of four groups (thin p-type on a VDD well, thin n-type, thick
 n-type, thick p-type on a VPA well). Each device's strips and gate rise on
-metal 1 to metal 2 tracks, and the pins HP_EN, HP, VCAS, VOFF, VCAS2, VDD
-and VPA leave the tracks at the left edge, towards the bias column. The
-15 pF capacitor (86 um square) covers this row, which lies at the top of
-the capacitor, just below the switches, so gser and gshunt stay short
-(section 5.1).
+metal 1 to metal 2 tracks. The 15 pF capacitor (86 um square) covers this
+row, which lies at the top of the capacitor, just below the switches, so
+gser and gshunt stay short (section 5.1). The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Place
+   * - INP, INN
+     - metal 3
+     - series drain buses on the top edge, towards pa_core
+   * - INP2, INN2
+     - metal 3
+     - risers on the top edge, outside the rows
+   * - HP_EN, HP, VCAS, VOFF, VCAS2, VDD, VPA
+     - metal 2
+     - left edge, towards the bias column
+   * - VSS
+     - metal 1
+     - substrate ring
 
 2.2 Area
 ~~~~~~~~
@@ -120,8 +137,24 @@ the same short, wide path for the balun's return current. The gate bars meet
 a metal 2 spine at the left of each column, and the spines are joined along
 the bottom in metal 1 to the driver and the gate capacitor. The 10 kOhm bias
 resistor stands between the switch and the 4 pF gate capacitor (45 um
-square), which covers the buffers, the level shifter and the driver. HP_EN,
-VDD and VPA leave on metal 2 at the right edge.
+square), which covers the buffers, the level shifter and the driver. The
+pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Place
+   * - VSS
+     - metal 4
+     - strap on the bottom edge, towards pa_core
+   * - RET
+     - metal 4
+     - strap on the top edge, towards the output balun
+   * - HP_EN, VDD, VPA
+     - metal 2
+     - right edge
 
 The block measures 6,937 um2 (figure out_sw.area_um2). The drivers would
 need a band about 16 um high across the capacitor's 45 um beside it, so
@@ -144,12 +177,14 @@ source strips side by side and from the plates over the opposite strips. The
 schematic's 0.65 pF capacitor xcret came on top.
 
 Fix: the rows were redrawn with per-strip metal 2 and buses outside the row,
-which brought RET's wiring to 0.63 pF (472 fF to VSS and 154 fF to the
-gate, without xcret). The remainder belongs to the fingers themselves. The 0.65 pF MIM
-capacitor xcret was deleted from the schematic and the drawing, because the
-drawn fingers now carry its capacitance, and its 16.9 um square and spacing
-went with it (722 um2). RET's capacitance is then 1.67 pF at tt, within
-2.4 % of the schematic the amplifier was signed off with. The figures at the
+which brought RET's wiring to 0.63 pF without xcret (472 fF to VSS and
+154 fF to the gate). The remainder belongs to the fingers themselves. The
+circuit was then changed to suit the drawing: the 0.65 pF MIM capacitor
+xcret was deleted from the schematic and the layout, because the drawn
+fingers now carry its capacitance, and its 16.9 um square and spacing went
+with it (722 um2). RET's capacitance is then 1.67 pF at tt, within 2.4 % of
+the schematic the amplifier was signed off with, and every row of the
+amplifier's benches in section 5 holds with the change. The figures at the
 five corners are listed below (out_sw bench).
 
 .. list-table::
