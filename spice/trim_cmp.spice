@@ -62,13 +62,4 @@ xn3    enb EN VSS VSS       sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 xp3    enb EN VDD VDD       sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwa    a     VSS 3f
-cwsns  sense VSS 5f
-cwu    u     VSS 5f
-cwn    n1    VSS 3f
-cwn2   n2    VSS 3f
-cwenb  enb   VSS 5f
 .ends trim_cmp
