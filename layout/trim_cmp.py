@@ -178,7 +178,9 @@ def build_rows(rows, ports, full=()):
         right = max(right, x_end + 1.5)
         y = top + 1.4
 
-    # trunks at the right, ports running the block's full height
+    # Trunks at the right, ports running the block's full height. Inner nets
+    # are labelled too, because the benches probe them by name and Magic
+    # names only labelled nets.
     # VSS outermost, where a capacitor's bottom plate can reach it
     order = sorted({net for net, _, _ in tracks}, key=lambda net: (net == "VSS", net in ports, net))
     trunk = {net: right + 1.0 + k * TRUNK for k, net in enumerate(order)}
@@ -190,8 +192,7 @@ def build_rows(rows, ports, full=()):
         ys = [yk for name, yk, _ in tracks if name == net]
         low, high = (0.0, height) if net in ports or net in full else (min(ys), max(ys))
         rect("met3", trunk[net] - 0.2, low - 0.2, trunk[net] + 0.2, high + 0.2)
-        if net in ports:
-            label(net, "met3", trunk[net], high - 0.5)
+        label(net, "met3", trunk[net], high)
     return trunk, bands, height
 
 
