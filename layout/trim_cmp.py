@@ -165,6 +165,7 @@ def build_rows(rows, ports, full=()):
         spans = {}
         for index, xr in assign(terminals).items():
             net, yt, _lo, _hi, _prefer, strap = terminals[index]
+            yt = snap(yt)
             strap(xr)
             yk = row_tracks[net]
             rect("via2", xr - 0.1, yt - 0.1, xr + 0.1, yt + 0.1)
@@ -174,7 +175,6 @@ def build_rows(rows, ports, full=()):
         for net, x_from in spans.items():
             tracks.append((net, row_tracks[net], x_from))
         bands.append((y0, top))
-        print(kind, [item["name"] for item in items][:3], "y0", round(y0, 3), file=sys.stderr)
         right = max(right, x_end + 1.5)
         y = top + 1.4
 
@@ -190,7 +190,7 @@ def build_rows(rows, ports, full=()):
         rect("via3", trunk[net] - 0.1, yk - 0.1, trunk[net] + 0.1, yk + 0.1)
     for net in order:
         ys = [yk for name, yk, _ in tracks if name == net]
-        low, high = (0.0, height) if net in ports or net in full else (min(ys), max(ys))
+        low, high = (0.0, height) if net in ports or net in full else (min(ys), max(ys) + 0.4)
         rect("met3", trunk[net] - 0.2, low - 0.2, trunk[net] + 0.2, high + 0.2)
         label(net, "met3", trunk[net], high)
     return trunk, bands, height

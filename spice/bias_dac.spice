@@ -19,31 +19,31 @@
 * Reference diode
 * ------------------------------------------------------------------------------
 xmd    IREF IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10
-+ ad=1.45 as=1.74 pd=12.9 ps=15.48                                 $ 10 units
++ ad=2.9 as=2.9 pd=25.8 ps=25.8                                    $ 10 units
 
 * ------------------------------------------------------------------------------
 * Binary sinks and their switches
 * ------------------------------------------------------------------------------
 * The fixed part has a switch held on, so that every sink sees the same drain.
 xmf    sf   IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=29 l=2 nf=29
-+ ad=4.35 as=4.35 pd=38.7 ps=38.7                                  $ 29 units, gain 0.655
++ ad=8.41 as=8.41 pd=74.82 ps=74.82                                $ 29 units, gain 0.655
 xsf    cs   VDD  sf   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xm4    s4   IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16
-+ ad=2.32 as=2.61 pd=20.64 ps=23.22                                $ 16 units
++ ad=4.64 as=4.64 pd=41.28 ps=41.28                                $ 16 units
 xs4    cs   D4   s4   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3    s3   IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8
-+ ad=1.16 as=1.45 pd=10.32 ps=12.9                                 $ 8 units
++ ad=2.32 as=2.32 pd=20.64 ps=20.64                                $ 8 units
 xs3    cs   D3   s3   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm2    s2   IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4
-+ ad=0.58 as=0.87 pd=5.16 ps=7.74                                  $ 4 units
++ ad=1.16 as=1.16 pd=10.32 ps=10.32                                $ 4 units
 xs2    cs   D2   s2   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm1    s1   IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16                                  $ 2 units
++ ad=0.58 as=0.58 pd=5.16 ps=5.16                                  $ 2 units
 xs1    cs   D1   s1   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm0    s0   IREF VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
@@ -59,9 +59,9 @@ xmc    pd   ng   cs   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
 * stay near the reference diode's voltage over the VDD range. The diodes are
 * fed from the VPA mirror, and the weak pull-ups only start them.
 xpu1   pu   VSS  VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ two in series, under 1 uA
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                              $ two in series, under 1 uA
 xpu2   ng   VSS  pu   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpm    ng   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ 1/10 of the diode, 4.5 uA
 xng    ng   ng   nm   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
@@ -79,16 +79,16 @@ xnm    nm   nm   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4
 xmpd   md   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74                                  $ 45 uA at 1.1 uA/um
 xmpx   mx   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=16
-+ ad=23.2 as=26.1 pd=164.64 ps=185.22                              $ x4, 180 uA into X
++ ad=23.2 as=34.8 pd=164.6 ps=247                                  $ x4, 180 uA into X
 xmpc   mc   pd   VPA  VPA  sky130_fd_pr__pfet_g5v0d10v5 w=79.0 l=2 nf=8
-+ ad=11.46 as=14.32 pd=81.3 ps=101.6                                $ x1.975, see the header
++ ad=11.46 as=17.18 pd=81.32 ps=122                                $ x1.975, see the header
 
 xkd    pd   vcp  md   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74                                  $ same density as the mirror
 xkx    X    vcp  mx   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16
-+ ad=23.2 as=26.1 pd=164.64 ps=185.22
++ ad=23.2 as=34.8 pd=164.6 ps=247
 xkc    ICOPY vcx mc   VPA  sky130_fd_pr__pfet_g5v0d10v5 w=79.0 l=1 nf=8
-+ ad=11.47 as=14.34 pd=81.4 ps=101.7
++ ad=11.46 as=17.18 pd=81.32 ps=122
 
 * ICOPY's cascode gate follows X, so the lower X sits the larger ICOPY runs
 * through its mirror device's source-drain voltage.
@@ -117,11 +117,4 @@ xsh    ch   EN   sh   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 xmhc   ICOPY VDD ch   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwpd   pd   VSS  10f                                           $ mirror gate line across three arrays
-cwcs   cs   VSS  6f
-cwng   ng   VSS  3f
-cwvcp  vcp  VSS  5f
 .ends bias_dac
