@@ -28,7 +28,7 @@ gmid:
 	$(PYTHON) tools/gmid.py $(BUILD)/gmid $(CORNER)
 
 # drawn blocks beside the power cell, each by a script of its own
-BLOCKS := bias_dac trim_cmp
+BLOCKS := bias_ref bias_dac trim_cmp
 DRAWN  := pa_core $(BLOCKS)
 
 layout:

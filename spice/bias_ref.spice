@@ -14,7 +14,7 @@
 xm1   gn   gn   VSS  VSS  sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20
 + ad=14.5 as=15.95 pd=105.8 ps=116.4                               $ unit, 24 nA/um keeps it in weak inversion
 xm2   d2   gn   rs   VSS  sky130_fd_pr__nfet_01v8 w=800 l=2 nf=160
-+ ad=116 as=117.4 pd=846.4 ps=857                                  $ K = 8, about 67 mV across the resistor
++ ad=116 as=127.6 pd=846.4 ps=931                                  $ K = 8, about 67 mV across the resistor
 xm1c  gc   gc   gn   VSS  sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8
 + ad=5.8 as=7.25 pd=42.32 ps=52.9                                  $ cascode bias one Vgs above gn
 xm2c  gp   gc   d2   VSS  sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8
@@ -42,16 +42,16 @@ xm4   gp   gp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=55 l=8 nf=11
 * Output to the DAC
 * ------------------------------------------------------------------------------
 xm5   ir5  gp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=220 l=8 nf=44
-+ ad=31.9 as=33.35 pd=232.8 ps=243.3                               $ x4, 9.52 uA into the DAC's diode
++ ad=34.8 as=37.7 pd=253.9 ps=275.1                                $ x4, 9.52 uA into the DAC's diode
 
 * The output's cascode gate hangs below VDD, so xm5 keeps its source-drain
 * voltage as VDD moves and IREF follows only the core.
 xm5c  IREF vpc  ir5  VDD  sky130_fd_pr__pfet_01v8_lvt w=110 l=1 nf=22
-+ ad=15.95 as=17.4 pd=121.9 ps=132.9                               $ wide, little of xm5's headroom
++ ad=15.95 as=17.4 pd=116.4 ps=127                                 $ wide, little of xm5's headroom
 xpc   vpc  vpc  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                              $ weak diode, 0.6 uA
 xnc   vpc  gn   VSS  VSS  sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5
-+ ad=3.625 as=4.35 pd=26.45 ps=31.74                               $ 1/4 of xm1
++ ad=4.35 as=4.35 pd=31.74 ps=31.74                                $ 1/4 of xm1
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -73,12 +73,4 @@ xms2  sb   gp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=55 l=8 nf=11
 xms3  gc   sb   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                              $ kick into the cascode diode, 3 to 9 uA while on
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwgn   gn   VSS  5f
-cwgp   gp   VSS  5f
-cwgc   gc   VSS  5f
-cwsb   sb   VSS  3f
-cwvpc  vpc  VSS  3f
 .ends bias_ref

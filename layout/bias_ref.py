@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# bias_ref.py    gdstk layout of the constant-gm reference
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+from kit import (HEAD, STRIP, cuts, label, mos, mos_width, rect, resistor, snap, start, tap_strip,  # noqa: E402
+                 via1_column, write)
+
+# ------------------------------------------------------------------------------
+# Rows, channels and trunks (um)
+# ------------------------------------------------------------------------------
+GAP      = 2.6      # diffusion to diffusion along a row
+REACH    = 0.9      # how far a terminal's riser may sit beyond its device
+TRACK    = 0.8      # metal 4 track pitch in a channel
+RISER    = 0.8      # metal 3 riser pitch in a row
+TRUNK    = 0.8      # metal 3 trunk pitch at the right
+TAP_LOW  = 1.6      # tap strip bottom below the diffusion
+LEFT     = 2.0
+
+WELL = {"n": None, "nh": None, "p": 0.18, "ph": 0.33}
+PFET = {"p", "ph"}
+
+
+def device(name, flavour, width, length, fingers, drain, gate, source):
+    return {"name": name, "flavour": flavour, "w": width, "l": length, "nf": fingers,
+            "d": drain, "g": gate, "s": source}
+
+
+def res(name, width, length, first, second):
+    return {"name": name, "res": True, "w": width, "l": length, "a": first, "b": second}
+
+
+def extent(item):
+    if item.get("res"):
+        return item["w"]
+    return mos_width(item["nf"], item["l"])
+
+
+def nets_of(row):
+    kind, well, items = row
+    found = {well}
+    for item in items:
+        found |= {item["a"], item["b"]} if item.get("res") else {item["d"], item["g"], item["s"]}
+    return sorted(found)
+
+
+def draw_device(item, x0, y0, terminals):
+    sources, drains, bar, box = mos(item["flavour"], x0, y0, item["w"], item["l"], item["nf"], well=False)
+    x1, y1 = box[2], box[3]
+    half = min(0.16, snap((STRIP + item["l"] - 0.14) / 2 - 0.0025))
+
+    # Local interconnect over each whole strip, because the kit's stops 0.08 short
+    # of the ends, which leaves a narrow strip under its minimum area and, at a
+    # width of 5 um, the last mcon 5 nm out of it.
+    # Below 0.49 um it draws no licon at all, so one is added at the middle.
+    for x in sources + drains:
+        rect("li", x - 0.085, y0, x + 0.085, y1)
+        if item["w"] < 0.49:
+            rect("licon", x - 0.085, (y0 + y1) / 2 - 0.085, x + 0.085, (y0 + y1) / 2 + 0.085)
+
+    # sources on a metal 2 strap over the diffusion
+    for x in sources:
+        via1_column(x, y0 + 0.05, y1 - 0.05)
+
+    def source_strap(xr):
+        rect("met2", min(sources[0] - 0.2, xr - 0.2), y0, max(sources[-1] + 0.2, xr + 0.2), y1)
+    terminals.append((item["s"], (y0 + y1) / 2, x0 - REACH, sources[-1], x0 - REACH, source_strap))
+
+    # drains up past the diffusion to a strap above it
+    for x in drains:
+        rect("met1", x - half, y1, x + half, y1 + 0.85)
+        rect("via1", x - 0.075, y1 + 0.43, x + 0.075, y1 + 0.58)
+
+    def drain_strap(xr):
+        rect("met2", min(drains[0] - 0.2, xr - 0.2), y1 + 0.3, max(drains[-1] + 0.2, xr + 0.2), y1 + 0.71)
+    terminals.append((item["d"], y1 + 0.505, drains[0], x1 + REACH, x1 + REACH, drain_strap))
+
+    # gate bar, widened under a short single gate so that it takes a contact
+    bx0, bx1 = bar[0], bar[2]
+    if bx1 - bx0 < 0.5:
+        centre = (bx0 + bx1) / 2
+        bx0, bx1 = centre - 0.3, centre + 0.3
+        rect("poly", bx0, y0 - 0.78, bx1, y0 - 0.45)
+        rect("li", bx0, y0 - 0.78, bx1, y0 - 0.45)
+        rect("npc", bx0 - 0.1, y0 - 0.88, bx1 + 0.1, y0 - 0.35)
+        rect("licon", centre - 0.085, y0 - 0.7, centre + 0.085, y0 - 0.53)
+    cuts("mcon", bx0, y0 - 0.78, bx1, y0 - 0.45, 0.03)
+
+    def gate_strap(xr):
+        rect("met1", min(bx0, xr - 0.2), y0 - 0.81, max(bx1, xr + 0.2), y0 - 0.42)
+        rect("via1", xr - 0.075, y0 - 0.69, xr + 0.075, y0 - 0.54)
+        rect("met2", xr - 0.2, y0 - 0.81, xr + 0.2, y0 - 0.42)
+    terminals.append((item["g"], y0 - 0.615, x0 - REACH, x1 + REACH, (bx0 + bx1) / 2, gate_strap))
+    return x1, y1
+
+
+def draw_resistor(item, x0, y0, terminals):
+    """A vertical strip, its first head at the bottom."""
+    heads = resistor(x0, y0, item["w"], item["l"], False)
+    total = item["l"] + 2 * HEAD
+    rect("rpm", x0 - 0.2, y0 - 0.2, x0 + item["w"] + 0.2, y0 + total + 0.2)
+    for net, (hx0, hy0, hx1, hy1) in zip((item["a"], item["b"]), heads):
+        yc = (hy0 + hy1) / 2
+
+        def pad(xr, yc=yc):
+            rect("via1", xr - 0.075, yc - 0.075, xr + 0.075, yc + 0.075)
+            rect("met2", xr - 0.2, yc - 0.2, xr + 0.2, yc + 0.2)
+        terminals.append((net, yc, hx0 + 0.2, hx1 - 0.2, (hx0 + hx1) / 2, pad))
+    return x0 + item["w"], y0 + total
+
+
+def assign(terminals):
+    """A riser x for every terminal, narrowest ranges first, RISER apart."""
+    taken, chosen = [], {}
+    for index in sorted(range(len(terminals)), key=lambda k: terminals[k][3] - terminals[k][2]):
+        net, y, lo, hi, prefer, _ = terminals[index]
+        steps = int((hi - lo) / 0.05) + 1
+        candidates = sorted((snap(lo + k * 0.05) for k in range(steps)), key=lambda x: abs(x - prefer))
+        for x in candidates:
+            if all(abs(x - other) >= RISER for other in taken):
+                taken.append(x)
+                chosen[index] = x
+                break
+        else:
+            raise ValueError(f"no room for a riser of {net} between {lo:.2f} and {hi:.2f}")
+    return chosen
+
+
+def build_rows(rows, ports, full=()):
+    """Draws the rows from the bottom, each over its own channel, and the trunks
+    at the right. Returns the trunk x of every net and the block's outline."""
+    y = 1.0
+    tracks = []      # net, y, x from, x to
+    bands = []
+    right = LEFT
+    for kind, well, items in rows:
+        nets = nets_of((kind, well, items))
+        row_tracks = {net: y + 0.2 + k * TRACK for k, net in enumerate(nets)}
+        y0 = y + len(nets) * TRACK + 2.6
+        x, top, terminals = LEFT, y0, []
+        for item in items:
+            draw = draw_resistor if item.get("res") else draw_device
+            x1, y1 = draw(item, x, y0, terminals)
+            top = max(top, y1)
+            x = x1 + GAP
+        x_end = x - GAP
+
+        # tap strip under the gates, and the well or thick-oxide area round the row
+        ty0, ty1 = y0 - TAP_LOW, y0 - TAP_LOW + 0.45
+        implant = "nsdm" if kind in PFET else "psdm"
+        tap_strip(LEFT - 0.7, ty0, x_end + 0.7, ty1, implant, True)
+        if WELL[kind]:
+            margin = WELL[kind]
+            rect("nwell", LEFT - 0.7 - margin, ty0 - margin, x_end + 0.7 + margin, top + margin)
+        if kind in ("nh", "ph"):
+            rect("hvi", LEFT - 1.2, ty0 - 0.5, x_end + 1.2, top + 0.7)
+
+        def tap_pad(xr, yc=(ty0 + ty1) / 2):
+            rect("via1", xr - 0.075, yc - 0.075, xr + 0.075, yc + 0.075)
+            rect("met2", xr - 0.2, yc - 0.2, xr + 0.2, yc + 0.2)
+        terminals.append((well, (ty0 + ty1) / 2, LEFT, x_end, LEFT + 0.5, tap_pad))
+
+        # risers down to the channel
+        spans = {}
+        for index, xr in assign(terminals).items():
+            net, yt, _lo, _hi, _prefer, strap = terminals[index]
+            yt = snap(yt)
+            strap(xr)
+            yk = row_tracks[net]
+            rect("via2", xr - 0.1, yt - 0.1, xr + 0.1, yt + 0.1)
+            rect("met3", xr - 0.2, yk - 0.2, xr + 0.2, yt + 0.2)
+            rect("via3", xr - 0.1, yk - 0.1, xr + 0.1, yk + 0.1)
+            spans[net] = min(spans.get(net, xr), xr)
+        for net, x_from in spans.items():
+            tracks.append((net, row_tracks[net], x_from))
+        bands.append((y0, top))
+        right = max(right, x_end + 1.5)
+        y = top + 1.4
+
+    # Trunks at the right, ports running the block's full height. Inner nets
+    # are labelled too, because the benches probe them by name and Magic
+    # names only labelled nets.
+    # VSS outermost, where a capacitor's bottom plate can reach it
+    order = sorted({net for net, _, _ in tracks}, key=lambda net: (net == "VSS", net in ports, net))
+    trunk = {net: right + 1.0 + k * TRUNK for k, net in enumerate(order)}
+    height = y
+    for net, yk, x_from in tracks:
+        rect("met4", x_from - 0.2, yk - 0.2, trunk[net] + 0.2, yk + 0.2)
+        rect("via3", trunk[net] - 0.1, yk - 0.1, trunk[net] + 0.1, yk + 0.1)
+    for net in order:
+        ys = [yk for name, yk, _ in tracks if name == net]
+        low, high = (0.0, height) if net in ports or net in full else (min(ys), max(ys) + 0.4)
+        rect("met3", trunk[net] - 0.2, low - 0.2, trunk[net] + 0.2, high + 0.2)
+        label(net, "met3", trunk[net], high)
+    return trunk, bands, height
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# The 1:8 pair is nine devices of 20 fingers in three rows of three, xm2's
+# eight round xm1 at the middle, so both have their centroid there. The rows
+# carry the same nets, so their channels and pitch are equal.
+def pair_row(middle):
+    core = device(middle, "nfet_01v8", 5.0, 2.0, 20, "d2", "gn", "rs")
+    if middle == "xm1":
+        core = device("xm1", "nfet_01v8", 5.0, 2.0, 20, "gn", "gn", "VSS")
+    return [device(f"{middle}_l", "nfet_01v8", 5.0, 2.0, 20, "d2", "gn", "rs"), core,
+            device(f"{middle}_r", "nfet_01v8", 5.0, 2.0, 20, "d2", "gn", "rs")]
+
+
+NFETS = [
+    device("xm1c", "nfet_01v8", 5.0, 1.0, 8, "gc", "gc", "gn"),
+    device("xm2c", "nfet_01v8", 5.0, 1.0, 8, "gp", "gc", "d2"),
+    device("xnc", "nfet_01v8", 5.0, 2.0, 5, "vpc", "gn", "VSS"),
+    device("xms4", "nfet_01v8", 1.0, 4.0, 2, "nb", "nb", "VSS"),
+    device("xms5", "nfet_01v8", 1.0, 4.0, 1, "sb", "nb", "VSS"),
+]
+
+# the eight strips of the resistor side by side, in series through the channel
+CHAIN = ["rs", "r1", "r2", "r3", "r4", "r5", "r6", "r7", "VSS"]
+RESISTORS = [res(f"xr{k}", 5.73, 61.45, CHAIN[k], CHAIN[k + 1]) for k in range(8)]
+
+
+# The pfet mirror is three rows, each with one of xm3, xm4 and xms2 in the
+# middle between two parts of xm5 (44 fingers as 8 7, 7 7, 7 8), so xm5 has
+# its centroid at xm4, the diode.
+def mirror_row(middle, drain, gate, left, right):
+    return [device(f"xm5_{middle}l", "pfet_01v8_lvt", 5.0, 8.0, left, "ir5", "gp", "VDD"),
+            device(middle, "pfet_01v8_lvt", 5.0, 8.0, 11, drain, gate, "VDD"),
+            device(f"xm5_{middle}r", "pfet_01v8_lvt", 5.0, 8.0, right, "ir5", "gp", "VDD")]
+
+
+PFETS = [
+    device("xm5c", "pfet_01v8_lvt", 5.0, 1.0, 22, "IREF", "vpc", "ir5"),
+    device("xpc", "pfet_01v8_lvt", 0.42, 4.0, 1, "vpc", "vpc", "VDD"),
+    device("xms1", "pfet_01v8", 0.42, 20.0, 1, "nb", "VSS", "VDD"),
+    device("xms3", "pfet_01v8", 0.42, 2.0, 1, "gc", "sb", "VDD"),
+]
+PORTS = ["VDD", "VSS", "IREF"]
+
+
+def build(path):
+    start("bias_ref")
+    rows = [("n", "VSS", RESISTORS), ("n", "VSS", pair_row("xm2a")), ("n", "VSS", pair_row("xm1")),
+            ("n", "VSS", pair_row("xm2b")), ("n", "VSS", NFETS),
+            ("p", "VDD", mirror_row("xm3", "gc", "gp", 8, 7)), ("p", "VDD", mirror_row("xm4", "gp", "gp", 7, 7)),
+            ("p", "VDD", mirror_row("xms2", "sb", "gp", 7, 8)), ("p", "VDD", PFETS)]
+    build_rows(rows, PORTS)
+    write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/bias_ref.gds")
