@@ -12,13 +12,16 @@ from kit import (HEAD, STRIP, cuts, label, mos, mos_width, rect, resistor, snap,
 # ------------------------------------------------------------------------------
 # Rows, channels and trunks (um)
 # ------------------------------------------------------------------------------
+# Devices lie in rows and are wired in metal 1 and 2. Every terminal rises on
+# metal 3 to a metal 4 track of its net in the channel below its row, and each
+# net's tracks meet on a metal 3 trunk at the right of the block.
 GAP      = 2.6      # diffusion to diffusion along a row
 REACH    = 0.9      # how far a terminal's riser may sit beyond its device
 TRACK    = 0.8      # metal 4 track pitch in a channel
 RISER    = 0.8      # metal 3 riser pitch in a row
 TRUNK    = 0.8      # metal 3 trunk pitch at the right
 TAP_LOW  = 1.6      # tap strip bottom below the diffusion
-LEFT     = 2.0
+LEFT     = 2.0      # first device of every row
 
 WELL = {"n": None, "nh": None, "p": 0.18, "ph": 0.33}
 PFET = {"p", "ph"}
@@ -54,8 +57,8 @@ def draw_device(item, x0, y0, terminals):
 
     # Local interconnect over each whole strip, because the kit's stops 0.08 short
     # of the ends, which leaves a narrow strip under its minimum area and, at a
-    # width of 5 um, the last mcon 5 nm out of it.
-    # Below 0.49 um it draws no licon at all, so one is added at the middle.
+    # width of 5 um, the last mcon 5 nm out of it. Below 0.49 um the kit draws
+    # no licon at all, so one is added at the middle.
     for x in sources + drains:
         rect("li", x - 0.085, y0, x + 0.085, y1)
         if item["w"] < 0.49:
@@ -131,9 +134,9 @@ def assign(terminals):
 
 def build_rows(rows, ports, full=()):
     """Draws the rows from the bottom, each over its own channel, and the trunks
-    at the right. Returns the trunk x of every net and the block's outline."""
+    at the right. Returns the trunk x of every net, the rows' bands and the height."""
     y = 1.0
-    tracks = []      # net, y, x from, x to
+    tracks = []      # net, y, leftmost riser
     bands = []
     right = LEFT
     for kind, well, items in rows:
