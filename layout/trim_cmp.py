@@ -19,7 +19,7 @@ GAP      = 2.6      # diffusion to diffusion along a row
 REACH    = 0.9      # how far a terminal's riser may sit beyond its device
 TRACK    = 0.8      # metal 4 track pitch in a channel
 RISER    = 0.8      # metal 3 riser pitch in a row
-TRUNK    = 0.8      # metal 3 trunk pitch at the right
+TRUNK    = 1.6      # metal 3 trunk pitch at the right
 TAP_LOW  = 1.6      # tap strip bottom below the diffusion
 LEFT     = 2.0      # first device of every row
 
@@ -130,15 +130,22 @@ def assign(terminals):
     return chosen
 
 
-def build_rows(rows, ports, full=()):
+def build_rows(rows, ports, full=(), first=(), last=()):
     """Draws the rows from the bottom, each over its own channel, and the trunks
     at the right. Returns the trunk x of every net, the rows' bands and the height."""
+    # Tracks and trunks in one order: the nets in first, the others, those in
+    # last, and VSS outermost, where a capacitor's bottom plate can reach it.
+    def place(net):
+        if net in first:
+            return (False, -1, first.index(net), "")
+        return (net == "VSS", last.index(net) if net in last else 0, net in ports, net)
+
     y = 1.0
     tracks = []      # net, y, leftmost riser
     bands = []
     right = LEFT
     for kind, well, items in rows:
-        nets = nets_of((kind, well, items))
+        nets = sorted(nets_of((kind, well, items)), key=place)
         row_tracks = {net: y + 0.2 + k * TRACK for k, net in enumerate(nets)}
         y0 = y + len(nets) * TRACK + 2.6
         x, top, terminals = LEFT, y0, []
@@ -184,8 +191,7 @@ def build_rows(rows, ports, full=()):
     # Trunks at the right, ports running the block's full height. Inner nets
     # are labelled too, because the benches probe them by name and Magic
     # names only labelled nets.
-    # VSS outermost, where a capacitor's bottom plate can reach it
-    order = sorted({net for net, _, _ in tracks}, key=lambda net: (net == "VSS", net in ports, net))
+    order = sorted({net for net, _, _ in tracks}, key=place)
     trunk = {net: right + 1.0 + k * TRUNK for k, net in enumerate(order)}
     height = y
     for net, yk, x_from in tracks:
@@ -242,7 +248,10 @@ def build(path):
     start("trim_cmp")
     rows = [("n", "VSS", MIRROR), ("n", "VSS", CASCODE), ("n", "VSS", SMALL),
             ("nh", "VSS", INPUT), ("p", "VDD", LOGIC)]
-    trunk, bands, height = build_rows(rows, PORTS, ["sense"])
+    # EN's tracks and trunk come first, beside VDD's, and the inverter outputs
+    # senseb and CMP last, beside VSS. CMP beside EN took 13.8 fF from it, and
+    # EN's rise kicked CMP, held high, to 1.99 V with ITRIM open.
+    trunk, bands, height = build_rows(rows, PORTS, ["sense"], ["EN", "VDD"], ["senseb", "CMP"])
 
     # sense capacitor beside the trunks, its bottom plate on the VSS trunk
     x0 = trunk["VSS"] + 1.0
