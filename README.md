@@ -167,8 +167,8 @@ below.
 | Fault | Slip | Caught by |
 |---|---|---|
 | neutralisation_uncrossed | out_damp's neutralisation capacitors returned to their own half, which adds to the drain-source coupling. The model's gain rises by 0.5 dB and its IMD3 at 11 dBm falls by 1.2 dB, and the core's Rollett factor falls to -1.39 at 10 GHz (model and sparam benches at tt on a patched copy, extracted pa_core, run before the output balun was retuned) | rollett |
-| comparator_cascode_missing | the cascode that takes ICOPY down from the VPA domain left out of trim_cmp | trim_open_stress |
-| startup_kick_gate_on_vdd | the reference's start-up kick gated from VDD, so it never fires | startup_iref |
+| comparator_cascode_missing | the cascode that takes ICOPY down from the VPA domain left out of trim_cmp's drawing and schematic | trim_open_stress |
+| startup_kick_gate_on_vdd | the reference's start-up kick drawn and entered with its gate on VDD, so it never fires | startup_iref |
 | sat_misses_full_scale | SAT not raised by a search that ends at code 31 | logic_bench |
 | dummy_diffusion_on_vss | the drawn cell's outer dummy diffusions strapped to VSS instead of the well body | LVS of pa_core |
 | segment_pullup_fast | the series switches' pull-up in seg_sw drawn as strong as the pull-down, so their gate edge reaches VB at once at the mode change | mode_peak |
