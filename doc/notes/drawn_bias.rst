@@ -309,13 +309,16 @@ scratch configurations holding one drawn block each). At code 24, 25 C,
 on ICOPY than its schematic at ss, and the same to 0.01 % at tt (scratch deck
 of bias_dac alone). The carry bench shows the same split: its step is
 0.995 LSB on both at tt, and 0.994 LSB extracted against 1.152 LSB on the
-schematic at ss_hot. The drawing holds the schematic's widths, lengths and
-finger counts (LVS within 1 %), so the difference lies between the
-schematic's devices of many fingers and the extraction's merged unit
-fingers under the ss models, which was not traced further. No row judges
-the rounding, and the trim chain's note (section 6) already counts a part
-whose flip lies within about 0.15 % of a boundary as one that can round
-either way.
+schematic at ss_hot. A scratch copy of the schematic with the units written
+as separate devices (w = 1, nf = 1, m = N) gives 0.994 LSB and 171.37 uA at
+code 16 at ss_hot, the extraction's figures (carry bench, scratch
+configuration). The kit's ss models therefore treat one device of N fingers
+on shared strips differently from N unit devices, and the array is drawn as
+unit devices, each on its own diffusion, so the extraction is the model of
+the drawing. The schematic keeps its nf form, because copies made with m
+share one mismatch draw. No row judges the rounding, and the note on the
+trim chain (section 6) already counts a part whose flip lies within about
+0.15 % of a boundary as one that can round either way.
 
 8 Planted faults
 ----------------
@@ -382,4 +385,5 @@ The amplifier's other benches (sweep, sparam, loop, mode, system, model,
 startup_trimmed) were not run with these blocks extracted, nor the trim bench
 at ss_cold, ff_cold and ff_hot, nor any bench with mismatch samples
 (iq_trim_30, trim_in_range). The before figures of trim_open were run at
-ss_hot only. The whole configuration of the amplifier was not run.
+ss_hot only. The whole configuration of the amplifier was not run, and the
+run cost of the benches with the extracted blocks was not measured.
