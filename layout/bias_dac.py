@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from kit import STRIP, cuts, label, mos, mos_width, rect, snap, start, tap_strip, via1_column, write  # noqa: E402
 
+# unit device of the array (um)
 UNIT_W     = 1.0
 UNIT_L     = 2.0
 UNIT_PITCH = 3.0
@@ -134,6 +135,7 @@ def draw_units(item, x0, y0, terminals):
         via1_column(source, y0 + 0.05, y1 - 0.05)
         x += UNIT_PITCH
     x1 = x - UNIT_PITCH + width
+    # One implant over the array, because the units' own lie closer than nsdm.1 allows.
     rect("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     rect("met2", x0 - REACH - 0.2, y0, x1, y1)
     terminals.append((item["s"], (y0 + y1) / 2, x0 - REACH, x0 - REACH, x0 - REACH, lambda xr: None))
