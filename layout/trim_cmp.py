@@ -17,7 +17,7 @@ from kit import (HEAD, STRIP, cuts, label, mim_cap, mos, mos_width, rect, resist
 # net's tracks meet on a metal 3 trunk at the right of the block.
 GAP      = 2.6      # diffusion to diffusion along a row
 REACH    = 0.9      # how far a terminal's riser may sit beyond its device
-TRACK    = 0.8      # metal 4 track pitch in a channel
+TRACK    = 1.2      # metal 4 track pitch in a channel, wider than 0.8 against coupling
 RISER    = 0.8      # metal 3 riser pitch in a row
 TRUNK    = 1.6      # metal 3 trunk pitch at the right
 TAP_LOW  = 1.6      # tap strip bottom below the diffusion
@@ -137,8 +137,8 @@ def build_rows(rows, ports, full=(), first=(), last=()):
     # last, and VSS outermost, where a capacitor's bottom plate can reach it.
     def place(net):
         if net in first:
-            return (False, -1, first.index(net), "")
-        return (net == "VSS", last.index(net) if net in last else 0, net in ports, net)
+            return (False, -2, first.index(net), "")
+        return (net == "VSS", last.index(net) if net in last else -1, net in ports, net)
 
     y = 1.0
     tracks = []      # net, y, leftmost riser
@@ -248,10 +248,11 @@ def build(path):
     start("trim_cmp")
     rows = [("n", "VSS", MIRROR), ("n", "VSS", CASCODE), ("n", "VSS", SMALL),
             ("nh", "VSS", INPUT), ("p", "VDD", LOGIC)]
-    # EN's tracks and trunk come first, beside VDD's, and the inverter outputs
-    # senseb and CMP last, beside VSS. CMP beside EN took 13.8 fF from it, and
-    # EN's rise kicked CMP, held high, to 1.99 V with ITRIM open.
-    trunk, bands, height = build_rows(rows, PORTS, ["sense"], ["EN", "VDD"], ["senseb", "CMP"])
+    # EN's tracks and trunk come first, beside VDD's and sensed's, and senseb
+    # and CMP last, beside VSS, so that no inverter's input lies beside its
+    # output and EN lies beside neither. CMP beside EN took 13.8 fF from it,
+    # and EN's rise kicked CMP, held high, to 1.99 V with ITRIM open.
+    trunk, bands, height = build_rows(rows, PORTS, ["sense"], ["EN", "VDD", "sensed"], ["senseb", "CMP"])
 
     # sense capacitor beside the trunks, its bottom plate on the VSS trunk
     x0 = trunk["VSS"] + 1.0
