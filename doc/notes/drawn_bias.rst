@@ -9,9 +9,9 @@ benches simulate the merged extractions (signoff/wigeon_pa.toml), and each
 block is signed off alone by its own configuration (signoff/bias_ref.toml,
 signoff/bias_dac.toml, signoff/trim_cmp.toml). Unless a line names another
 run, block figures come from ``signoff run`` of those configurations at
-commit bbba4ce, on the extracted layout, and amplifier figures from
-``signoff sim signoff/wigeon_pa.toml`` with ``--samples 0`` at commit a349cbf,
-whose design files are those of bbba4ce.
+commit ba9b84e, on the extracted layout, and amplifier figures from
+``signoff sim signoff/wigeon_pa.toml`` with ``--samples 0`` on the design of
+the same commit.
 
 1 Floorplan common to the three blocks
 --------------------------------------
@@ -25,6 +25,8 @@ Sources are joined by a metal 2 strap over the diffusion, drains by a metal 2
 strap above it, and gates by metal 1 along the poly bar. Each terminal rises
 on a metal 3 riser to a metal 4 track of its net in a channel below its row,
 and the tracks of a net meet on a metal 3 trunk at the right of the block.
+Tracks are 0.8 um apart (1.2 um in trim_cmp) and trunks 0.8 um (1.6 um in
+trim_cmp).
 Port trunks run the block's full height, so the ports face pa_core on the
 right and the neighbouring bias blocks above and below. Every net, inner
 nets included, is labelled on its trunk, because the benches probe inner
@@ -134,16 +136,17 @@ fingers of 10 um each) lie A B B A in one row, and their cascodes xmic and
 xmoc A B B A in the row above, so each pair shares a centroid. rcb, the
 enable switch, the reset and off switches and the inverters' nfets share a
 row, xmc has a thick-oxide row of its own, and the inverters' pfets a pfet
-row. The inverter outputs senseb and CMP have their tracks and trunks beside
-the rails, and EN's lie apart from them (section 9).
+row. In every channel and among the trunks EN comes first, beside VDD and
+sensed, and senseb and CMP come last, beside VSS, so that no inverter's input
+lies beside its own output and EN lies beside neither output (section 9).
 
 The sense capacitor xcs (15 um by 15 um) stands beside the trunks, with its
 bottom plate on the VSS trunk and its top plate joined to the sense trunk in
 metal 4. It was not put over the devices, because every row is wired to its
 channel in metal 3 and every channel runs in metal 4, the layers of the
-plates. Over the devices it would take 1,231 um2, 18 % of the block, off
-its 87.0 um by 77.2 um (trim_cmp.area_um2 = 6,658 um2). The block carries
-424 fF of wiring.
+plates. Over the devices it would take 1,428 um2, 18 % of the block, off
+its 86.2 um by 89.6 um (trim_cmp.area_um2 = 7,727 um2). The block carries
+410 fF of wiring.
 
 5 Schematics from the drawing
 -----------------------------
@@ -179,7 +182,7 @@ entries that moved most are listed below.
 
 Each block is signed off on one row of its own at the five corners, on its
 extracted layout (``signoff run``, SIGNOFF PASS for all three at commit
-bbba4ce with DRC, LVS and pex clean). The limits and their reasons are in the
+ba9b84e with DRC, LVS and pex clean). The limits and their reasons are in the
 configurations, taken from the trim's budget (note on the trim chain,
 sections 7 and 9). The benches are listed below.
 
@@ -281,7 +284,7 @@ Every other block is a schematic in both. The figures are listed below.
    * - trim, ss_hot
      - iq_flip_ua, iq_rounding_pct against half a step
      - 88.69 uA, -0.52 % against 0.94 %
-     - 88.14 uA, -1.14 % against 0.94 %
+     - 88.13 uA, -1.15 % against 0.94 %
    * - ibias, tt
      - i_ma, i_ma_hp
      - 0.571 mA, 0.594 mA
@@ -293,18 +296,46 @@ Every other block is a schematic in both. The figures are listed below.
    * - trim_open, ss_hot
      - vpk_1v8_v (trim_open_stress, at most 1.98 V)
      - 1.950 V (senseb to VSS)
-     - 1.966 V (senseb to VSS)
+     - 1.905 V (senseb to VSS)
+   * - trim_open, ss_cold
+     - vpk_1v8_v
+     - 1.963 V (sensed to senseb)
+     - 1.910 V (senseb to VSS)
 
-Every row of these benches holds. trim_open was also run at the other four
-corners with the blocks extracted and gave 1.960 V (tt), 1.972 V (ss_cold),
-1.946 V (ff_cold) and 1.941 V (ff_hot), three of them from senseb to VSS and
-one from sensed to senseb. The margin at ss_cold is 8 mV.
+Every row of these benches holds. With the blocks extracted, trim_open also
+gave 1.901 V at tt, 1.892 V at ff_cold and 1.889 V at ff_hot, and the trim
+bench at the other three corners gave the figures below. Over the five
+corners iq_centre runs from -0.82 % (ss_hot) to +0.83 % (ff_cold) and
+iq_line from -1.02 % to +1.14 % (ff_hot), against -1.03 % to +0.98 % and
+-1.02 % to +1.14 % in the clean-clone sign-off run of commit 098fccf on the
+schematic blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted blocks
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - code, iq_ma
+     - 11, 17.706 mA
+     - 11, 18.515 mA
+     - 24, 18.333 mA
+   * - iq_centre_pct, iq_line_pct
+     - +0.13 %, -1.01 %
+     - +0.83 %, -1.02 %
+     - +0.07 %, +1.14 %
+   * - iq_rounding_pct against half a step
+     - -0.76 % against 1.25 %
+     - +0.98 % against 1.25 %
+     - +0.62 % against 0.94 %
 
 At ss_hot the nominal part still trims to code 24, but its flip lies 0.19 %
 beyond the code's half step, so the search rounded the wrong way. The
 extracted DAC alone gives this. With only trim_cmp extracted the rounding is
 -0.50 %, and with only bias_dac extracted -1.04 % (trim bench, ss_hot,
-scratch configurations holding one drawn block each). At code 24, 25 C,
+scratch configurations holding one drawn block each, with the first drawing
+of trim_cmp). At code 24, 25 C,
 1.8 V and 3.3 V the extracted DAC carries 0.26 % less into X and 0.40 % less
 on ICOPY than its schematic at ss, and the same to 0.01 % at tt (scratch deck
 of bias_dac alone). The carry bench shows the same split: its step is
@@ -328,7 +359,7 @@ rebuilt by ``make extract``. The same slip is entered in the schematic in
 the same patch, because ``signoff extract`` names the nets of the
 extraction through a match with the schematic and writes nothing for a
 layout that does not match, so a layout-only slip would stop the build. Each
-was applied to a scratch worktree of commit bbba4ce (``make setup all``,
+was applied to a scratch worktree of commit ba9b84e (``make setup all``,
 ``git apply``, ``make extract``), and its row's bench was run there at tt.
 The figures are listed below.
 
@@ -348,7 +379,7 @@ The figures are listed below.
    * - comparator_cascode_missing
      - xmc and its row left out, the enable switch's drain drawn on ICOPY
      - trim_open_stress, trim_open
-     - 1.960 V
+     - 1.901 V
      - 3.329 V (xmen, ICOPY to VSS)
 
 9 Design failures met
@@ -360,16 +391,20 @@ trim_cmp, the trim_open bench at ss_hot gave 1.987 V from CMP to VSS, against
 trunks stood in alphabetical order, so CMP's trunk lay beside EN's, and their
 tracks were neighbours in two channels, 13.8 fF in all (signoff extract). EN
 rises at the start of the search while CMP is held high, and kicked it above
-the rail. Fix: EN's tracks and trunk come first, beside VDD's, and the
-inverter outputs senseb and CMP last, beside VSS, with the trunks 1.6 um
-apart. CMP now takes 0.3 fF from EN, and the bench gives 1.966 V.
-An intermediate order with CMP's trunk alone moved gave 8.5 fF and 1.959 V.
+the rail. Fix: EN's tracks and trunk come first, and senseb and CMP last,
+beside VSS, with the trunks 1.6 um apart. CMP then took 0.3 fF from EN and
+the bench gave 1.966 V at ss_hot, but 1.972 V at ss_cold, against 1.963 V
+with the schematic blocks. Each inverter's input still lay beside its output
+on one track or another (10.7 fF from sense to senseb and 10.3 fF from
+senseb to sensed). With sensed moved beside EN and VDD and the tracks 1.2 um
+apart, those fell to 4.7 fF and under 2 fF, and the bench gives 1.905 V at
+ss_hot and 1.910 V at ss_cold. The block grew from 6,658 um2 to 7,727 um2.
 
 **No licon on narrow devices.** The first LVS of trim_cmp found the source
 and drain of xn3 and xp1 (w = 0.42 um) open, because kit.mos draws no licon
 under 0.49 um (section 1).
 
-**Kick faults not built.** Moved into the layout alone, both faults stopped
+**Faults not built.** Moved into the layout alone, both faults stopped
 ``make extract`` at the match (section 8), which the fault check counts as a
 crash and not a catch.
 
