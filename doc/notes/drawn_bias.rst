@@ -81,8 +81,7 @@ The rows are listed below from the bottom of the block.
 
 The block measures 239.8 um by 181.4 um (bias_ref.area_um2 = 43,504 um2) and
 carries 2,885 fF of wiring (bias_ref.wiring_fF). Its devices are large (xm2
-alone is 160 gates of 5 um by 2 um, and the mirror 77 gates of 5 um by 8 um),
-and the channels take about a third of the height.
+alone is 160 gates of 5 um by 2 um, and the mirror 77 gates of 5 um by 8 um).
 
 3 bias_dac
 ----------
@@ -94,8 +93,9 @@ gates one metal 1 line, and each drain rises to its own net's track. A dummy
 has its gate and drain tied to its source. The slots are given out in pairs
 mirrored through the array's centre, from the centre outwards and to each net
 in turn, so every bit, the fixed part and the reference diode have their
-centroid at the centre and are spread over the array. The map is listed
-below (columns -13 to +13, "." a dummy).
+centroid at the centre and are spread over the array. The placement is
+listed below, with slots counted from the centre as (column, row), columns
+-13 to +13 and rows -1 to +1.
 
 .. list-table::
    :header-rows: 1
@@ -416,9 +416,11 @@ was set from what the trim needs (bias_dac.toml) and not from the spread.
 10 Not run
 ----------
 
-The amplifier's other benches (sweep, sparam, loop, mode, system, model,
-startup_trimmed) were not run with these blocks extracted, nor the trim bench
-at ss_cold, ff_cold and ff_hot, nor any bench with mismatch samples
-(iq_trim_30, trim_in_range). The before figures of trim_open were run at
-ss_hot only. The whole configuration of the amplifier was not run, and the
-run cost of the benches with the extracted blocks was not measured.
+The amplifier's other benches (sweep, sweep_hp, sparam, loop, mode, system,
+model, startup_trimmed) were not run with these blocks extracted, nor any
+bench with mismatch samples (iq_trim_30, iq_trim_30_hp, iq_trim_hp,
+trim_in_range). The trim, ibias and startup benches were run before the
+change at the corners of section 7 only, and trim_open at ss_hot and ss_cold.
+The whole configuration of the amplifier and its planted faults were not run
+through ``signoff run``, and the run cost of the benches with the extracted
+blocks was not measured.
