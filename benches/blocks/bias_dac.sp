@@ -1,6 +1,6 @@
 bias DAC step at the major carry
 * ------------------------------------------------------------------------------
-* bias_dac.sp    X current at codes 0, 15, 16 and 31, step 15 to 16 in LSB
+* bias_dac.sp    DAC step at the major carry, in LSB
 * ------------------------------------------------------------------------------
 .param vdd=1.8 vpa=3.3 iref=9.52u vx=2.0 vicopy=0.7 code=0
 .csparam vdd={vdd}

@@ -1,6 +1,6 @@
 bias reference current into the DAC's diode
 * ------------------------------------------------------------------------------
-* bias_ref.sp    IREF after a VDD ramp, into a copy of the DAC's reference diode
+* bias_ref.sp    IREF into a copy of the DAC's diode
 * ------------------------------------------------------------------------------
 .param vdd=1.8 t_ramp=2u t_end=30u t_avg=2u
 .csparam t_end={t_end} t_avg={t_avg}

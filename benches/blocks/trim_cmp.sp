@@ -1,6 +1,6 @@
 trim comparator trip against a fixed copy current
 * ------------------------------------------------------------------------------
-* trim_cmp.sp    ITRIM at which CMP flips, with ICOPY held at 90 uA
+* trim_cmp.sp    CMP's trip current against a fixed ICOPY
 * ------------------------------------------------------------------------------
 .param vdd=1.8 vpa=3.3 icopy=90u
 .csparam vdd={vdd} icopy={icopy}
