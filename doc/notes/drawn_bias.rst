@@ -330,6 +330,54 @@ schematic blocks.
      - +0.98 % against 1.25 %
      - +0.62 % against 0.94 %
 
+The loop and the power-up at the trimmed code, which the DAC and the
+reference bear on, were run too (loop at tt, ss_hot and ff_hot,
+startup_trimmed at all five corners with the blocks extracted and at tt and
+ff_hot with the schematic blocks). The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Schematic blocks
+     - Extracted blocks
+   * - loop, ff_hot
+     - pm_deg, pm_deg_hp
+     - 49.26 deg, 47.61 deg
+     - 49.54 deg, 47.89 deg
+   * - loop, ff_hot
+     - x_headroom_v (x_floor)
+     - 0.111 V
+     - 0.112 V
+   * - loop, ss_hot
+     - x_top_v (x_top)
+     - 0.217 V
+     - 0.218 V
+   * - startup_trimmed, ff_hot
+     - icell_peak_ma (surge_margin, at most 20.6 mA)
+     - 20.11 mA
+     - 20.29 mA
+   * - startup_trimmed, ff_hot
+     - icell_peak_ma_hp (surge_margin_hp, at most 41.21 mA)
+     - 37.57 mA
+     - 38.99 mA
+
+surge_margin holds at every corner (at most 19.98 mA at ff_cold and
+20.29 mA at ff_hot), but its margin at ff_hot falls from 0.49 to 0.31 mA.
+With only bias_dac extracted the peak is 20.29 mA, with only bias_ref or
+trim_cmp 20.09 and 20.10 mA, and with the DAC's extracted capacitances
+scaled to 51 % it is 20.21 mA (startup_trimmed, ff_hot, scratch
+configurations). Most of the rise therefore comes from the DAC's wiring,
+largely its coupling inside the mirror rows (25 fF from pd to mx and 24 fF
+from X to mx). Tracks 1.2 um and trunks 1.6 um apart in bias_dac changed
+those by under 12 % and grew the block to 22,161 um2, and were not kept. At
+ff and 25 C the extracted DAC also carries 0.27 % more into X at code 24 than
+its schematic, the opposite of ss (scratch deck). The power-up surge over
+mismatch samples, which no row judges yet, had one sample 0.06 mA under
+21.24 mA at ff_hot (design review record, section 6, G3), and this rise may
+take it over.
+
 At ss_hot the nominal part still trims to code 24, but its flip lies 0.19 %
 beyond the code's half step, so the search rounded the wrong way. The
 extracted DAC alone gives this. With only trim_cmp extracted the rounding is
