@@ -370,8 +370,9 @@ trim_cmp 20.09 and 20.10 mA, and with the DAC's extracted capacitances
 scaled to 51 % it is 20.21 mA (startup_trimmed, ff_hot, scratch
 configurations). Most of the rise therefore comes from the DAC's wiring,
 largely its coupling inside the mirror rows (25 fF from pd to mx and 24 fF
-from X to mx). Tracks 1.2 um and trunks 1.6 um apart in bias_dac changed
-those by under 12 % and grew the block to 22,161 um2, and were not kept. At
+from X to mx). Tracks 1.2 um and trunks 1.6 um apart in bias_dac cut the
+first by 12 % and left the second as it was (signoff extract), grew the
+block to 22,161 um2, and were not kept. At
 ff and 25 C the extracted DAC also carries 0.27 % more into X at code 24 than
 its schematic, the opposite of ss (scratch deck). The power-up surge over
 mismatch samples, which no row judges yet, had one sample 0.06 mA under
