@@ -128,14 +128,21 @@ def tap_ring(x0, y0, x1, y1, implant, full_metal=False):
 def contact_strip(x, y0, y1, metal, half=0.16):
     """Licon column in local interconnect, 0.16 inside its ends, and where metal is
     asked for, metal 1 of twice half in width over it with a mcon column."""
-    rect("li", x - 0.085, y0 + 0.08, x + 0.085, y1 - 0.08)
     count = int((y1 - y0 - 0.32 + 0.17) / 0.34 + 1e-6)
+    if count:
+        rect("li", x - 0.085, y0 + 0.08, x + 0.085, y1 - 0.08)
+    else:
+        # a strip too short for the margins gets one licon, with its local
+        # interconnect 0.08 beyond it along the strip
+        count = 1
+        middle = (y0 + y1) / 2
+        rect("li", x - 0.085, middle - 0.165, x + 0.085, middle + 0.165)
     start = snap((y0 + y1) / 2 - (count * 0.34 - 0.17) / 2)
     for j in range(count):
         rect("licon", x - 0.085, start + j * 0.34, x + 0.085, start + j * 0.34 + 0.17)
     if metal:
         rect("met1", x - half, y0, x + half, y1)
-        count = int((y1 - y0 - 0.12 + 0.19) / 0.36 + 1e-6)
+        count = int((y1 - y0 - 0.16 + 0.19) / 0.36 + 1e-6)
         start = snap((y0 + y1) / 2 - (count * 0.36 - 0.19) / 2)
         for j in range(count):
             rect("mcon", x - 0.085, start + j * 0.36, x + 0.085, start + j * 0.36 + 0.17)
