@@ -23,21 +23,32 @@ from layout_png import LAYERS, label  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 GAP = 6.0       # between blocks, room for their routes
 EDGE = 8.0      # from the outermost block to the macro's edge
+PITCH = 30.0    # least distance between two pins that face one block
 
-# blocks round the power cell, each list from the power cell's left end outward
-LEFT  = ["rep_buf", "bias_dac", "bias_ref", "trim_cmp", "cas_div"]   # bottom to top
-BELOW = ["in_damp", "seg_sw"]
-ABOVE = ["out_damp", "out_sw"]
+# Blocks round the power cell. The rows run from the cell's left end to the
+# right, the input row under its input tracks and the output row over its
+# output tracks. The bias columns stand at its left, nearest first, each
+# stacked from the bottom of the input row.
+BELOW   = ["in_damp", "seg_sw"]
+ABOVE   = ["out_damp", "out_sw", "cas_div"]
+COLUMNS = [["rep_buf", "bias_dac"], ["trim_cmp", "bias_ref"]]
 
-# macro pins by edge, in order along it (left to right, bottom to top)
-PINS = {
-    "bottom": ["VSS", "INP", "INN", "VPA"],
-    "top":    ["OUTP", "OUTN", "RET", "VPA"],
-    "left":   ["VDD", "ITRIM", "HP_EN", "CLK", "RST_N", "TRIM_EN", "CODE_IN4", "CODE_IN3", "CODE_IN2",
-               "CODE_IN1", "CODE_IN0", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "DONE", "SAT"],
-}
+# macro pins: edge, pin, and the block whose middle it faces (None: spread
+# evenly along the edge with the others)
+PINS = [
+    ("bottom", "INP", "in_damp"), ("bottom", "INN", "in_damp"), ("bottom", "VPA", "pa_core"),
+    ("bottom", "VSS", "pa_core"),
+    ("top", "OUTP", "out_damp"), ("top", "OUTN", "out_damp"), ("top", "RET", "out_sw"),
+    ("top", "VPA", "cas_div"), ("top", "VSS", "cas_div"),
+    ("left", "VDD", None), ("left", "ITRIM", None), ("left", "HP_EN", None), ("left", "CLK", None),
+    ("left", "RST_N", None), ("left", "TRIM_EN", None), ("left", "CODE_IN4", None),
+    ("left", "CODE_IN3", None), ("left", "CODE_IN2", None), ("left", "CODE_IN1", None),
+    ("left", "CODE_IN0", None), ("left", "CODE4", None), ("left", "CODE3", None),
+    ("left", "CODE2", None), ("left", "CODE1", None), ("left", "CODE0", None),
+    ("left", "DONE", None), ("left", "SAT", None),
+]
 OUTLINE, NAMES, PIN = (1000, 0), (1001, 0), (1002, 0)
-WIDTH, HEIGHT = 1600, 1000
+WIDTH, HEIGHT = 1600, 760
 
 
 class FloorplanError(Exception):
@@ -76,31 +87,32 @@ def build(folder):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("wigeon_macro_floorplan")
-    core = load(layout, folder, "pa_core")
-    placed = {"pa_core": place(top, core, 0.0, 0.0)}
+    placed = {"pa_core": place(top, load(layout, folder, "pa_core"), 0.0, 0.0)}
     height = placed["pa_core"].height()
+    cells = {name: load(layout, folder, name) for name in BELOW + ABOVE + sum(COLUMNS, [])}
 
-    y = 0.0
-    cells = {name: load(layout, folder, name) for name in LEFT + BELOW + ABOVE}
-    column = max(cells[name].dbbox().width() for name in LEFT)
-    for name in LEFT:
-        box = cells[name].dbbox()
-        placed[name] = place(top, cells[name], -GAP - box.width(), y)
-        y += box.height() + GAP
-    x = 0.0
-    for name in BELOW:
-        box = cells[name].dbbox()
-        placed[name] = place(top, cells[name], x, -GAP - box.height())
-        x += box.width() + GAP
-    x = 0.0
-    for name in ABOVE:
-        box = cells[name].dbbox()
-        placed[name] = place(top, cells[name], x, height + GAP)
-        x += box.width() + GAP
+    for names, below in ((BELOW, True), (ABOVE, False)):
+        x = 0.0
+        for name in names:
+            box = cells[name].dbbox()
+            y = -GAP - box.height() if below else height + GAP
+            placed[name] = place(top, cells[name], x, y)
+            x += box.width() + GAP
 
-    # trim logic beside the bias column, at the height of its pins
+    bottom = min(placed[name].bottom for name in BELOW)
+    right = -GAP
+    for names in COLUMNS:
+        width = max(cells[name].dbbox().width() for name in names)
+        y = bottom
+        for name in names:
+            box = cells[name].dbbox()
+            placed[name] = place(top, cells[name], right - box.width(), y)
+            y += box.height() + GAP
+        right -= width + GAP
+
+    # trim logic at the outer edge, beside the logic pins
     logic_w, logic_h = logic_die()
-    placed["trim_sar"] = db.DBox(-2 * GAP - column - logic_w, 0.0, -2 * GAP - column, logic_h)
+    placed["trim_sar"] = db.DBox(right - logic_w, bottom, right, bottom + logic_h)
 
     outline = db.DBox()
     for box in placed.values():
@@ -110,33 +122,41 @@ def build(folder):
 
 
 def annotate(layout, top, placed, outline):
-    lines, names, pins = (layout.layer(*pair) for pair in (OUTLINE, NAMES, PIN))
+    lines, names, pins_layer = (layout.layer(*pair) for pair in (OUTLINE, NAMES, PIN))
     for name, box in placed.items():
         for edge in (db.DBox(box.left, box.bottom, box.right, box.bottom + 0.8),
                      db.DBox(box.left, box.top - 0.8, box.right, box.top),
                      db.DBox(box.left, box.bottom, box.left + 0.8, box.top),
                      db.DBox(box.right - 0.8, box.bottom, box.right, box.top)):
             top.shapes(lines).insert(edge)
-        top.shapes(names).insert(db.DText(name, db.DTrans(box.center().x, box.center().y)))
+        top.shapes(names).insert(db.DText(name, db.DTrans(box.left + 1.0, box.top + 0.8)))
     for edge in (db.DBox(outline.left, outline.bottom, outline.right, outline.bottom + 1.5),
                  db.DBox(outline.left, outline.top - 1.5, outline.right, outline.top),
                  db.DBox(outline.left, outline.bottom, outline.left + 1.5, outline.top),
                  db.DBox(outline.right - 1.5, outline.bottom, outline.right, outline.top)):
         top.shapes(lines).insert(edge)
 
-    for side, names_on_side in PINS.items():
-        count = len(names_on_side)
-        for k, pin in enumerate(names_on_side):
-            if side == "left":
-                y = outline.bottom + outline.height() * (k + 1) / (count + 1)
-                spot, text = db.DPoint(outline.left, y), db.DTrans(outline.left - 30.0, y)
+    for side in ("bottom", "top", "left"):
+        pins = [(pin, block) for edge, pin, block in PINS if edge == side]
+        spread = [pin for pin, block in pins if block is None]
+        facing = {}
+        for pin, block in pins:
+            facing.setdefault(block, []).append(pin)
+        for pin, block in pins:
+            if block is None:
+                along = outline.bottom + outline.height() * (spread.index(pin) + 1) / (len(spread) + 1)
             else:
-                x = outline.left + outline.width() * (k + 1) / (count + 1)
+                box, group = placed[block], facing[block]
+                pitch = max(PITCH, box.width() / (len(group) + 1))
+                along = box.center().x + pitch * (group.index(pin) - (len(group) - 1) / 2)
+            if side == "left":
+                spot, text = db.DPoint(outline.left, along), db.DTrans(outline.left - 34.0, along - 2.0)
+            else:
                 y = outline.bottom if side == "bottom" else outline.top
-                spot = db.DPoint(x, y)
-                text = db.DTrans(x - 6.0, y - 12.0 if side == "bottom" else y + 5.0)
-            top.shapes(pins).insert(db.DBox(spot.x - 2.0, spot.y - 2.0, spot.x + 2.0, spot.y + 2.0))
-            top.shapes(pins).insert(db.DText(pin, text))
+                spot = db.DPoint(along, y)
+                text = db.DTrans(along - 6.0, y - 12.0 if side == "bottom" else y + 5.0)
+            top.shapes(pins_layer).insert(db.DBox(spot.x - 2.0, spot.y - 2.0, spot.x + 2.0, spot.y + 2.0))
+            top.shapes(pins_layer).insert(db.DText(pin, text))
 
 
 def render(layout, top, outline, png):
@@ -145,7 +165,7 @@ def render(layout, top, outline, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
-    view.set_config("default-text-size", "6.0")
+    view.set_config("default-text-size", "5.0")
     index = view.show_layout(layout, True)
     view.select_cell(top.cell_index(), index)
     view.clear_layers()
@@ -159,7 +179,7 @@ def render(layout, top, outline, png):
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    view.zoom_box(outline.enlarged(40.0, 20.0))
+    view.zoom_box(db.DBox(outline.left - 60.0, outline.bottom - 25.0, outline.right + 10.0, outline.top + 25.0))
     view.save_image_with_options(png, WIDTH, HEIGHT, 1, 2, 0, db.DBox(), False)
     label(png, {"Software": "tools/floorplan.py", "Source": "build/gds/*.gds"})
 
