@@ -32,12 +32,14 @@ bias_ref --IREF--> bias_dac (5 bit, cascoded VPA mirror) --IX--> X --> rep_buf (
 CLK RST_N TRIM_EN CODE_IN[4:0] --> trim_sar --> D[4:0] EN, CODE[4:0] DONE SAT
 ```
 
-The power cell pa_core, with both segments, is drawn (layout/pa_core.py) and
-every transistor figure of the amplifier is simulated with its extracted
-netlist, its parallel fingers merged, and an estimate of its strap
-resistance. The other blocks (rep_buf, bias_ref, bias_dac, cas_div,
-trim_cmp, out_damp, in_damp, seg_sw, out_sw and pa_wells) are schematics
-with estimated wire loads.
+Every analog block is drawn, each by a gdstk script of its own in layout:
+pa_core (both segments), rep_buf, bias_ref, bias_dac, cas_div, trim_cmp,
+out_damp, in_damp, seg_sw and out_sw. Every transistor figure of the
+amplifier is simulated with their extracted netlists, parallel fingers
+merged, with an estimate of the power cell's strap resistance and of the
+routes between blocks. pa_wells, the npn devices of the power cell's
+isolated wells, stays a schematic beside the drawn cell, because the npn
+has no drawn counterpart. The baluns are lumped models outside the macro.
 
 | Figure | Standard mode | High-power mode | Limit, standard and high-power |
 |---|---|---|---|
@@ -86,10 +88,11 @@ make setup test
 ```
 
 `make sim BENCH=sweep CORNER=ss_hot` runs one bench at one corner,
-`make signoff` runs every check, `make extract` extracts the drawn cell and
-merges its fingers, and `make layout` draws the power cell into
-build/gds. `make setup` stops with a list of every missing tool, and of the
-kit if $PDK_ROOT/sky130A is absent, before it installs the Python packages.
+`make signoff` runs every check, `make extract` extracts the drawn blocks
+and merges their fingers, `make layout` draws every block into build/gds,
+and `make floorplan` draws the macro's floorplan (doc/plots) from them.
+`make setup` stops with a list of every missing tool, and of the kit if
+$PDK_ROOT/sky130A is absent, before it installs the Python packages.
 `make plots` redraws the datasheet's curves in doc/plots (tools/plots.py)
 from the newest sweep (both modes), model, sparam and trim runs (and an imd3-scan run if
 there is one), whether left by `make signoff`
@@ -156,9 +159,11 @@ trim.
 .ci/run builds everything from source, runs `make setup test` and then
 `signoff run` on each configuration in signoff/, and prints
 signoff/pending. signoff/pa_core.toml signs off the drawn power cell (DRC,
-LVS and the extracted cell's current at five corners with ten samples), and
-signoff/wigeon_pa.toml the amplifier, its model, the trim logic and its
-flow, with the planted faults of both.
+LVS and the extracted cell's current at five corners with ten samples), a
+configuration of its own for each other drawn block (signoff/NAME.toml:
+DRC, LVS and one or two rows on the block alone at five corners), and
+signoff/wigeon_pa.toml the amplifier with every block extracted, its model,
+the trim logic and its flow, with the planted faults of all of them.
 
 Each planted fault is a patch in tests/faults that signoff applies to a copy
 of the project, and each must make the named row fail. They are listed
@@ -166,12 +171,13 @@ below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| neutralisation_uncrossed | out_damp's neutralisation capacitors returned to their own half, which adds to the drain-source coupling. The model's gain rises by 0.5 dB and its IMD3 at 11 dBm falls by 1.2 dB, and the core's Rollett factor falls to -1.39 at 10 GHz (model and sparam benches at tt on a patched copy, extracted pa_core, run before the output balun was retuned) | rollett |
+| neutralisation_uncrossed | out_damp's first-segment neutralisation capacitors drawn and entered returned to their own half, which adds to the drain-source coupling. The model's gain rises by 0.5 dB and its IMD3 at 11 dBm falls by 1.2 dB, and the core's Rollett factor falls to -1.39 at 10 GHz (model and sparam benches at tt on a patched copy, extracted pa_core, run before the output balun was retuned) | rollett |
 | comparator_cascode_missing | the cascode that takes ICOPY down from the VPA domain left out of trim_cmp's drawing and schematic | trim_open_stress |
 | startup_kick_gate_on_vdd | the reference's start-up kick drawn and entered with its gate on VDD, so it never fires | startup_iref |
 | sat_misses_full_scale | SAT not raised by a search that ends at code 31 | logic_bench |
 | dummy_diffusion_on_vss | the drawn cell's outer dummy diffusions strapped to VSS instead of the well body | LVS of pa_core |
 | segment_pullup_fast | the series switches' pull-up in seg_sw drawn as strong as the pull-down, so their gate edge reaches VB at once at the mode change | mode_peak |
+| vb_clamp_on_x | rep_buf's VB clamp drawn with its drain on the X bus instead of VB | LVS of rep_buf |
 
 The datasheet's figures come from the whole sign-off run of `.ci/run` on a
 clean clone of commit 098fccf on this machine, which ended SIGNOFF PASS for
@@ -188,14 +194,14 @@ at ss_hot_fast_passives (14.49 dBm) and the high-power Rollett factor of
 | Folder | Contents |
 |---|---|
 | spice | one SPICE subcircuit a block, and the levels that wire them |
-| layout | the gdstk script that draws pa_core |
+| layout | one gdstk script a drawn block, and kit.py, the kit's layers and device drawing that they share |
 | rtl | trim_sar in SystemVerilog and its self-checking testbench |
 | benches | ngspice decks and the scripts that run and measure them |
 | wigeon | measurement code, the AM-AM and AM-PM model, deck composition |
 | flow | stock OpenROAD flow settings for the trim logic |
 | signoff | sign-off configurations, locked limits and the pending list |
 | tests | tests of the measurement code and the model, cases and planted faults |
-| tools | gm/ID tables, plots, the layout picture and the mismatch statistics |
+| tools | gm/ID tables, plots, the layout picture, the floorplan and the mismatch statistics |
 | doc | datasheet, review record and design notes |
-| doc/plots | plots generated by tools/plots.py, tools/body_compare.py and tools/layout_png.py, the only generated files outside build besides the datasheet's tables (tools/datasheet.py) |
+| doc/plots | plots generated by tools/plots.py, tools/body_compare.py, tools/layout_png.py and tools/floorplan.py, the only generated files outside build besides the datasheet's tables (tools/datasheet.py) |
 | build | RTL build, GDS and every sign-off run (not committed) |
