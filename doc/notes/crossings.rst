@@ -313,3 +313,14 @@ signoff/crossings/crossings.toml startup --corner ss_hot_fast_passives
 --samples 0 --at code=11``). The iq_centre and iq_line rows repeat those of
 ss_cold and ff_hot, because the trim runs at the tester's conditions and the
 crossings differ from those corners only in supplies and temperature.
+
+With every analog block drawn and extracted (commit 5ab10f0, whose design
+is that of 750c882), the two misses were run again: the sweep bench at
+ss_hot_fast_passives and the sparam bench at ff_cold_slow_passives
+(``signoff sim signoff/crossings/crossings.toml BENCH --corner CROSSING
+--samples 0``). Psat at ss_hot_fast_passives is now 14.89 dBm, which meets
+psat_target, so that item has left signoff/pending. The rise comes from
+the drawn load switch's return capacitance (note on the drawn mode
+circuits). The high-power Rollett factor at ff_cold_slow_passives is
+1.144, closer to the 1.15 but still under it, and stays pending. The other
+benches at the crossings were not run again.
