@@ -24,7 +24,8 @@ net (pfet rows). Every device keeps its own diffusion, drawn by kit.mos.
 Sources are joined by a metal 2 strap over the diffusion, drains by a metal 2
 strap above it, and gates by metal 1 along the poly bar. Each terminal rises
 on a metal 3 riser to a metal 4 track of its net in a channel below its row,
-and the tracks of a net meet on a metal 3 trunk at the right of the block.
+and the tracks of a net meet on a metal 3 trunk at the right of the block
+(bias_ref places some of its trunks inside, section 2).
 Tracks are 0.8 um apart (1.2 um in trim_cmp) and trunks 0.8 um (1.6 um in
 trim_cmp).
 Port trunks run the block's full height, so the ports face pa_core on the
@@ -51,37 +52,94 @@ No function was added to kit.py.
 2 bias_ref
 ----------
 
-The rows are listed below from the bottom of the block.
+bias_ref is drawn in two bands. The lower band holds the resistor strips at
+the left and, beside them, a column of rows with the pair, the cascodes and
+start-up nfets, and the output and start-up pfets. The upper band holds the
+three mirror rows across the block's full width. The rows are listed below
+from the bottom of each band.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Band, place
      - Devices
      - Matching
-   * - Resistor
+   * - Lower, left
      - xr0 to xr7, eight vertical strips of 5.73 um by 61.45 um side by side
-     - strips side by side, 2.6 um apart, in series through the channel
-   * - Pair, three rows
+     - strips together, 2.6 um apart
+   * - Lower, beside the strips, three rows
      - xm2 as eight devices of 20 fingers and xm1 of 20 fingers (w = 5 um,
        l = 2 um)
      - three rows of three, xm1 in the middle, so xm1 and xm2 share a
        centroid. The three rows carry the same nets, so their pitch is equal.
-   * - Cascodes and start-up nfets
+   * - Lower, beside the strips
      - xm1c, xm2c, xnc, xms4, xms5
      -
-   * - Mirror, three rows
+   * - Lower, beside the strips
+     - xm5c, xpc, xms1, xms3
+     -
+   * - Upper, three rows
      - xm3, xm4 and xms2 (11 fingers of 5 um, l = 8 um), each between two
        parts of xm5 (44 fingers as 8 and 7, 7 and 7, 7 and 8)
      - xm5's six parts are point-symmetric about xm4, the diode, in the
        middle row
-   * - Output and start-up pfets
-     - xm5c, xpc, xms1, xms3
-     -
 
-The block measures 239.8 um by 181.4 um (bias_ref.area_um2 = 43,504 um2) and
-carries 2,885 fF of wiring (bias_ref.wiring_fF). Its devices are large (xm2
-alone is 160 gates of 5 um by 2 um, and the mirror 77 gates of 5 um by 8 um).
+Each strip is turned against the one before it, so the series joins (r1 to
+r7) are metal 1 between neighbouring heads, each labelled, and only rs and
+VSS, both at the bottom, drop to a channel. The strips share the channel of
+the first pair row, whose tracks are ordered rs, VSS, d2 and gn from the
+bottom, so the strips start 1.6 um lower than the pair rows. The nets of the
+lower band alone (d2, gn, nb, rs and vpc) meet on trunks just right of that
+band, under the mirror rows. The nets that also reach the mirror rows (gc,
+gp, ir5 and sb) and the ports run on trunks at the right edge, the ports
+over the full height, so IREF faces the DAC and VDD and VSS can be reached
+from above and below. VSS is the outermost trunk.
+
+The block measures 229.7 um by 108.4 um (bias_ref.area_um2 = 24,903 um2)
+and carries 2,445 fF of wiring (bias_ref.wiring_fF), from ``signoff run
+signoff/bias_ref.toml`` at commit 05e7ae7 on the extracted layout. The first
+drawing, a single stack of rows with every net on a trunk at the right,
+measured 239.8 um by 181.4 um (43,504 um2) with 2,885 fF of wiring. There the
+strips filled 64 um of a 222 um row, and the seven series nets ran on tracks
+and trunks of their own. No device size, connection or junction changed, so
+spice/bias_ref.spice is as it was. iref_range gives 9.371, 8.161, 11.019,
+11.090 and 8.223 uA at tt, ss_hot, ss_cold, ff_cold and ff_hot, the
+figures of section 6 to two decimals.
+
+The amplifier's benches that the reference bears on were run at tt with the
+first drawing (scratch worktree of commit 750c882) and with this one
+(startup at commit 05e7ae7, trim at ed9e66b, the same layout), both
+extracted, by ``signoff sim signoff/wigeon_pa.toml BENCH
+--corner tt --samples 0``. Every other drawn block is the same in both. The
+figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - First drawing
+     - Compact drawing
+   * - startup
+     - iref_low_ua (startup_iref), settle_us
+     - 9.3707 uA, 4.480 us
+     - 9.3707 uA, 4.484 us
+   * - startup
+     - icell_peak_ma (startup_surge)
+     - 17.936 mA
+     - 17.932 mA
+   * - trim
+     - code, iq_ma
+     - 18, 17.999 mA
+     - 18, 17.999 mA
+   * - trim
+     - iq_centre_pct, iq_line_pct
+     - -0.419 %, -0.8544 %
+     - -0.419 %, -0.8542 %
+   * - trim
+     - iq_flip_ua, iq_rounding_pct
+     - 89.4 uA, +0.4014 %
+     - 89.4 uA, +0.4014 %
 
 3 bias_dac
 ----------
@@ -182,7 +240,8 @@ entries that moved most are listed below.
 
 Each block is signed off on one row of its own at the five corners, on its
 extracted layout (``signoff run``, SIGNOFF PASS for all three at commit
-ba9b84e with DRC, LVS and pex clean). The limits and their reasons are in the
+ba9b84e with DRC, LVS and pex clean, and again for the compact bias_ref at
+commit 05e7ae7). The limits and their reasons are in the
 configurations, taken from the trim's budget (note on the trim chain,
 sections 7 and 9). The benches are listed below.
 
@@ -410,7 +469,10 @@ extraction through a match with the schematic and writes nothing for a
 layout that does not match, so a layout-only slip would stop the build. Each
 was applied to a scratch worktree of commit ba9b84e (``make setup all``,
 ``git apply``, ``make extract``), and its row's bench was run there at tt.
-The figures are listed below.
+The figures are listed below. The start-up fault was run again on the
+compact bias_ref in the same way (scratch worktree of commit ed9e66b), where
+the patch's layout hunk moved with the PFETS list and plants the same slip.
+startup_iref then gave 0.000132 uA against 9.3707 uA without it.
 
 .. list-table::
    :header-rows: 1
@@ -473,3 +535,8 @@ change at the corners of section 7 only, and trim_open at ss_hot and ss_cold.
 The whole configuration of the amplifier and its planted faults were not run
 through ``signoff run``, and the run cost of the benches with the extracted
 blocks was not measured.
+
+For the compact bias_ref only the startup and trim benches were run, at tt
+and with the extracted blocks. The other corners of those benches, the
+other benches of section 7 (ibias, trim_open, loop, startup_trimmed) and
+the comparator fault were not run again.
