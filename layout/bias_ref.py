@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from kit import (HEAD, STRIP, cuts, label, mos, mos_width, rect, resistor, snap, start, tap_strip,  # noqa: E402
+from kit import (HEAD, STRIP, cuts, label, mos, rect, resistor, snap, start, tap_strip,  # noqa: E402
                  via1_column, write)
 
 # ------------------------------------------------------------------------------
