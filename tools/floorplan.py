@@ -110,9 +110,10 @@ def build(folder):
             y += box.height() + GAP
         right -= width + GAP
 
-    # trim logic at the outer edge, beside the logic pins
+    # trim logic on top of the outer column, beside the logic pins
     logic_w, logic_h = logic_die()
-    placed["trim_sar"] = db.DBox(right - logic_w, bottom, right, bottom + logic_h)
+    left = right + GAP
+    placed["trim_sar"] = db.DBox(left, y, left + logic_w, y + logic_h)
 
     outline = db.DBox()
     for box in placed.values():
