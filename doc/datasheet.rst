@@ -19,11 +19,10 @@ reference through a 5-bit DAC, and a production trim sets the quiescent
 current to 18 mA. A second segment of the same unit, switched in by HP_EN,
 gives a high-power mode of at least 17 dBm (section 11).
 
-The power cell pa_core, with both segments, is drawn and every transistor
-figure below is simulated with its extracted netlist and an estimate of its
-strap resistance. The other blocks are schematics with estimated wire
-loads. The baluns are lumped models with a Q of 12 and lie
-outside the macro.
+Every analog block is drawn (section 10), and every transistor figure
+below is simulated with the blocks' extracted netlists, an estimate of the
+power cell's strap resistance and of the routes between blocks. The baluns
+are lumped models with a Q of 12 and lie outside the macro.
 
 The features are listed below, with figures from the sign-off run of
 section 5.
@@ -691,7 +690,7 @@ comparator's trip, and the reference's output is cascoded against VDD. The
 note on the trim chain prices each link before and after.
 
 The trim's error budget is listed below. Its figures come from the sign-off
-run of section 5 (transistors, extracted core), and the lines are summed
+run of section 5 (transistors, every block extracted), and the lines are summed
 linearly against the specification's 18 %.
 
 .. list-table::
@@ -724,25 +723,101 @@ Over the thirty samples of each corner the trimmed current lies between
 between 32.83 and 39.91 mA (row iq_trim_30_hp). The highest code found,
 27 at ss_hot, leaves four codes to the top of the DAC.
 
-10 Drawn cell
--------------
+10 Drawn blocks
+---------------
 
-pa_core is drawn by layout/pa_core.py with gdstk (``make layout``), 444.3 um
-by 100.1 um (44,452 um2), with both segments. The common-source wells are
-stripes in the order C D A B R B A D C: A and B are the first segment's
-halves, C and D the second's, and the replica R sits at the common centroid
-of both, each well over its own deep n-well. signoff/pa_core.toml requires
-zero DRC errors in KLayout and Magic, an LVS match in Netgen, and the rows
-iq_core (first segment) and iq_core2 (second segment, the project's own) at
-five corners with ten samples on the extracted netlist. In the clean-clone
-run of commit 098fccf it passed every check (SIGNOFF PASS), with the first
-segment's current between 17.65 and 20.40 mA and the second's between 17.89
-and 20.08 mA over the fifty samples. The extraction holds capacitance only; the
-amplifier's benches add the straps' estimated resistance in series with
-OUTP and OUTN (note on the power cell's layout, section 5). That note gives
-the floorplan.
+Every analog block of the macro is drawn, each by a gdstk script of its
+own (``make layout``), and every transistor figure in this datasheet is
+simulated with their netlists as Magic extracts them, capacitance only,
+with the routes between blocks and the power cell's strap resistance
+estimated at the level above. pa_wells, the npn of each isolated well, is
+added to the extracted power cell as a schematic. Each block is signed off
+by a configuration of its own: zero DRC errors in KLayout and Magic, an LVS
+match in Netgen and one or two rows on the block alone at the five
+corners. The blocks and their rows are listed below (signoff run of each
+configuration, extracted).
 
-.. image:: plots/pa_core_layout.png
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Row on the block alone
+     - Least to greatest over the corners
+   * - pa_core
+     - 444.3 by 100.1
+     - 44,452
+     - cell current at the trimmed replica current, ten samples (iq_core, iq_core2)
+     - 17.65 to 20.40 mA, 17.89 to 20.08 mA
+   * - bias_ref
+     - 229.7 by 108.4
+     - 24,903
+     - reference current into the DAC's diode (iref_range, 7.6 to 14.2 uA)
+     - 8.16 to 11.09 uA
+   * - cas_div
+     - 177.8 by 128.3
+     - 22,812
+     - VCAS over VPA, standard and high-power mode (vcas_ratio, vcas_ratio_hp)
+     - 0.7000, 0.6472 to 0.6473
+   * - bias_dac
+     - 115.3 by 128.6
+     - 14,825
+     - step at the major carry, codes 15 to 16, ten samples (dac_carry, 0 to 2 LSB)
+     - 0.15 to 1.47 LSB
+   * - rep_buf
+     - 86.9 by 153.9
+     - 13,369
+     - follower's level shift X - VB (rep_buf_shift, 1.10 to 1.65 V)
+     - 1.216 to 1.390 V
+   * - seg_sw
+     - 93.8 by 120.4
+     - 11,294
+     - series on-resistance, off isolation at 2.45 GHz (series_ron, off_isolation)
+     - 6.02 to 13.41 Ohm, -40.6 to -32.9 dB
+   * - trim_cmp
+     - 86.2 by 89.6
+     - 7,727
+     - trip against 90 uA on ICOPY (cmp_trip, -0.25 to 0.25 %)
+     - +0.042 to +0.108 %
+   * - out_sw
+     - 139.3 by 49.8
+     - 6,937
+     - on-resistance, RET's capacitance in standard mode (sw_ron, ret_cap)
+     - 0.521 to 1.001 Ohm, 1.627 to 1.706 pF
+   * - out_damp
+     - 68.7 by 20.6
+     - 1,414
+     - neutralisation against the core's drain-source coupling (out_damp_neutral, 0.85 to 1.25)
+     - 0.923 to 1.209
+   * - in_damp
+     - 40.3 by 22.4
+     - 904
+     - common-mode resistance at 1.1 GHz (in_damp_rcm, 120 to 180 Ohm)
+     - 125.7 to 174.2 Ohm
+
+The power cell's common-source wells are stripes in the order C D A B R B A
+D C: A and B are the first segment's halves, C and D the second's, and the
+replica R sits at the common centroid of both, each well over its own deep
+n-well. The reference's 1:8 pair is a common centroid with its resistor
+strips together, the DAC's binary units, reference diode and half-step
+unit share one array interleaved with dummies, the VPA mirror's outputs are
+interleaved, the divider's units stand side by side with its taps, the
+neutralisation capacitors are mirror images between the halves and the
+mode switches are mirrored between the two inputs. The MIM capacitors
+cover the devices of cas_div, seg_sw, rep_buf and out_sw where those fit
+under them.
+
+The macro's floorplan is shown below (``make floorplan``), with the power
+cell in the middle, the input damping and mode switches under its input
+tracks, the output damping, load switch and divider over its output
+tracks, and the bias blocks and trim logic at its left. With 6 um between
+blocks the macro is 817.3 um by 376.8 um (0.31 mm2), of which the analog
+blocks fill 148,637 um2. The routes between blocks are not drawn yet. The
+note on the amplifier with every block drawn gives the rows with the
+schematic and the extracted blocks side by side.
+
+.. image:: plots/macro_floorplan.png
 
 11 Modes
 --------

@@ -71,7 +71,8 @@ The datasheet, doc/datasheet.rst, gives the block diagram, pins, operating
 conditions (with the package model that the benches assume), the electrical
 characteristics at every corner from the last whole sign-off run, the
 curves, the AM-AM and AM-PM model and its limits, what the self-body-biasing
-buys, the production trim procedure, the drawn cell and the open items.
+buys, the production trim procedure, the drawn blocks with the macro's
+floorplan, and the open items.
 doc/design_review.rst records the review of the plan and of the circuit,
 each finding with the test or run that covers it, and doc/notes holds one
 short note for every design failure met on the way, with its cause and fix.
