@@ -62,7 +62,9 @@ switch's own 1078 fF stay in the loop and the drains see 240 Ohm; closed, the
 loop is shorted and the drains see 120 Ohm (primary 3.536 nH, secondary
 2.036 nH, 0.716 pF). The open switch costs 0.19 dB in standard mode (note on
 the standard mode's Psat budget). RET is biased to VDD through 10 kOhm in
-standard mode, so it never swings far below VSS. The switch's peak terminal
+standard mode, so it never swings far below VSS. Once drawn, the switch's fingers carry
+the capacitance that the separate RET capacitor gave, which was then
+removed (note on the drawn mode circuits). The switch's peak terminal
 voltage at saturation is the rows vpk_sw and vpk_sw_hp from the two sweeps
 (at most 4.12 V at ff_cold in standard mode and 3.64 V at ff_hot in
 high-power mode).

@@ -32,7 +32,8 @@ recovery was chosen, with 14.3 dBm as the target with all of them in.
      - scratch drain-admittance deck and scratch balun deck through
        ``signoff sim``, ss_hot, extracted, standard mode
    * - Load switch off: 1078 fF with 1.28 mS at RET (Q of 13), 69.5 % of
-       the drain power passes
+       the drain power passes (schematic switch; the drawn switch's fingers
+       now carry the RET capacitor's share, note on the drawn mode circuits)
      - -0.19 dB
      - scratch decks of out_sw alone and of the balun with out_sw, through
        ``signoff sim``, ss_hot
