@@ -359,3 +359,94 @@ def mos_up(flavour, x0, top, width, length, fingers, reach, well=True):
     if FLAVOURS[flavour][2]:
         rect("hvi", x0 - 1.2, y0 - 1.1, box[2] + 0.6, top + 0.6)
     return sources, drains, [gate], box
+
+
+def mos_group(x, devices, kind, body, top, reach, taps):
+    """Devices drawn by mos_up side by side from x with their tops at top, a tap
+    strip below them on the body net and, for a p-type group, one n-well over
+    them. devices holds (flavour, finger width, length, fingers, drain, gate,
+    source), and taps collects each net's metal 1 columns. Returns the right
+    end of the last diffusion."""
+    thick = "g5v0d10v5" in devices[0][0]
+    deepest = max(device[1] for device in devices)
+    tap_top = top - deepest - 2.0
+    first = x
+    for flavour, width, length, fingers, drain, gate_net, source in devices:
+        sources, drains, gates, diff = mos_up(flavour, x, top, width, length, fingers, reach, well=False)
+        taps[source] += sources
+        taps[drain] += drains
+        taps[gate_net] += gates
+        x = diff[2] + (1.6 if thick else 1.3)
+    last = x - (1.6 if thick else 1.3)
+    tap_strip(first - 1.4, tap_top - TAP, last + 0.2, tap_top, "nsdm" if kind == "p" else "psdm", True)
+    rect("met1", first - 1.35, tap_top - TAP, first - 1.05, reach)
+    taps[body].append(first - 1.2)
+    if kind == "p":
+        margin = 0.5 if thick else 0.2
+        well = (first - 1.4 - margin, tap_top - TAP - margin, last + 0.2 + margin, top + margin)
+        rect("nwell", *well)
+        if thick:
+            rect("hvi", well[0] - 0.7, well[1] - 0.7, well[2] + 0.7, well[3] + 0.7)
+    elif thick:
+        rect("hvi", first - 1.2, top - deepest - 1.1, last + 0.6, top + 0.6)
+    return last
+
+
+# ------------------------------------------------------------------------------
+# Strapped transistors
+# ------------------------------------------------------------------------------
+def device(name, flavour, width, length, fingers, drain, gate, source):
+    """One device for draw_device, sized as in the schematic."""
+    return {"name": name, "flavour": flavour, "w": width, "l": length, "nf": fingers,
+            "d": drain, "g": gate, "s": source}
+
+
+def draw_device(item, x0, y0, terminals, reach=0.9):
+    """A device from a device() entry, with its sources on a metal 2 strap over
+    the diffusion, its drains on one above it and its gate bar in metal 1 below.
+    Each terminal is appended to terminals as (net, strap y, leftmost and
+    rightmost riser x, default riser x, strap drawing function of the riser's x),
+    for the block's own wiring. reach is how far a riser may sit beyond the
+    device. Returns the diffusion's upper right corner."""
+    sources, drains, bar, box = mos(item["flavour"], x0, y0, item["w"], item["l"], item["nf"], well=False)
+    x1, y1 = box[2], box[3]
+    half = min(0.16, snap((STRIP + item["l"] - 0.14) / 2 - 0.0025))
+
+    # local interconnect over each whole strip, above a narrow strip's minimum area
+    for x in sources + drains:
+        rect("li", x - 0.085, y0, x + 0.085, y1)
+
+    # sources on a metal 2 strap over the diffusion
+    for x in sources:
+        via1_column(x, y0 + 0.05, y1 - 0.05)
+
+    def source_strap(xr):
+        rect("met2", min(sources[0] - 0.2, xr - 0.2), y0, max(sources[-1] + 0.2, xr + 0.2), y1)
+    terminals.append((item["s"], (y0 + y1) / 2, x0 - reach, sources[-1], x0 - reach, source_strap))
+
+    # drains up past the diffusion to a strap above it
+    for x in drains:
+        rect("met1", x - half, y1, x + half, y1 + 0.85)
+        rect("via1", x - 0.075, y1 + 0.43, x + 0.075, y1 + 0.58)
+
+    def drain_strap(xr):
+        rect("met2", min(drains[0] - 0.2, xr - 0.2), y1 + 0.3, max(drains[-1] + 0.2, xr + 0.2), y1 + 0.71)
+    terminals.append((item["d"], y1 + 0.505, drains[0], x1 + reach, x1 + reach, drain_strap))
+
+    # gate bar, widened under a short single gate so that it takes a contact
+    bx0, bx1 = bar[0], bar[2]
+    if bx1 - bx0 < 0.5:
+        centre = (bx0 + bx1) / 2
+        bx0, bx1 = centre - 0.3, centre + 0.3
+        rect("poly", bx0, y0 - 0.78, bx1, y0 - 0.45)
+        rect("li", bx0, y0 - 0.78, bx1, y0 - 0.45)
+        rect("npc", bx0 - 0.1, y0 - 0.88, bx1 + 0.1, y0 - 0.35)
+        rect("licon", centre - 0.085, y0 - 0.7, centre + 0.085, y0 - 0.53)
+    cuts("mcon", bx0, y0 - 0.78, bx1, y0 - 0.45, 0.03)
+
+    def gate_strap(xr):
+        rect("met1", min(bx0, xr - 0.2), y0 - 0.81, max(bx1, xr + 0.2), y0 - 0.42)
+        rect("via1", xr - 0.075, y0 - 0.69, xr + 0.075, y0 - 0.54)
+        rect("met2", xr - 0.2, y0 - 0.81, xr + 0.2, y0 - 0.42)
+    terminals.append((item["g"], y0 - 0.615, x0 - reach, x1 + reach, (bx0 + bx1) / 2, gate_strap))
+    return x1, y1

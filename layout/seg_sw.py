@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from kit import (TAP, cuts, label, mim_cap, mos, mos_up, rect, stack, start,  # noqa: E402
-                 tap_ring, tap_strip, via1_column, write)
+from kit import (TAP, cuts, label, mim_cap, mos, mos_group, rect, stack, start, tap_ring,  # noqa: E402
+                 tap_strip, via1_column, write)
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -106,32 +106,6 @@ rect("via1", gser_x - 0.075, SERIES_Y - 0.69, gser_x + 0.075, SERIES_Y - 0.54)
 # ------------------------------------------------------------------------------
 # Buffers, level shifter, drivers and common-gate switches
 # ------------------------------------------------------------------------------
-def group(x, devices, kind, body):
-    """Devices side by side with their tops at LOGIC_TOP, a tap strip below
-    them on the body net and, for a p-type group, one n-well over them."""
-    thick = "g5v0d10v5" in devices[0][0]
-    deepest = max(device[1] for device in devices)
-    tap_top = LOGIC_TOP - deepest - 2.0
-    first = x
-    for flavour, width, length, fingers, drain, gate_net, source in devices:
-        sources, drains, gates, diff = mos_up(flavour, x, LOGIC_TOP, width, length, fingers, REACH, well=False)
-        taps[source] += sources
-        taps[drain] += drains
-        taps[gate_net] += gates
-        x = diff[2] + (1.6 if thick else 1.3)
-    last = x - (1.6 if thick else 1.3)
-    tap_strip(first - 1.4, tap_top - TAP, last + 0.2, tap_top, "nsdm" if kind == "p" else "psdm", True)
-    rect("met1", first - 1.35, tap_top - TAP, first - 1.05, REACH)
-    taps[body].append(first - 1.2)
-    if kind == "p":
-        margin = 0.5 if thick else 0.2
-        well = (first - 1.4 - margin, tap_top - TAP - margin, last + 0.2 + margin, LOGIC_TOP + margin)
-        rect("nwell", *well)
-        if thick:
-            rect("hvi", well[0] - 0.7, well[1] - 0.7, well[2] + 0.7, well[3] + 0.7)
-    elif thick:
-        rect("hvi", first - 1.2, LOGIC_TOP - deepest - 1.1, last + 0.6, LOGIC_TOP + 0.6)
-    return last
 
 
 # flavour, width of a finger, length, fingers, drain, gate, source
@@ -159,10 +133,10 @@ SHIFTER_P = [
 ]
 
 x = LOGIC_X + 1.8
-x = group(x, BUFFERS_P, "p", "VDD") + 3.5
-x = group(x, BUFFERS_N, "n", "VSS") + 3.5
-x = group(x, SHIFTER_N, "n", "VSS") + 4.5
-logic_right = group(x, SHIFTER_P, "p", "VPA")
+x = mos_group(x, BUFFERS_P, "p", "VDD", LOGIC_TOP, REACH, taps) + 3.5
+x = mos_group(x, BUFFERS_N, "n", "VSS", LOGIC_TOP, REACH, taps) + 3.5
+x = mos_group(x, SHIFTER_N, "n", "VSS", LOGIC_TOP, REACH, taps) + 4.5
+logic_right = mos_group(x, SHIFTER_P, "p", "VPA", LOGIC_TOP, REACH, taps)
 
 # ------------------------------------------------------------------------------
 # Gate routes up to the switches

@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from kit import (HEAD, STRIP, cuts, label, mim_cap, mos, mos_width, rect, resistor,  # noqa: E402
-                 snap, start, tap_strip, via1_column, write)
+from kit import (HEAD, device, draw_device, label, mim_cap, mos_width, rect, resistor, snap, start,  # noqa: E402
+                 tap_strip, write)
 
 # ------------------------------------------------------------------------------
 # Rows, channels and trunks (um)
@@ -27,11 +27,6 @@ WELL = {"n": None, "nh": None, "p": 0.18, "ph": 0.33}
 PFET = {"p", "ph"}
 
 
-def device(name, flavour, width, length, fingers, drain, gate, source):
-    return {"name": name, "flavour": flavour, "w": width, "l": length, "nf": fingers,
-            "d": drain, "g": gate, "s": source}
-
-
 def res(name, width, length, first, second):
     return {"name": name, "res": True, "w": width, "l": length, "a": first, "b": second}
 
@@ -48,56 +43,6 @@ def nets_of(row):
     for item in items:
         found |= {item["a"], item["b"]} if item.get("res") else {item["d"], item["g"], item["s"]}
     return sorted(found)
-
-
-def draw_device(item, x0, y0, terminals):
-    sources, drains, bar, box = mos(item["flavour"], x0, y0, item["w"], item["l"], item["nf"], well=False)
-    x1, y1 = box[2], box[3]
-    half = min(0.16, snap((STRIP + item["l"] - 0.14) / 2 - 0.0025))
-
-    # Local interconnect over each whole strip, because the kit's stops 0.08 short
-    # of the ends, which leaves a narrow strip under its minimum area and, at a
-    # width of 5 um, the last mcon 5 nm out of it. Below 0.49 um the kit draws
-    # no licon at all, so one is added at the middle.
-    for x in sources + drains:
-        rect("li", x - 0.085, y0, x + 0.085, y1)
-        if item["w"] < 0.49:
-            rect("licon", x - 0.085, (y0 + y1) / 2 - 0.085, x + 0.085, (y0 + y1) / 2 + 0.085)
-
-    # sources on a metal 2 strap over the diffusion
-    for x in sources:
-        via1_column(x, y0 + 0.05, y1 - 0.05)
-
-    def source_strap(xr):
-        rect("met2", min(sources[0] - 0.2, xr - 0.2), y0, max(sources[-1] + 0.2, xr + 0.2), y1)
-    terminals.append((item["s"], (y0 + y1) / 2, x0 - REACH, sources[-1], x0 - REACH, source_strap))
-
-    # drains up past the diffusion to a strap above it
-    for x in drains:
-        rect("met1", x - half, y1, x + half, y1 + 0.85)
-        rect("via1", x - 0.075, y1 + 0.43, x + 0.075, y1 + 0.58)
-
-    def drain_strap(xr):
-        rect("met2", min(drains[0] - 0.2, xr - 0.2), y1 + 0.3, max(drains[-1] + 0.2, xr + 0.2), y1 + 0.71)
-    terminals.append((item["d"], y1 + 0.505, drains[0], x1 + REACH, x1 + REACH, drain_strap))
-
-    # gate bar, widened under a short single gate so that it takes a contact
-    bx0, bx1 = bar[0], bar[2]
-    if bx1 - bx0 < 0.5:
-        centre = (bx0 + bx1) / 2
-        bx0, bx1 = centre - 0.3, centre + 0.3
-        rect("poly", bx0, y0 - 0.78, bx1, y0 - 0.45)
-        rect("li", bx0, y0 - 0.78, bx1, y0 - 0.45)
-        rect("npc", bx0 - 0.1, y0 - 0.88, bx1 + 0.1, y0 - 0.35)
-        rect("licon", centre - 0.085, y0 - 0.7, centre + 0.085, y0 - 0.53)
-    cuts("mcon", bx0, y0 - 0.78, bx1, y0 - 0.45, 0.03)
-
-    def gate_strap(xr):
-        rect("met1", min(bx0, xr - 0.2), y0 - 0.81, max(bx1, xr + 0.2), y0 - 0.42)
-        rect("via1", xr - 0.075, y0 - 0.69, xr + 0.075, y0 - 0.54)
-        rect("met2", xr - 0.2, y0 - 0.81, xr + 0.2, y0 - 0.42)
-    terminals.append((item["g"], y0 - 0.615, x0 - REACH, x1 + REACH, (bx0 + bx1) / 2, gate_strap))
-    return x1, y1
 
 
 def draw_resistor(item, x0, y0, terminals):
