@@ -141,10 +141,13 @@ in signoff/rep_buf.toml.
 ----------------------
 
 Every row of signoff/wigeon_pa.toml was judged with all ten blocks
-extracted (``signoff run signoff/wigeon_pa.toml --only spec`` of commit
-5ab10f0, whose design is that of 750c882) and every one of its 61 items
-passed. The rows that moved, or bind, are listed below beside the clean-clone
-sign-off run of commit 098fccf, where only the power cell was drawn. Each
+extracted in the clean-clone run of .ci/run at commit 0745adf, and every
+one of its 61 items passed (SIGNOFF PASS, with the planted faults caught).
+A run of the rows alone at commit 5ab10f0, before bias_ref was redrawn
+compact, gave the same figures within 0.3 % but for the drift and untrimmed
+samples. The rows that moved, or bind, are listed below beside the
+clean-clone sign-off run of commit 098fccf, where only the power cell was
+drawn. Each
 cell gives the least, typical (tt) and greatest value over the five
 corners.
 
@@ -154,7 +157,7 @@ corners.
    * - Row
      - Limit
      - Power cell drawn (098fccf)
-     - Every block drawn (5ab10f0)
+     - Every block drawn (0745adf)
    * - psat (dBm)
      - at least 14, target 14.5
      - 14.72, 16.22, 17.38
@@ -186,7 +189,7 @@ corners.
    * - iq_centre (%)
      - -1.5 to 1.5
      - -1.032 to 0.976
-     - -0.817 to 0.830
+     - -0.822 to 0.830
    * - iq_line (%)
      - -1.5 to 1.5
      - -1.020 to 1.136
@@ -194,23 +197,23 @@ corners.
    * - iq_trim_30 (mA)
      - 14.76 to 21.24
      - 16.30 to 20.13
-     - 16.25 to 20.06
+     - 16.23 to 20.08
    * - iq_trim_30_hp (mA)
      - 29.52 to 42.48
      - 32.83 to 39.91
-     - 32.66 to 39.80
+     - 32.61 to 39.84
    * - trim_open_stress (V)
      - at most 1.98
      - 1.963 greatest
-     - 1.909 greatest
+     - 1.910 greatest
    * - surge_margin (mA)
      - at most 20.60
      - 20.11 greatest
-     - 20.38 greatest
+     - 20.36 greatest
    * - surge_margin_hp (mA)
      - at most 41.21
      - 38.56 greatest
-     - 39.63 greatest
+     - 39.62 greatest
    * - mode_peak_margin (mA)
      - at most 41.21
      - 38.40 greatest
@@ -221,12 +224,13 @@ corners.
      - 1.395 greatest
 
 The standard mode gains 0.12 dB of saturated power at ss_hot from the drawn
-load switch, whose return capacitance is now the fingers' own. The least gain,
-at ss_cold, falls 0.28 dB with every block extracted. Its cause was not
+load switch, whose return capacitance is now the fingers' own. The least gain
+falls 0.28 dB with every block extracted, and is now at ss_hot rather than
+ss_cold. Its cause was not
 separated block by block.
 The surge at the trimmed code rises at every fast corner, most of it from
 the drawn DAC's wiring on X's mirror (note on the drawn bias chain,
-section 7), and surge_margin keeps 0.22 mA at ff_hot. Three mismatch
+section 7), and surge_margin keeps 0.24 mA at ff_hot. Three mismatch
 samples at ff_hot and 25 C (``signoff sim signoff/wigeon_pa.toml
 startup_trimmed --corner ff_hot --samples 3 --at temp=25``, commit 5ab10f0)
 all trim to code 24 and peak at 21.22, 20.28 and 20.19 mA, the first

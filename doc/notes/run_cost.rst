@@ -473,3 +473,44 @@ samples 11 to 30, which no row reads, are the first cost to take out.
    * - planted faults (neutralisation_uncrossed, segment_pullup_fast,
        comparator_cascode_missing)
      - 2.3, 1.9, 0.3
+
+9 Every block drawn
+-------------------
+
+With every analog block drawn, .ci/run on a clean clone of commit 0745adf
+with an empty HOME, on this eight-core machine and with no other load,
+ended SIGNOFF PASS for all eleven configurations in 18 minutes 56 seconds.
+The CPU time that it printed for its children was 109 minutes 46 seconds of
+user time and 2 minutes 42 seconds of system time, against the 150
+CPU-minutes that this step allows, so a two-core machine would need about
+57 minutes. The ngspice CPU time that the run's logs record is listed
+below by bench, in minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU-minutes
+   * - trim, 155 runs
+     - 27.0
+   * - sweep, sweep_hp
+     - 11.4, 12.2
+   * - model, model_hp
+     - 12.4, 9.8
+   * - mode
+     - 5.5
+   * - sparam, system
+     - 3.5, 3.2
+   * - startup_trimmed, loop, trim_open, ibias, startup
+     - 1.5, 1.2, 0.5, 0.3, below 0.1
+
+The nine new block configurations take seconds each, and the planted faults
+3.9 minutes of the run's 19. The extracted blocks themselves cost 10 to
+25 % a run: on one quiet machine the sweep bench at tt took 118 s of ngspice
+CPU time with the blocks as schematics (commit 5e0f6a3) and 130 s with them
+extracted (commit 0745adf), and the nominal trim bench at tt 18.2 s and
+22.4 s (``signoff sim ... --samples 0``). The rest of the rise against
+section 8 comes from the four faults that now remake every extraction
+before their row runs, and from the machine's load, which moved the same
+work between 67 and 89 CPU-minutes before. The trim bench's drift runs were
+taken off the samples past the ten that the drift row reads.
