@@ -735,8 +735,9 @@ estimated at the level above. pa_wells, the npn of each isolated well, is
 added to the extracted power cell as a schematic. Each block is signed off
 by a configuration of its own: zero DRC errors in KLayout and Magic, an LVS
 match in Netgen and one or two rows on the block alone at the five
-corners. The blocks and their rows are listed below (signoff run of each
-configuration, extracted).
+corners. The blocks and their rows are listed below, from each
+configuration's run in the clean-clone run of .ci/run at commit 0745adf
+(extracted).
 
 .. list-table::
    :header-rows: 1
@@ -914,7 +915,7 @@ The items below are open, each listed in signoff/pending with its reason.
 
 .. BEGIN open items
 
-- ``stretch_imd3_11dbm``: the stretch row imd3_11dbm (at most -30 dBc at 11 dBm total output, from the model; it gates nothing) is missed at three corners, -29.0 dBc at tt, -27.6 dBc at ff_hot and -25.4 dBc at ss_hot, and met at ss_cold with -30.2 dBc and at ff_cold with -33.8 dBc (model bench, extracted two-segment cell, clean-clone sign-off run of commit 098fccf); in high-power mode its own stretch row imd3_11dbm_hp is met at every corner, -31.9 dBc at worst. Two tones on the transistors gave -28.8 dBc at 11 dBm at tt on the one-segment cell (make imd3-scan, extracted). Two tones of 11 dBm total peak at 14 dBm, near the saturated power at ss_hot (14.7 dBm), and the halves run at twice the current density of their gm3 null. Three recorded attempts: the output balun retuned for power (ss_hot -23.5 to -24.0 dBc, note on the saturated power short at ss_hot), and the cell biased at a half and a third of its current through a wider replica (note on what the self-body-bias buys, section 5: -30.5 dBc on the transistors at half the current but the quiescent current row and the model's agreement missed, and 12.9 dB of gain at a third). Meeting it within the rows needs halves with twice the fingers at 18 mA, a redrawn cell that was not simulated
+- ``stretch_imd3_11dbm``: the stretch row imd3_11dbm (at most -30 dBc at 11 dBm total output, from the model; it gates nothing) is missed at three corners, -29.5 dBc at tt, -27.8 dBc at ff_hot and -25.7 dBc at ss_hot, and met at ss_cold with -31.1 dBc and at ff_cold with -35.1 dBc (model bench, every analog block extracted, clean-clone sign-off run of commit 0745adf); in high-power mode its own stretch row imd3_11dbm_hp is met at every corner, -31.8 dBc at worst. Two tones on the transistors gave -28.8 dBc at 11 dBm at tt on the one-segment cell (make imd3-scan, extracted). Two tones of 11 dBm total peak at 14 dBm, near the saturated power at ss_hot (14.8 dBm), and the halves run at twice the current density of their gm3 null. Three recorded attempts: the output balun retuned for power (ss_hot -23.5 to -24.0 dBc, note on the saturated power short at ss_hot), and the cell biased at a half and a third of its current through a wider replica (note on what the self-body-bias buys, section 5: -30.5 dBc on the transistors at half the current but the quiescent current row and the model's agreement missed, and 12.9 dB of gain at a third). Meeting it within the rows needs halves with twice the fingers at 18 mA, a redrawn cell that was not simulated
 
 - ``surge_over_mismatch``: no row judges the power-up surge over mismatch samples yet: surge_margin holds the nominal part (20.38 mA at ff_hot, trimmed code, 25 C, against 20.60 mA, with every analog block extracted; 20.11 mA with only the power cell drawn), while the peak rides about 10 % above each part's own settled current with VDD first. Of three samples at ff_hot and 25 C with every block extracted, sample 1 (trimmed to code 24, settled at 19.30 mA) peaked at 21.22 mA, 0.02 mA under the 21.24 mA bound (signoff sim signoff/wigeon_pa.toml startup_trimmed --corner ff_hot --samples 3 --at temp=25, commit 5ab10f0; note on the drawn blocks, section 4); it peaked at 21.18 mA with only the power cell drawn (note on the power-up surge at the trimmed code, section 6), and a part trimmed to the top of the thirty-sample spread (20.06 mA at ff_hot) would pass the bound by estimate. The overshoot comes from VCAS lagging VPA while the loop drives X up, and the drawn DAC's wiring adds to it; the loop capacitor on X (22 to 15 pF) is the one lever tried, and a sampled surge row waits for a design that lowers the overshoot itself
 

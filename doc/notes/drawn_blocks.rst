@@ -17,9 +17,8 @@ the drawn mode circuits and the drawn follower and damping blocks.
 Each block has a configuration of kind analog of its own
 (signoff/NAME.toml), which judges DRC in KLayout and Magic, LVS in Netgen
 and one or two rows on the block alone at the five corners. The areas below
-are the figures NAME.area_um2 of those runs at commit 750c882 (bias_ref at
-5908b9e after it was redrawn compact, pa_core at 098fccf), each block's
-drawn box. No layout has changed since.
+are the figures NAME.area_um2 of those runs in the clean-clone run of
+.ci/run at commit 0745adf, each block's drawn box.
 
 .. list-table::
    :header-rows: 1
