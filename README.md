@@ -43,23 +43,24 @@ has no drawn counterpart. The baluns are lumped models outside the macro.
 
 | Figure | Standard mode | High-power mode | Limit, standard and high-power |
 |---|---|---|---|
-| Saturated output power, least | 14.72 dBm (ss_hot) | 17.71 dBm (ss_hot) | 14 dBm, 17 dBm |
-| PAE at saturation, least | 26.8 % (ff_hot) | 29.3 % (ss_hot) | 18 %, 25 % |
-| AM-PM, greatest | 5.48 deg (ff_cold) | 2.52 deg (ff_cold) | 12 deg |
-| Quiescent current after trim, 25 C, thirty samples a corner | 16.30 to 20.13 mA | 32.83 to 39.91 mA | 14.76 to 21.24 mA, 29.52 to 42.48 mA |
-| Trim's error before rounding, nominal part | -1.03 to +0.98 % | | +-1.5 % |
+| Saturated output power, least | 14.84 dBm (ss_hot) | 17.68 dBm (ss_hot) | 14 dBm, 17 dBm |
+| PAE at saturation, least | 26.7 % (ff_hot) | 28.9 % (ss_hot) | 18 %, 25 % |
+| AM-PM, greatest | 4.50 deg (ff_cold) | 2.22 deg (ff_cold) | 12 deg |
+| Quiescent current after trim, 25 C, thirty samples a corner | 16.23 to 20.08 mA | 32.61 to 39.84 mA | 14.76 to 21.24 mA, 29.52 to 42.48 mA |
+| Trim's error before rounding, nominal part | -0.82 to +0.83 % | | +-1.5 % |
 | Frozen code over the four rail extremes, nominal part | -1.02 to +1.14 % | | +-1.5 % |
-| Small-signal gain, least | 17.34 dB (ss_cold) | | 16 dB |
-| Least Rollett factor with the package | 2.16 (ff_hot) | 1.20 (ff_hot) | 1, 1.15 |
+| Small-signal gain, least | 17.06 dB (ss_hot) | | 16 dB |
+| Least Rollett factor with the package | 2.20 (ff_hot) | 1.23 (ff_hot) | 1, 1.15 |
 | Least mu with the package | 1.005 (ss_hot) | 1.011 (ff_cold) | 1 |
-| Replica loop phase margin, least | 49.3 deg (ff_hot) | 47.6 deg (ff_hot) | 45 deg |
-| Power-up peak cell current at code 14, greatest | 18.75 mA (ff_cold) | 37.22 mA (ff_cold) | 21.24 mA, 42.48 mA |
-| Power-up peak at the trimmed code, 25 C, greatest | 20.11 mA (ff_hot) | 38.56 mA (ff_cold) | 20.60 mA, 41.21 mA |
-| Mode change: settling, peak at 25 C | 1.33 us (ss_hot), 38.40 mA (ff_cold) | | 2 us, 41.21 mA |
+| Replica loop phase margin, least | 49.5 deg (ff_hot) | 47.9 deg (ff_hot) | 45 deg |
+| Power-up peak cell current at code 14, greatest | 18.97 mA (ff_cold) | 37.39 mA (ff_cold) | 21.24 mA, 42.48 mA |
+| Power-up peak at the trimmed code, 25 C, greatest | 20.36 mA (ff_hot) | 39.62 mA (ff_cold) | 20.60 mA, 41.21 mA |
+| Mode change: settling, peak at 25 C | 1.40 us (ss_hot), 38.34 mA (ff_cold) | | 2 us, 41.21 mA |
 | Bias and trim current, tt | 0.57 mA | 0.59 mA | 0.8 mA |
 
 The figures are those of the whole sign-off run of `.ci/run` on a clean
-clone of commit 098fccf (transistors, extracted pa_core, five corners),
+clone of commit 0745adf (transistors, every analog block extracted, five
+corners),
 which the datasheet's tables give in full. The high-power rows, the trim's accuracy, the gain,
 the peaks at the trimmed code and the mode change are the project's own, in
 signoff/wigeon_pa.toml. The peaks at the trimmed code and through the mode
@@ -181,14 +182,13 @@ below.
 | vb_clamp_on_x | rep_buf's VB clamp drawn with its drain on the X bus instead of VB | LVS of rep_buf |
 
 The datasheet's figures come from the whole sign-off run of `.ci/run` on a
-clean clone of commit 098fccf on this machine, which ended SIGNOFF PASS for
-both configurations. Its CPU time is recorded in the note on CI's run cost,
-section 8. signoff/pending lists four open items, which gate nothing in CI:
-the stretch row on IMD3 at 11 dBm (missed at four corners), the power-up
-surge over mismatch samples, which no row judges yet, and two of the
-project's own margins at crossings outside CI, the Psat target of 14.5 dBm
-at ss_hot_fast_passives (14.49 dBm) and the high-power Rollett factor of
-1.15 at ff_cold_slow_passives (1.12) (datasheet, section 12).
+clean clone of commit 0745adf on this machine, which ended SIGNOFF PASS for
+all eleven configurations. Its CPU time is recorded in the note on CI's run
+cost, section 9. signoff/pending lists three open items, which gate nothing
+in CI: the stretch row on IMD3 at 11 dBm (missed at three corners), the
+power-up surge over mismatch samples, which no row judges yet, and one of
+the project's own margins at a crossing outside CI, the high-power Rollett
+factor of 1.15 at ff_cold_slow_passives (1.144) (datasheet, section 12).
 
 ## 4 Layout of the project
 
