@@ -333,20 +333,14 @@ def mos_up(flavour, x0, top, width, length, fingers, reach, well=True):
     every strip carried up to reach, and its gate on a metal 1 column 0.45 left
     of the diffusion, from a poly contact beside the bar up to reach. The caller
     joins the columns to metal 2 tracks above the device with via 1. Each strip's
-    local interconnect covers the whole diffusion, and a strip narrower than 0.5
-    gets the licon that contact_strip leaves out. Returns the
-    x of the source columns, the drain columns and the gate column, and the
-    diffusion box."""
+    local interconnect covers the whole diffusion. Returns the x of the source
+    columns, the drain columns and the gate column, and the diffusion box."""
     y0 = top - width
     sources, drains, bar, box = mos(flavour, x0, y0, width, length, fingers, well)
     half = min(0.16, snap((STRIP + length - 0.14) / 2 - 0.0025))
     for x in sources + drains:
-        # contact_strip's mcon column can end past its local interconnect (w = 5)
+        # local interconnect over the whole strip, above a narrow strip's minimum area
         rect("li", x - 0.085, y0, x + 0.085, top)
-        if width < 0.5:
-            low = y0 + (width - 0.17) / 2
-            rect("licon", x - 0.085, low, x + 0.085, low + 0.17)
-            rect("li", x - 0.085, low - 0.08, x + 0.085, low + 0.25)
         rect("met1", x - half, top - 0.1, x + half, reach)
 
     gate = x0 - 0.45

@@ -71,10 +71,10 @@ def devices():
     for name, (flavour, x0, width, length, source, drain, gate) in DEVICES.items():
         sources, drains, bar, box = mos(flavour, x0, 0.0, width, length, 1, well=False)
         if width < 0.49:
-            # one licon in a strip this short, which the kit's strip leaves out
+            # local interconnect a little past the kit's about a short strip's one
+            # licon, clear of li's minimum area
             for x in sources + drains:
                 rect("li", x - 0.085, width / 2 - 0.17, x + 0.085, width / 2 + 0.17)
-                rect("licon", x - 0.085, width / 2 - 0.085, x + 0.085, width / 2 + 0.085)
         to_bus(sources[0], width, source, "above")
         to_bus(drains[0], width, drain, "above")
 
