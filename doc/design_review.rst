@@ -177,8 +177,11 @@ signoff/wigeon_pa.toml, on the schematic unless the row says extracted.
      - No schematic carried wire loads.
      - Medium
      - Estimated route capacitance on every schematic block from a floorplan
-       (wire loads note). The drawn cell takes its extracted capacitance.
-     - Every bench, since the loads are in the blocks.
+       (wire loads note). Once every block was drawn, each takes its
+       extracted capacitance, and the routes between blocks stay estimated
+       at the level above.
+     - Every bench, since the loads are in the blocks' extractions and in
+       spice/wigeon_analog.spice.
    * - D5
      - With the start-up kick disabled the reference rested at 45 pA and the
        start-up row still passed.
@@ -543,3 +546,58 @@ signoff/wigeon_pa.toml whose figures the datasheet gives.
      - The trim bench steps the frozen code's rails through the four
        extremes in one transient.
      - Row iq_line at five corners on the nominal part.
+
+7 Review of the drawn blocks
+----------------------------
+
+The nine blocks beside the power cell were drawn, and the drawings and the
+amplifier with all of them extracted were read and run (B1 to B5). "The
+sign-off run" is the clean-clone run of .ci/run at commit 0745adf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Four planted faults patched the schematics of blocks that are now
+       drawn, which the amplifier's benches no longer simulate.
+     - High
+     - Each slip is drawn in the block's layout script and entered in its
+       schematic alike, built with make extract, caught by the same row.
+     - The faults check of signoff/wigeon_pa.toml in the sign-off run
+       (comparator_cascode_missing, startup_kick_gate_on_vdd,
+       neutralisation_uncrossed, segment_pullup_fast).
+   * - B2
+     - trim_cmp's first drawing ran CMP beside EN, whose rise kicked CMP
+       to 1.987 V with ITRIM open at ss_hot.
+     - High
+     - CMP's and senseb's tracks kept beside the rails and spread apart
+       (note on the drawn bias chain, section 9).
+     - Row trim_open_stress, 1.910 V at worst in the sign-off run.
+   * - B3
+     - The drawn load switch's fingers added their own RET capacitance to
+       the 0.65 pF capacitor, which moved the standard-mode load.
+     - Medium
+     - The RET capacitor was removed (note on the drawn mode circuits).
+     - Row ret_cap of signoff/out_sw.toml and the sweep and sparam rows of
+       the sign-off run.
+   * - B4
+     - The kit's contact strip left a strip under 0.49 um without a licon
+       and put the last mcon of a 5 um strip outside its local
+       interconnect.
+     - Medium
+     - contact_strip draws one licon in a short strip and keeps its mcon
+       column inside.
+     - DRC and LVS of every block's configuration in the sign-off run.
+   * - B5
+     - Magic adds about 0.09 fF/um2 of wiring capacitance over every MIM
+       capacitor, which is probably counted twice.
+     - Low
+     - Kept, as more decoupling than drawn (note on the amplifier with every
+       block drawn, section 3).
+     - No test separates it yet.
