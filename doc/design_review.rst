@@ -601,3 +601,9 @@ sign-off run" is the clean-clone run of .ci/run at commit 0745adf.
      - Kept, as more decoupling than drawn (note on the amplifier with every
        block drawn, section 3).
      - No test separates it yet.
+   * - B6
+     - The datasheet gave the power-up peaks without their 2 us rail ramps,
+       and the rated drive without saying that it is the standard mode's.
+     - Medium
+     - Sections 4, 5 and 11.3 state both.
+     - No row judges a faster ramp.

@@ -12,7 +12,8 @@ slightly and places no gm3 null at the output level (datasheet, section 8). The 
 cell's repeating unit, fed from a weak-inversion reference through a 5-bit
 DAC, and a production trim sets it to 18 mA of quiescent current. A second
 segment of the same cell, switched in by the pin HP_EN, gives a high-power
-mode of at least 17 dBm from the same trim.
+mode of at least 17 dBm from the same trim, at a higher drive than the
+standard mode's 2 dBm (datasheet, sections 4 and 11).
 
 The blocks and their signals are shown below.
 
@@ -53,8 +54,8 @@ has no drawn counterpart. The baluns are lumped models outside the macro.
 | Least Rollett factor with the package | 2.20 (ff_hot) | 1.23 (ff_hot) | 1, 1.15 |
 | Least mu with the package | 1.005 (ss_hot) | 1.011 (ff_cold) | 1 |
 | Replica loop phase margin, least | 49.5 deg (ff_hot) | 47.9 deg (ff_hot) | 45 deg |
-| Power-up peak cell current at code 14, greatest | 18.97 mA (ff_cold) | 37.39 mA (ff_cold) | 21.24 mA, 42.48 mA |
-| Power-up peak at the trimmed code, 25 C, greatest | 20.36 mA (ff_hot) | 39.62 mA (ff_cold) | 20.60 mA, 41.21 mA |
+| Power-up peak cell current at code 14, rails ramped over 2 us, greatest | 18.97 mA (ff_cold) | 37.39 mA (ff_cold) | 21.24 mA, 42.48 mA |
+| Power-up peak at the trimmed code, 25 C, rails ramped over 2 us, greatest | 20.36 mA (ff_hot) | 39.62 mA (ff_cold) | 20.60 mA, 41.21 mA |
 | Mode change: settling, peak at 25 C | 1.40 us (ss_hot), 38.34 mA (ff_cold) | | 2 us, 41.21 mA |
 | Bias and trim current, tt | 0.57 mA | 0.59 mA | 0.8 mA |
 
