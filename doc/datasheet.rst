@@ -140,9 +140,12 @@ S-parameter bench returns every ground through its own pin inductance.
    * - Trim
      - at 25 C, VDD 1.8 V, VPA 3.3 V, 90 uA on ITRIM (section 9)
 
-With VDD up first, at power-up or when VPA returns after a loss, a VPA ramp
-of 1 us gives a peak cell current above the 21.24 mA bound, so VPA is ramped
-over 2 us or more, or brought up no later than VDD.
+With VDD up first, a VPA ramp of 1 us gives a peak cell current above the
+21.24 mA bound (21.84 mA at tt and code 14, start-up bench with both ramps
+at 1 us, ``signoff sim signoff/wigeon_pa.toml startup --corner tt --at
+t_ramp=1u`` at commit eca3047, every analog block extracted). VPA is
+therefore ramped over 2 us or more, or brought up no later than VDD, also
+when it returns after a loss.
 
 The five corners that every row is judged at are listed below. Resistor and
 capacitor corners alternate, so that the trim rows, run at 25 C at every

@@ -602,8 +602,8 @@ sign-off run" is the clean-clone run of .ci/run at commit 0745adf.
        block drawn, section 3).
      - No test separates it yet.
    * - B6
-     - The datasheet gave the power-up peaks without their 2 us rail ramps,
-       and the rated drive without saying that it is the standard mode's.
+     - Power-up peaks were given without their 2 us rail ramps, and the
+       rated drive without its mode.
      - Medium
      - Sections 4, 5 and 11.3 state both.
-     - No row judges a faster ramp.
+     - Start-up bench at tt, 1 us ramps (section 4). No row judges it.
